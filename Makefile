@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# Makefile: build, test and sign off the 403 MHz mixer
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/mixer.toml
+BUILD   := build
+
+.PHONY: all gmid plots test mix signoff clean
+
+all: gmid
+
+# gm/ID tables at the three corners
+gmid:
+	$(PYTHON) sizing/gmid.py --out $(BUILD)/gmid
+
+# committed datasheet plot, regenerated from the tables
+doc/gmid.png: gmid
+	$(PYTHON) sizing/plot_gmid.py --tables $(BUILD)/gmid --out $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing
+mix:
+	signoff sim $(CONFIG) mix --corner tt
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
