@@ -1,0 +1,24 @@
+* ------------------------------------------------------------------------------
+* if_follower.spice  deep-n-well source follower for the IF output
+* ------------------------------------------------------------------------------
+.subckt if_follower vdd in out sink_bias vss
+
+* Follower
+* In deep n-well with body tied to source, so no body effect. 8 fingers of 5/0.5
+* (20 um2) near weak inversion at 50 uA keep Vgs low and the threshold mismatch small.
+XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
++    ad=5.80 as=7.25 pd=4.64 ps=15.80
+
+* P-well to deep n-well junction of the follower's well, about 12 x 8 um
+XDW  out vdd sky130_fd_pr__diode_pw2nd_05v5 area=96 perim=40
+
+* Sink
+* 10 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails
+XMS  out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10
++    ad=8.70 as=10.44 pd=5.80 ps=15.44
+
+* Estimated wire loads
+CW_in  in  vss 5f
+CW_out out vss 15f
+
+.ends if_follower

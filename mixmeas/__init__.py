@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# __init__.py: waveform measurements of the mixer benches
+# ------------------------------------------------------------------------------
+from .errors import MeasurementError, WaveFileError
+from .iip3 import IIP3_COLUMNS, Level, available_power_dbm, iip3_figures, intercepts, measure_level
+from .mix import MIX_COLUMNS, check_gate, gate_mean, if_gain_db, if_purity_db, mix_figures
+from .noise import NoiseFigure, noise_figure_dsb, source_density
+from .spectrum import amplitudes, band_peak, bin_index, decibels, tone
+from .wavefile import Wave, read_wave, run_folder
+
+__all__ = [
+    "IIP3_COLUMNS",
+    "MIX_COLUMNS",
+    "Level",
+    "MeasurementError",
+    "NoiseFigure",
+    "Wave",
+    "WaveFileError",
+    "amplitudes",
+    "available_power_dbm",
+    "band_peak",
+    "bin_index",
+    "check_gate",
+    "decibels",
+    "gate_mean",
+    "if_gain_db",
+    "if_purity_db",
+    "iip3_figures",
+    "intercepts",
+    "measure_level",
+    "mix_figures",
+    "noise_figure_dsb",
+    "read_wave",
+    "run_folder",
+    "source_density",
+    "tone",
+]
