@@ -10,7 +10,10 @@ XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 +    ad=5.80 as=7.25 pd=4.64 ps=15.80
 
 * P-well to deep n-well junction of the follower's well, about 12 x 8 um
-XDW  out vdd sky130_fd_pr__diode_pw2nd_05v5 area=96 perim=40
+* Placed as its capacitance at 1.35 V reverse bias (pw2dn cj and cjsw, tt), not
+* as the kit diode. With the kit's pw2dn or pw2nd diode here the transient IF
+* came out staircased and moved with the time step (rs of about 1e-9 ohm).
+CJ_dnw out vdd 36f
 
 * Sink
 * 10 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails

@@ -4,7 +4,18 @@
 from .errors import MeasurementError, WaveFileError
 from .iip3 import IIP3_COLUMNS, Level, available_power_dbm, iip3_figures, intercepts, measure_level
 from .mix import MIX_COLUMNS, check_gate, gate_mean, if_gain_db, if_purity_db, mix_figures
-from .noise import NoiseFigure, noise_figure_dsb, source_density
+from .noise import (
+    NoiseFigure,
+    NoiseRun,
+    element_path,
+    flicker_density,
+    group_devices,
+    noise_figure_dsb,
+    read_noise_run,
+    refer_sidebands,
+    referral_factor,
+    source_density,
+)
 from .spectrum import amplitudes, band_peak, bin_index, decibels, tone
 from .wavefile import Wave, read_wave, run_folder
 
@@ -14,6 +25,7 @@ __all__ = [
     "Level",
     "MeasurementError",
     "NoiseFigure",
+    "NoiseRun",
     "Wave",
     "WaveFileError",
     "amplitudes",
@@ -22,7 +34,10 @@ __all__ = [
     "bin_index",
     "check_gate",
     "decibels",
+    "element_path",
+    "flicker_density",
     "gate_mean",
+    "group_devices",
     "if_gain_db",
     "if_purity_db",
     "iip3_figures",
@@ -30,7 +45,10 @@ __all__ = [
     "measure_level",
     "mix_figures",
     "noise_figure_dsb",
+    "read_noise_run",
     "read_wave",
+    "refer_sidebands",
+    "referral_factor",
     "run_folder",
     "source_density",
     "tone",

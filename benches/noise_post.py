@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# noise_post.py: DSB noise figure from the held noise runs and gain
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mixmeas import (  # noqa: E402
+    MIX_COLUMNS,
+    MeasurementError,
+    check_gate,
+    flicker_density,
+    group_devices,
+    if_gain_db,
+    noise_figure_dsb,
+    read_noise_run,
+    read_wave,
+    refer_sidebands,
+    referral_factor,
+    run_folder,
+)
+
+IF_FREQUENCY       = 2e6                    # Hz
+SIDEBANDS          = (403e6, 399e6)         # Hz
+ISOLATION          = 1e-9                   # of the run's total
+THERMAL_RATIO_BAND = (0.95, 1.05)
+
+# ------------------------------------------------------------------------------
+# Device groups
+# ------------------------------------------------------------------------------
+# Read at the core's IF ports at both sidebands and referred to the IF output
+FRONT_END = {
+    "source":         ("rrfp", "rrfn"),
+    "rf_coupling":    ("xdut.xrfin.*",),
+    "rf_pair":        ("xdut.xcore.xm1.*", "xdut.xcore.xm2.*"),
+    "degeneration":   ("xdut.xcore.xrs.*",),
+    "tails":          ("xdut.xcore.xmt1.*", "xdut.xcore.xmt2.*"),
+    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xr1.*"),
+}
+
+# Read at the IF output. The held quad and the bias reference, which feeds
+# every line, reach the output there without conversion.
+BACK_END = {
+    "loads":          ("xdut.xload.*",),
+    "followers":      ("xdut.xfol[pn].xmf.*",),
+    "sinks":          ("xdut.xfol[pn].xms.*",),
+    "back_bias":      ("xdut.xbias.xrs.*",),
+    "quad":           ("xdut.xcore.xq[1-4].*", "xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xr2.*"),
+    "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
+}
+
+# Outside the mixer's noise
+NEXT_STAGE = {"next_stage": ("rout",)}
+RESISTOR_CHECK = {
+    "kit_resistor":   ("xrln.*",),
+    "ideal_resistor": ("rideal",),
+    "resistor_copy":  ("xrl.*",),
+}
+ISOLATED = {
+    "mixing_path":    ("xmix.*", "rlop", "rlon", "rmrfp", "rmrfn", "rmout"),
+    "resistor_check": sum(RESISTOR_CHECK.values(), ()),
+}
+
+GROUPS = {**FRONT_END, **BACK_END, **NEXT_STAGE, **ISOLATED}
+TRANSCONDUCTOR = FRONT_END["rf_pair"] + FRONT_END["tails"]
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+def held_parts(run):
+    parts = group_devices(run.devices, GROUPS)
+    for name in ISOLATED:
+        if parts[name] > ISOLATION * run.total:
+            raise MeasurementError(f"{run.path}: {name} adds {parts[name]:.3e} V^2/Hz to the held output")
+    return parts
+
+
+def thermal_ratio(run):
+    """Kit resistor density over that of an ideal resistor of the same value."""
+    groups = {name: patterns for name, patterns in GROUPS.items() if name != "resistor_check"}
+    parts = group_devices(run.devices, {**groups, **RESISTOR_CHECK})
+    kit, ideal = parts.pop("kit_resistor"), parts.pop("ideal_resistor")
+    rest = sum(parts.values())
+    if rest > ISOLATION * run.total:
+        raise MeasurementError(f"{run.path}: the rest of the circuit adds {rest:.3e} V^2/Hz to the resistor check")
+    if ideal <= 0:
+        raise MeasurementError(f"{run.path}: the ideal resistor makes no noise")
+    return kit / ideal
+
+
+def figures(folder):
+    output = read_noise_run(folder / "noise_if.raw", IF_FREQUENCY)
+    ports = {frequency: read_noise_run(folder / f"noise_port_{frequency / 1e6:.0f}.raw", frequency)
+             for frequency in SIDEBANDS}
+    resistor = read_noise_run(folder / "noise_resistor.raw", IF_FREQUENCY)
+    wave = read_wave(folder / "noise_gain.dat", MIX_COLUMNS)
+
+    check_gate(wave)
+    gain_db = if_gain_db(wave)
+
+    output_parts = held_parts(output)
+    port_parts = {frequency: held_parts(run) for frequency, run in ports.items()}
+    # The loads are noise currents from the IF ports to vdd, where the front-end
+    # current enters, so their own ratio carries a port density at a sideband
+    # to the output at the IF.
+    factors = {frequency: referral_factor(output_parts["loads"], parts["loads"])
+               for frequency, parts in port_parts.items()}
+    front = refer_sidebands({frequency: {name: parts[name] for name in FRONT_END}
+                             for frequency, parts in port_parts.items()}, factors)
+    back = {name: output_parts[name] for name in BACK_END}
+
+    parts = {**front, **back}
+    nf = noise_figure_dsb(parts, 10 ** (gain_db / 20), expected=[*FRONT_END, *BACK_END])
+    source_alone = noise_figure_dsb({"source": front["source"]}, 10 ** (gain_db / 20))
+
+    values = {"gain_db": gain_db}
+    values.update({f"referral_{frequency / 1e6:.0f}": factor for frequency, factor in factors.items()})
+    values.update({f"{name}_nv_rthz": nanovolts(density) for name, density in parts.items()})
+    values["front_end_nv_rthz"] = nanovolts(sum(front.values()))
+    values["back_end_nv_rthz"] = nanovolts(sum(back.values()))
+    values["output_nv_rthz"] = nanovolts(nf.output_density)
+    # Moved to 401 MHz by the quad, so it is listed apart
+    values["transconductor_flicker_2mhz_nv_rthz"] = nanovolts(flicker_density(output, TRANSCONDUCTOR))
+    values["next_stage_nv_rthz"] = nanovolts(output_parts["next_stage"])
+    values["resistor_noise_ratio"] = thermal_ratio(resistor)
+    values["source_alone_nf_db"] = source_alone.nf_dsb_db
+    values["nf_dsb_db"] = nf.nf_dsb_db
+    return values
+
+
+def notes(values):
+    low, high = THERMAL_RATIO_BAND
+    ratio = values["resistor_noise_ratio"]
+    if ratio < low:
+        yield (f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, "
+               "so the poly resistors are too quiet and nf_dsb_db is optimistic")
+    elif ratio > high:
+        yield f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, so nf_dsb_db is pessimistic"
+    if values["source_alone_nf_db"] < 0:
+        yield (f"the source alone gives {values['source_alone_nf_db']:.2f} dB, where no DSB mixer goes below 0 dB "
+               "(a hard-switched quad gives 0.91 dB), so the transient gain holds a conversion path that the "
+               "held runs miss and nf_dsb_db is optimistic")
+
+
+def nanovolts(density):
+    return math.sqrt(density) * 1e9
+
+
+def main():
+    try:
+        values = figures(run_folder())
+    except MeasurementError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+
+    for line in notes(values):
+        print(f"note: {line}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
