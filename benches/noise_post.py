@@ -20,7 +20,7 @@ from mixmeas import (  # noqa: E402
     read_wave,
     refer_sidebands,
     referral_factor,
-    run_folder,
+    report,
 )
 
 IF_FREQUENCY       = 2e6                    # Hz
@@ -150,19 +150,5 @@ def nanovolts(density):
     return math.sqrt(density) * 1e9
 
 
-def main():
-    try:
-        values = figures(run_folder())
-    except MeasurementError as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        return 1
-
-    for line in notes(values):
-        print(f"note: {line}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report("noise_post", figures, notes))

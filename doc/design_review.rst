@@ -76,4 +76,29 @@ R2-2   Front-end noise read as a voltage at    Front-end noise is read at the po
 3. Runs
 =======
 
-RUNS_PLACEHOLDER
+The figures above come from `signoff run signoff/mixer.toml` on the circuit of
+commit 5465298, on the schematic with estimated wire loads. The table gives the
+figures that bear on the findings, at each corner.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          slow_cold   fast_hot
+=================================  ==========  ==========  ==========
+RF saturation margin (mV)          131         110         139
+tail error, worse tail (%)         -5.1        -4.9        -5.6
+IIP3 (dBm)                         -2.14       -2.45       -2.13
+IF purity (dB)                     91.4        93.1        91.0
+=================================  ==========  ==========  ==========
+
+The planted tail slip reads -28.7 % on the slipped tail at tt (-28.6 % at
+slow_cold, -28.9 % at fast_hot) and fails the tail_current row at every
+corner. At the RF drains the same slip would appear scaled by (D - 1)/D, about
+0.4 by hand calculation, and pass.
+
+The iip3 bench at tt gives IM3 slopes of 2.99 and 3.00 dB/dB and a floor
+margin of 78.6 dB in the 16 to 20 MHz band. The 7 MHz product lies at
+-93.3 dBV against IM3 at -82.5 dBV.
+
+The offset row gives 3 sigma of 6.6 mV over 40 samples at tt.
+
+The noise bench at tt gives 21.9 dB DSB (stretch row, not met), with referral
+factors of 2.58 at 403 MHz and 2.53 at 399 MHz.

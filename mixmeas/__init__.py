@@ -16,6 +16,7 @@ from .noise import (
     referral_factor,
     source_density,
 )
+from .post import report
 from .spectrum import amplitudes, band_peak, bin_index, decibels, tone
 from .wavefile import Wave, read_wave, run_folder
 
@@ -48,6 +49,7 @@ __all__ = [
     "read_noise_run",
     "read_wave",
     "refer_sidebands",
+    "report",
     "referral_factor",
     "run_folder",
     "source_density",

@@ -21,13 +21,15 @@ def instance_sizes(path, name):
     raise AssertionError(f"{name} not found in {path.name}")
 
 
-@pytest.mark.parametrize("bench_name, cell, cell_name", [
-    ("XRL", "mixer_loads", "XRLp"),
-    ("XRL", "mixer_loads", "XRLn"),
-    ("XRS", "mixer_core",  "XRS"),
+@pytest.mark.parametrize("deck, bench_name, cell, cell_name", [
+    ("tails.sp", "XRL",  "mixer_loads", "XRLp"),
+    ("tails.sp", "XRL",  "mixer_loads", "XRLn"),
+    ("tails.sp", "XRS",  "mixer_core",  "XRS"),
+    ("noise.sp", "XRL",  "mixer_loads", "XRLp"),
+    ("noise.sp", "XRLN", "mixer_loads", "XRLp"),
 ])
-def test_tails_copy_matches_cell(bench_name, cell, cell_name):
-    bench = instance_sizes(ROOT / "benches" / "tails.sp", bench_name)
+def test_copy_matches_cell(deck, bench_name, cell, cell_name):
+    bench = instance_sizes(ROOT / "benches" / deck, bench_name)
     original = instance_sizes(ROOT / "cells" / f"{cell}.spice", cell_name)
     assert bench == original
 
