@@ -46,7 +46,10 @@ check: gmid test signoff
 mix: $(STAMP)
 	signoff sim $(CONFIG) mix --corner tt --out $(BUILD)/mix_tt
 
+# the open items first, since signoff prints only the rows among them
 signoff: $(STAMP)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 clean:
