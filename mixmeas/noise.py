@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import MeasurementError
+from .wavefile import read_lines
 
 BOLTZMANN             = 1.380649e-23    # J/K
 REFERENCE_TEMPERATURE = 290.0           # K
@@ -210,13 +211,7 @@ def _parent(name, known):
 
 
 def _read_raw(path):
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-
+    lines = read_lines(path, MeasurementError)
     header = {}
     for number, line in enumerate(lines):
         if line in ("Variables:", "Values:"):

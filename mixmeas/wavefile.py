@@ -81,14 +81,18 @@ def wave_from_arrays(columns, names=(), period=WINDOW_PERIOD, path=Path("(arrays
 # ------------------------------------------------------------------------------
 # Parsing
 # ------------------------------------------------------------------------------
-def _read_table(path):
+def read_lines(path, error=WaveFileError):
+    """Lines of a text file, or the given error when it is missing or unreadable."""
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except FileNotFoundError:
-        raise WaveFileError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveFileError(f"{path}: cannot read ({error})") from None
+        raise error(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: cannot read ({reason})") from None
 
+
+def _read_table(path):
+    lines = read_lines(path)
     numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
     if not numbered:
         raise WaveFileError(f"{path}: empty file")
