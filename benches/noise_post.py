@@ -38,7 +38,7 @@ FRONT_END = {
     "rf_pair":        ("xdut.xcore.xm1.*", "xdut.xcore.xm2.*"),
     "degeneration":   ("xdut.xcore.xrs.*",),
     "tails":          ("xdut.xcore.xmt1.*", "xdut.xcore.xmt2.*"),
-    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xr1.*"),
+    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*"),
 }
 
 # Read at the IF output. The held quad and the bias reference, which feeds
@@ -48,7 +48,7 @@ BACK_END = {
     "followers":      ("xdut.xfol[pn].xmf.*",),
     "sinks":          ("xdut.xfol[pn].xms.*",),
     "back_bias":      ("xdut.xbias.xrs.*",),
-    "quad":           ("xdut.xcore.xq[1-4].*", "xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xr2.*"),
+    "quad":           ("xdut.xcore.xq[1-4].*", "xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*"),
     "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
 }
 

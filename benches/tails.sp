@@ -1,4 +1,4 @@
-* tails: each tail current against 8 x iref, quad held
+* tails: each tail current against 9 x iref, quad held
 .include cells/mixer.spice
 
 Vdd   vdd 0 {vdd}
@@ -25,13 +25,13 @@ Coutn out_n 0 1p
 Vrl   rl_top 0 1
 XRL   rl_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
 Vrs   rs_top 0 1
-XRS   rs_top 0 0 sky130_fd_pr__res_high_po w=2 l=5.2
+XRS   rs_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9
 
 .control
 set num_threads=1
 op
-* 16 tail fingers against 2 reference fingers
-let itail_nominal = 8 * 10u
+* 18 tail fingers against 2 reference fingers
+let itail_nominal = 9 * 10u
 
 let rload = 1 / (-i(vrl))
 let rdeg  = 1 / (-i(vrs))

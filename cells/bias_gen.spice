@@ -6,7 +6,7 @@
 * Reference diode
 * Two unit fingers of 6/1 take the 10 uA reference, 5 uA a finger as in every sink
 XMR   iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
-+     ad=1.74 as=3.48 pd=0.58 ps=13.16
++     ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * Tail and sink gate lines
 * Separate RC lines keep follower kickback off the tail gates
@@ -17,29 +17,33 @@ XCS   sink_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Replica feed
 * One unit finger sinks 5 uA from a PMOS diode, mirrored 1:1 into each replica.
-* PMOS is used here alone, because the replicas need current sourced from vdd.
+* The 8/1 mirrors saturate near 0.13 V, so the lo_bias feed stays out of triode
+* at 1.62 V with lo_bias at its highest.
 XMF   feed tail_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1
 +     ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP0  feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1  rf_bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2  lo_bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1
-+     ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0  feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1  rf_bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2  lo_bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++     ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * RF gate replica
-* One RF-pair finger on R1. The finger runs at half the pair's density, so R1
-* carries 0.31 V to hold the tail drains near 0.25 V.
+* One RF-pair finger at 5 uA on a long NMOS in triode. Its gate on rf_bias makes
+* the drop track the tails' saturation voltage rather than the poly corner,
+* so the tail drains sit 0.18 to 0.27 V over the corners.
 XMRF  rf_bias rf_bias rf_src vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1
 +     ad=0.22 as=0.22 pd=2.08 ps=2.08
-XR1   rf_src vss vss sky130_fd_pr__res_high_po w=0.35 l=63
+XMR1  rf_src rf_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LO gate replica
-* One quad finger at its crossing density (5 uA). R2 raises its source by 0.45 V,
-* so its body effect and the RF drain level at the crossing match the quad's.
+* One quad finger at 5 uA, its source raised by a second triode NMOS to about
+* the RF drain level, so its body effect matches the quad's at the crossing
 XMLO  lo_bias lo_bias lo_src vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1
 +     ad=0.22 as=0.22 pd=2.08 ps=2.08
-XR2   lo_src vss vss sky130_fd_pr__res_high_po w=0.35 l=96
+XMR2  lo_src lo_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1
++     ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Decoupling
 XCRF  rf_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

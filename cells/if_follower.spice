@@ -5,7 +5,7 @@
 
 * Follower
 * In deep n-well with body tied to source, so no body effect. 8 fingers of 5/0.5
-* (20 um2) near weak inversion at 50 uA keep Vgs low and the threshold mismatch small.
+* (20 um2) near weak inversion at 45 uA keep Vgs low and the threshold mismatch small.
 XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 +    ad=5.80 as=7.25 pd=4.64 ps=15.80
 
@@ -16,9 +16,10 @@ XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 CJ_dnw out vdd 36f
 
 * Sink
-* 10 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails
-XMS  out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10
-+    ad=8.70 as=10.44 pd=5.80 ps=15.44
+* 9 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails. 45 uA
+* carries the two-tone IF at -24 dBm into 5 kohm and 1 pF with room to spare.
+XMS  out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=9
++    ad=8.70 as=8.70 pd=62.90 ps=62.90
 
 * Estimated wire loads
 CW_in  in  vss 5f
