@@ -1,5 +1,6 @@
 * noise: DSB noise figure from held .noise and the transient gain
 .include cells/mixer.spice
+.include benches/stimulus.spice
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
@@ -20,42 +21,22 @@ Rrfn  src_n rf_n 50 temp=16.85
 
 Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 
-* Next stage
-Rout  out_p out_n 10k
-Coutp out_p 0 1p
-Coutn out_n 0 1p
+Xnext out_p out_n next_stage
 
 * ------------------------------------------------------------------------------
 * Mixing path for the conversion gain, stimulus as in the mix bench
 * ------------------------------------------------------------------------------
-.param flo   = 401e6
-.param tlo   = {1/flo}
-.param tedge = 150p
-.param alo   = 0.4
-.param frf   = 403e6
-* -40 dBm available from 100 ohm: 8.94 mV differential EMF, half on each side
-.param arf   = 4.472m
+* The whole path is one instance, xmix, so noise_post.py can tell its noise
+* devices from those of the held path.
+.subckt gain_path vdd emf_p emf_n out_p out_n
+Iref  vdd iref 10u
+Xlo   lo_p lo_n lo_drive
+Xrf   emf_p emf_n rf_p rf_n rf_source
+Xdut  vdd 0 iref rf_p rf_n lo_p lo_n out_p out_n mixer
+Xnext out_p out_n next_stage
+.ends gain_path
 
-Imref vdd mix_iref 10u
-
-* LO starts at its mean, so the coupling capacitors start at lo_bias
-Vlop  mix_lo_src_p 0 PWL(0 0 {tedge/2} {alo} {tlo/2-tedge/2} {alo} {tlo/2+tedge/2} {-alo}
-+                        {tlo-tedge/2} {-alo} {tlo} 0) r=0
-Vlon  mix_lo_src_n 0 PWL(0 0 {tedge/2} {-alo} {tlo/2-tedge/2} {-alo} {tlo/2+tedge/2} {alo}
-+                        {tlo-tedge/2} {alo} {tlo} 0) r=0
-Rlop  mix_lo_src_p mix_lo_p 50
-Rlon  mix_lo_src_n mix_lo_n 50
-
-Vrfp  mix_emf_p 0 SIN(0 {arf} {frf})
-Vrfn  mix_emf_n 0 SIN(0 {-arf} {frf})
-Rmrfp mix_emf_p mix_rf_p 50
-Rmrfn mix_emf_n mix_rf_n 50
-
-Xmix  vdd 0 mix_iref mix_rf_p mix_rf_n mix_lo_p mix_lo_n mix_out_p mix_out_n mixer
-
-Rmout mix_out_p mix_out_n 10k
-Cmoutp mix_out_p 0 1p
-Cmoutn mix_out_n 0 1p
+Xmix  vdd mix_emf_p mix_emf_n mix_out_p mix_out_n gain_path
 
 * ------------------------------------------------------------------------------
 * Poly resistor noise check
@@ -95,12 +76,12 @@ noise v(rl_noise,rl_ideal) vsrcp lin 1 2e6 2e6 1
 write noise_resistor.raw
 
 * Conversion gain
-save v(mix_out_p) v(mix_out_n) v(mix_emf_p) v(mix_emf_n) v(xmix.gate_p) v(xmix.gate_n)
+save v(mix_out_p) v(mix_out_n) v(mix_emf_p) v(mix_emf_n) v(xmix.xdut.gate_p) v(xmix.xdut.gate_n)
 tran 50p 1.5u 0.5u 25p
 linearize
 let out  = v(mix_out_p) - v(mix_out_n)
 let emf  = v(mix_emf_p) - v(mix_emf_n)
-let gate = v(xmix.gate_p) - v(xmix.gate_n)
+let gate = v(xmix.xdut.gate_p) - v(xmix.xdut.gate_n)
 set wr_singlescale
 set wr_vecnames
 wrdata noise_gain.dat out emf gate

@@ -16,6 +16,7 @@ from mixmeas import (  # noqa: E402
     group_devices,
     if_gain_db,
     noise_figure_dsb,
+    read_core_devices,
     read_noise_run,
     read_wave,
     refer_sidebands,
@@ -31,13 +32,23 @@ THERMAL_RATIO_BAND = (0.95, 1.05)
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
+# The core's own devices join these groups by role, read from the run's
+# netlist, because an extracted core numbers its devices.
+CORE = "xdut.xcore"
+CORE_ROLES = {
+    "rf_pair":      ("rf_pair",),
+    "degeneration": ("degeneration",),
+    "tails":        ("tails", "dummies"),
+    "quad":         ("quad",),
+}
+
 # Read at the core's IF ports at both sidebands and referred to the IF output
 FRONT_END = {
     "source":         ("rrfp", "rrfn"),
     "rf_coupling":    ("xdut.xrfin.*",),
-    "rf_pair":        ("xdut.xcore.xm1.*", "xdut.xcore.xm2.*"),
-    "degeneration":   ("xdut.xcore.xrs.*",),
-    "tails":          ("xdut.xcore.xmt1.*", "xdut.xcore.xmt2.*"),
+    "rf_pair":        (),
+    "degeneration":   (),
+    "tails":          (),
     "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*"),
 }
 
@@ -48,40 +59,44 @@ BACK_END = {
     "followers":      ("xdut.xfol[pn].xmf.*",),
     "sinks":          ("xdut.xfol[pn].xms.*",),
     "back_bias":      ("xdut.xbias.xrs.*",),
-    "quad":           ("xdut.xcore.xq[1-4].*", "xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*"),
+    "quad":           ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*"),
     "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
 }
 
 # Outside the mixer's noise
-NEXT_STAGE = {"next_stage": ("rout",)}
+NEXT_STAGE = {"next_stage": ("xnext.*",)}
 RESISTOR_CHECK = {
     "kit_resistor":   ("xrln.*",),
     "ideal_resistor": ("rideal",),
     "resistor_copy":  ("xrl.*",),
 }
 ISOLATED = {
-    "mixing_path":    ("xmix.*", "rlop", "rlon", "rmrfp", "rmrfn", "rmout"),
+    "mixing_path":    ("xmix.*",),
     "resistor_check": sum(RESISTOR_CHECK.values(), ()),
 }
 
-GROUPS = {**FRONT_END, **BACK_END, **NEXT_STAGE, **ISOLATED}
-TRANSCONDUCTOR = FRONT_END["rf_pair"] + FRONT_END["tails"]
+
+def with_core(groups, roles):
+    """Groups with the core's devices added by role."""
+    return {name: patterns + tuple(f"{CORE}.{element}.*"
+                                   for role in CORE_ROLES.get(name, ()) for element in roles[role])
+            for name, patterns in groups.items()}
 
 
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
-def held_parts(run):
-    parts = group_devices(run.devices, GROUPS)
+def held_parts(run, groups):
+    parts = group_devices(run.devices, groups)
     for name in ISOLATED:
         if parts[name] > ISOLATION * run.total:
             raise MeasurementError(f"{run.path}: {name} adds {parts[name]:.3e} V^2/Hz to the held output")
     return parts
 
 
-def thermal_ratio(run):
+def thermal_ratio(run, groups):
     """Kit resistor density over that of an ideal resistor of the same value."""
-    groups = {name: patterns for name, patterns in GROUPS.items() if name != "resistor_check"}
+    groups = {name: patterns for name, patterns in groups.items() if name != "resistor_check"}
     parts = group_devices(run.devices, {**groups, **RESISTOR_CHECK})
     kit, ideal = parts.pop("kit_resistor"), parts.pop("ideal_resistor")
     rest = sum(parts.values())
@@ -93,6 +108,10 @@ def thermal_ratio(run):
 
 
 def figures(folder):
+    roles = read_core_devices(folder / "cells.spice")
+    front_end, back_end = with_core(FRONT_END, roles), with_core(BACK_END, roles)
+    groups = {**front_end, **back_end, **NEXT_STAGE, **ISOLATED}
+
     output = read_noise_run(folder / "noise_if.raw", IF_FREQUENCY)
     ports = {frequency: read_noise_run(folder / f"noise_port_{frequency / 1e6:.0f}.raw", frequency)
              for frequency in SIDEBANDS}
@@ -102,8 +121,8 @@ def figures(folder):
     check_gate(wave)
     gain_db = if_gain_db(wave)
 
-    output_parts = held_parts(output)
-    port_parts = {frequency: held_parts(run) for frequency, run in ports.items()}
+    output_parts = held_parts(output, groups)
+    port_parts = {frequency: held_parts(run, groups) for frequency, run in ports.items()}
     # The loads are noise currents from the IF ports to vdd, where the front-end
     # current enters, so their own ratio carries a port density at a sideband
     # to the output at the IF.
@@ -124,9 +143,9 @@ def figures(folder):
     values["back_end_nv_rthz"] = nanovolts(sum(back.values()))
     values["output_nv_rthz"] = nanovolts(nf.output_density)
     # Moved to 401 MHz by the quad, so it is listed apart
-    values["transconductor_flicker_2mhz_nv_rthz"] = nanovolts(flicker_density(output, TRANSCONDUCTOR))
+    values["transconductor_flicker_2mhz_nv_rthz"] = nanovolts(flicker_density(output, front_end["rf_pair"] + front_end["tails"]))
     values["next_stage_nv_rthz"] = nanovolts(output_parts["next_stage"])
-    values["resistor_noise_ratio"] = thermal_ratio(resistor)
+    values["resistor_noise_ratio"] = thermal_ratio(resistor, groups)
     values["source_alone_nf_db"] = source_alone.nf_dsb_db
     values["nf_dsb_db"] = nf.nf_dsb_db
     return values

@@ -1,5 +1,6 @@
 * oppoint: operating point of the RF pair and the replica feeds, quad at the crossing
 .include cells/mixer.spice
+.include benches/stimulus.spice
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
@@ -8,9 +9,7 @@ Vgn   gate_n lo_bias 0
 Rrfp  rf_p 0 50
 Rrfn  rf_n 0 50
 Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
-Rout  out_p out_n 10k
-Coutp out_p 0 1p
-Coutn out_n 0 1p
+Xnext out_p out_n next_stage
 Vrs   rs_top 0 1
 XRS   rs_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9
 

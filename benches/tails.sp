@@ -1,5 +1,6 @@
 * tails: each tail current against 9 x iref, quad held
 .include cells/mixer.spice
+.include benches/stimulus.spice
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
@@ -13,9 +14,7 @@ Rrfn  rf_n 0 50
 
 Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 
-Rout  out_p out_n 10k
-Coutp out_p 0 1p
-Coutn out_n 0 1p
+Xnext out_p out_n next_stage
 
 * ------------------------------------------------------------------------------
 * Bench-side copies of the load and degeneration resistors

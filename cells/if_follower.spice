@@ -12,7 +12,8 @@ XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 * P-well to deep n-well junction of the follower's well, about 12 x 8 um
 * Placed as its capacitance at 1.35 V reverse bias (pw2dn cj and cjsw, tt), not
 * as the kit diode. With the kit's pw2dn or pw2nd diode here the transient IF
-* came out staircased and moved with the time step (rs of about 1e-9 ohm).
+* came out staircased and moved with the time step (series resistance near
+* 1e-11 ohm at this area).
 CJ_dnw out vdd 36f
 
 * Sink

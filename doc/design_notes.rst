@@ -45,8 +45,11 @@ node rather than at truncation error. The cause was the p-well to deep n-well
 junction of each follower, which if_follower held as a kit junction diode.
 Both kit diodes that were tried (sky130_fd_pr__diode_pw2nd_05v5, which is in
 fact the n+ diffusion junction, and sky130_fd_pr__model__parasitic__diode_pw2dn)
-give rs as 9e-10 to 1e-9 in their model cards, and that internal node on the
-IF output spoiled the solution at every step.
+give rs as 9e-10 to 1e-9 in their model cards. That figure is per unit area, so
+at the drawn well area of about 96 um2 the series resistance comes to about
+1e-11 ohm, and that internal node on the IF output spoiled the solution at
+every step. With a copy of the pw2dn card at rs = 0 the first cut gave the
+same 4.28 dB as the capacitor (FC-5 in doc/design_review.rst).
 
 The junction is now an estimated capacitor (CJ_dnw, 36 fF) from out to vdd,
 which is its capacitance at 1.35 V reverse bias from the pw2dn parameters at
@@ -58,9 +61,9 @@ at reltol 1e-5.
 2. Tail current 5 % below nominal
 =================================
 
-The tails bench reads each tail 5.1 % low at tt (4.9 % at slow_cold, 5.6 % at
+The tails bench reads each tail 5.5 % low at tt (6.3 % at slow_cold, 4.7 % at
 fast_hot). The reference diode in bias_gen runs at Vds = Vgs while the tails
-sit at about 0.25 V, and the channel-length modulation of the 1 um fingers
+sit at 0.18 to 0.27 V, and the channel-length modulation of the 1 um fingers
 accounts for the difference. It is well inside the 15 % row, so no cascode was
 added, because a cascode would cost the headroom that the split tail saves.
 
@@ -68,16 +71,56 @@ added, because a cascode would cost the headroom that the split tail saves.
 =========================
 
 The gate-bias replicas must be fed from vdd, so bias_gen mirrors one 5 uA
-unit finger into them through three 2/1 pfet_01v8 devices. These are the only
-PMOS devices in the design. The signal path is NMOS alone.
+unit finger into them through three pfet_01v8 devices. These are the only
+PMOS devices in the design. The signal path is NMOS alone. In the first cut
+the mirrors were 2/1, and the lo_bias feed sat 3 to 36 mV from triode at
+slow_cold and at the hot crossings with resistors high (FC-3). They are now
+8/1, and the feed keeps at least 82 mV over its saturation voltage at every
+crossing of section 5.
 
 4. Noise figure above the stretch row
 =====================================
 
-The noise bench gives 21.9 dB DSB at tt against the 20 dB stretch row. At the
-output the front end contributes 30.8 nV/rtHz (RF pair 23.1, tails 15.2,
+The first cut gave 21.9 dB DSB at tt against the 20 dB stretch row. At the
+output the front end contributed 30.8 nV/rtHz (RF pair 23.1, tails 15.2,
 degeneration resistor 13.2, source 3.5) and the back end 19.5 nV/rtHz (loads
-11.3, followers 11.1, sinks 8.5, held quad 7.6). The tails come out at 0.44 of
-the RF pair's noise power, not the 0.25 of the plan's estimate. Raising the
-transconductor current or lowering the tails' gm/ID would recover the 1.9 dB
-and is left for the next revision, since the row is a stretch figure.
+11.3, followers 11.1, sinks 8.5, held quad 7.6). The tails came out at 0.44 of
+the RF pair's noise power, not the 0.25 of the plan's estimate.
+
+The fix moved current from the followers (2 x 50 uA to 2 x 45 uA) and the
+old follower share into the transconductor (2 x 80 uA to 2 x 90 uA), gave the
+RF pair 16 fingers in place of 8, and lowered D from 1.47 to 1.35. Tail and RS
+noise reach the output scaled by ((D - 1)/D) squared, so both fell. The noise
+bench now gives 19.4 dB at tt with the RF pair at 26.3, RS at 14.0 and the
+tails at 12.8 nV/rtHz of the output (schematic, `signoff sim` of the noise
+bench at tt on commit cb73ca3).
+
+5. RF pair headroom followed the poly corner
+============================================
+
+The first cut raised both replica sources with poly resistors carrying a
+fixed 5 uA, so the tail drains and lo_bias moved with the resistor corner
+(FC-4). The first fix replaced R1 alone by a triode NMOS (1/4, gate on
+rf_bias). The tail drains then held 0.18 to 0.27 V, but the RF pair margin at
+the LO crossing fell to 42.5 mV at ss, 85 C, 1.62 V with resistors low, below
+the 50 mV rf_headroom row, because lo_bias still followed R2 (1.23 V there
+against 1.37 V with resistors high). R2 is now a triode NMOS too (1/10, gate
+on lo_bias), and the margin lies between 129 and 227 mV at the three corners
+and five crossings that were run. A 1/8 device gave 79 mV at slow_cold and a
+1/14 device pushed the lo_bias feed 22 mV into triode at the hot crossings.
+These runs used the oppoint and headroom benches with `signoff sim` on
+scratch copies of the cells at each corner (schematic).
+
+6. Linearity of a wider RF pair
+===============================
+
+Widening the RF pair raises its gm/ID (14 at tt with 16 fingers, against
+11.9 with 8) and so lowers the overdrive that sets the undegenerated IIP3.
+At RS of about 420 ohm (D near 1.25) the 16-finger pair gave -8.5 dBm at
+slow_cold with 35 uA followers, against the project's target of -8 dBm. The
+followers at 45 uA gave -7.1 dBm and at 50 uA the same, so past 45 uA the
+IIP3 limit sits in the pair. RS of about 590 ohm (D of 1.35 at tt) gives -6.1 dBm at
+slow_cold, -5.4 dBm at tt and -5.1 dBm at fast_hot, while the gain stays
+above 5.6 dB at every corner and crossing run (schematic, iip3 and mix benches
+with `signoff sim` on scratch copies of the cells). The choice is recorded
+with the degeneration sweep in doc/degeneration.rst.

@@ -3,20 +3,19 @@
 # ------------------------------------------------------------------------------
 from .errors import MeasurementError, WaveFileError
 from .iip3 import IIP3_COLUMNS, Level, available_power_dbm, iip3_figures, intercepts, measure_level
+from .netlist import core_devices, read_core_devices
 from .mix import MIX_COLUMNS, check_gate, gate_mean, if_gain_db, if_purity_db, mix_figures
 from .noise import (
     NoiseFigure,
-    NoiseRun,
-    element_path,
     flicker_density,
     group_devices,
     noise_figure_dsb,
-    read_noise_run,
     refer_sidebands,
     referral_factor,
     source_density,
 )
 from .post import report
+from .rawfile import NoiseRun, element_path, read_noise_run
 from .spectrum import amplitudes, band_peak, bin_index, decibels, tone
 from .wavefile import Wave, read_wave, run_folder
 
@@ -34,6 +33,7 @@ __all__ = [
     "band_peak",
     "bin_index",
     "check_gate",
+    "core_devices",
     "decibels",
     "element_path",
     "flicker_density",
@@ -46,6 +46,7 @@ __all__ = [
     "measure_level",
     "mix_figures",
     "noise_figure_dsb",
+    "read_core_devices",
     "read_noise_run",
     "read_wave",
     "refer_sidebands",

@@ -40,10 +40,19 @@ class Device:
 # ------------------------------------------------------------------------------
 # Geometry is per finger (um). Vsb and extra Vds values are in volts.
 DEVICES = (
-    Device("nfet_01v8", w=0.75, l=0.15, vsb=(0.0, 0.25, 0.45), extra_vds=(),           use="RF pair and quad"),
-    Device("nfet_01v8", w=3.0,  l=1.0,  vsb=(0.0,),            extra_vds=(0.15, 0.25), use="tail, sink and reference"),
+    Device("nfet_01v8", w=0.75, l=0.15, vsb=(0.0, 0.25, 0.45), extra_vds=(),           use="RF pair, quad and gate replicas"),
+    Device("nfet_01v8", w=6.0,  l=1.0,  vsb=(0.0,),            extra_vds=(0.15, 0.25), use="tail, sink and reference"),
     Device("nfet_01v8", w=5.0,  l=0.5,  vsb=(0.0,),            extra_vds=(),           use="deep-n-well follower"),
-    Device("pfet_01v8", w=2.0,  l=1.0,  vsb=(0.0,),            extra_vds=(),           use="bias feed mirror"),
+    Device("pfet_01v8", w=8.0,  l=1.0,  vsb=(0.0,),            extra_vds=(),           use="replica feed mirror"),
+)
+
+# Replica drops, left out of the tables. They run in triode with a gate-bias
+# line on the gate, so their drop at 5 uA sets their length and gm/ID says
+# nothing about it. lo_bias, on the 1/10 device's gate, also lies above the
+# 1.2 V end of the Vgs sweep at tt.
+TRIODE = (
+    ("nfet_01v8", 1.0, 4.0),
+    ("nfet_01v8", 1.0, 10.0),
 )
 
 # section: temperature (C)

@@ -27,6 +27,7 @@ def instance_sizes(path, name):
     ("tails.sp", "XRS",  "mixer_core",  "XRS"),
     ("noise.sp", "XRL",  "mixer_loads", "XRLp"),
     ("noise.sp", "XRLN", "mixer_loads", "XRLp"),
+    ("headroom.sp", "XMC", "mixer_core", "XM1"),
 ])
 def test_copy_matches_cell(deck, bench_name, cell, cell_name):
     bench = instance_sizes(ROOT / "benches" / deck, bench_name)

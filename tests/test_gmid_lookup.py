@@ -2,13 +2,15 @@
 # test_gmid_lookup.py: gm/ID table reader and sweep parser
 # ------------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
 
 import gmid      # noqa: E402
 import lookup    # noqa: E402
@@ -221,3 +223,37 @@ def test_library_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(gmid.GmidError, match="PDK_ROOT"):
         gmid.library_path()
+
+
+# ------------------------------------------------------------------------------
+# Devices against the cells
+# ------------------------------------------------------------------------------
+def cell_fingers(folder=ROOT / "cells"):
+    """Model, finger width and length of every MOSFET in the cells, with continuation lines joined."""
+    fingers = set()
+    for path in sorted(folder.glob("*.spice")):
+        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+            model = re.search(r"\bsky130_fd_pr__([np]fet_\w+)", line)
+            if line.startswith("*") or model is None:
+                continue
+            sizes = {key: float(value) for key, value in re.findall(r"\b(w|l|nf)=([0-9.]+)", line)}
+            fingers.add((model.group(1), sizes["w"] / sizes.get("nf", 1.0), sizes["l"]))
+    return fingers
+
+
+def test_tables_hold_every_finger_of_the_cells():
+    tabulated = {(device.model, device.w, device.l) for device in gmid.DEVICES}
+    assert len(tabulated) == len(gmid.DEVICES)
+    assert not tabulated & set(gmid.TRIODE)
+    assert cell_fingers() == tabulated | set(gmid.TRIODE)
+
+
+def test_finger_reader_splits_fingers(tmp_path):
+    (tmp_path / "pair.spice").write_text(
+        "* pair of 0.75/0.15 fingers\n"
+        "XM1 d g s b sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16\n"
+        "+ ad=1 as=1 pd=1 ps=1\n"
+        "XMP d g s b sky130_fd_pr__pfet_01v8\n+ w=8 l=1\n"
+        "XR a b 0 sky130_fd_pr__res_high_po w=1.41 l=24.7\n"
+    )
+    assert cell_fingers(tmp_path) == {("nfet_01v8", 0.75, 0.15), ("pfet_01v8", 8.0, 1.0)}

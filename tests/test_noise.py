@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_noise.py: noise figure, front-end referral and noise file reader
+# test_noise.py: noise figure, front-end referral and device grouping
 # ------------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import pytest
 
 from conftest import cosines, figures_of, grid, write_columns
 from mixmeas import (
     MeasurementError,
-    element_path,
     flicker_density,
     group_devices,
     noise_figure_dsb,
@@ -17,59 +17,11 @@ from mixmeas import (
     referral_factor,
     source_density,
 )
+from test_rawfile import good_vectors, mos, plain, poly, write_raw
+
+ROOT = Path(__file__).resolve().parents[1]
 
 KT0_100 = 4 * 1.380649e-23 * 290.0 * 100.0     # V^2/Hz
-
-
-# ------------------------------------------------------------------------------
-# Synthetic ngspice noise files
-# ------------------------------------------------------------------------------
-def raw_text(frequency, vectors, kind="voltage^2-density", points=1):
-    """An ASCII raw file laid out as ngspice writes a one-point noise run."""
-    names = ["frequency", "inoise_spectrum", *vectors, "onoise_spectrum"]
-    total = sum(value for name, value in vectors.items() if _is_total(name, vectors))
-    values = [frequency, 1e-18, *vectors.values(), total]
-    lines = [
-        "Title: * noise",
-        "Date: Thu Jan  1 00:00:00  2026",
-        "Command: ngspice-45",
-        "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else kind}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    lines.append(f" 0\t{values[0]:.15e}")
-    lines += [f"\t{value:.15e}" if isinstance(value, float) else f"\t{value}" for value in values[1:]]
-    return "\n".join(lines) + "\n"
-
-
-def _is_total(name, vectors):
-    return not any(name[:index] in vectors and name[index] in "._" for index in range(7, len(name)))
-
-
-def mos(path, thermal, flicker):
-    """Vectors of one kit MOSFET: its total and two generators."""
-    name = f"onoise.m.{path}.msky130_fd_pr__nfet_01v8"
-    return {name: thermal + flicker, f"{name}.1overf": flicker, f"{name}.id": thermal}
-
-
-def poly(path, thermal):
-    """Vectors of one kit resistor body."""
-    name = f"onoise_r.{path}.rbody"
-    return {name: thermal, f"{name}_1overf": 0.0, f"{name}_thermal": thermal}
-
-
-def plain(name, thermal):
-    """Vectors of a top-level resistor."""
-    return {f"onoise_{name}": thermal, f"onoise_{name}_1overf": 0.0, f"onoise_{name}_thermal": thermal}
-
-
-def write_raw(path, frequency, vectors, **options):
-    path.write_text(raw_text(frequency, vectors, **options))
-    return path
 
 
 # ------------------------------------------------------------------------------
@@ -233,40 +185,8 @@ def test_garbled_device_density_is_refused():
 
 
 # ------------------------------------------------------------------------------
-# Noise files
+# Flicker
 # ------------------------------------------------------------------------------
-def good_vectors():
-    return {
-        **mos("xdut.xcore.xm1", 1e-16, 7e-15),
-        **poly("xdut.xload.xrlp", 6e-17),
-        **plain("rrfp", 1.4e-18),
-    }
-
-
-def test_element_paths():
-    assert element_path("onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8") == \
-        "xdut.xcore.xm1.msky130_fd_pr__nfet_01v8"
-    assert element_path("onoise_r.xdut.xload.xrlp.rbody") == "xdut.xload.xrlp.rbody"
-    assert element_path("onoise_d.xdut.xfolp.xdw.dsky130_fd_pr__diode_pw2nd_05v5") == \
-        "xdut.xfolp.xdw.dsky130_fd_pr__diode_pw2nd_05v5"
-    assert element_path("onoise_rout") == "rout"
-
-
-def test_reads_devices_and_generators(tmp_path):
-    run = read_noise_run(write_raw(tmp_path / "if.raw", 2e6, good_vectors()), 2e6)
-
-    assert run.frequency == 2e6
-    assert run.total == pytest.approx(1e-16 + 7e-15 + 6e-17 + 1.4e-18, rel=1e-12, abs=0)
-    assert run.devices == pytest.approx({
-        "xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": 7.1e-15,
-        "xdut.xload.xrlp.rbody":                   6e-17,
-        "rrfp":                                    1.4e-18,
-    }, rel=1e-12, abs=0)
-    assert run.generators["xdut.xcore.xm1.msky130_fd_pr__nfet_01v8"] == pytest.approx(
-        {"1overf": 7e-15, "id": 1e-16}, rel=1e-12, abs=0)
-    assert run.generators["rrfp"] == pytest.approx({"1overf": 0.0, "thermal": 1.4e-18}, rel=1e-12, abs=0)
-
-
 def test_flicker_of_chosen_devices(tmp_path):
     vectors = {**good_vectors(), **mos("xdut.xcore.xmt1", 3e-17, 2e-16)}
     run = read_noise_run(write_raw(tmp_path / "if.raw", 2e6, vectors), 2e6)
@@ -278,73 +198,6 @@ def test_flicker_of_chosen_devices(tmp_path):
     run = read_noise_run(write_raw(tmp_path / "diode.raw", 2e6, {**vectors, **diode}), 2e6)
     with pytest.raises(MeasurementError, match="no flicker generator for xdut.xfolp.xdw"):
         flicker_density(run, ("xdut.xfolp.*",))
-
-
-def test_wrong_frequency_is_refused(tmp_path):
-    path = write_raw(tmp_path / "port.raw", 399e6, good_vectors())
-    with pytest.raises(MeasurementError, match="399 MHz, not 403 MHz"):
-        read_noise_run(path, 403e6)
-
-
-def test_missing_file_is_refused(tmp_path):
-    with pytest.raises(MeasurementError, match="file not found"):
-        read_noise_run(tmp_path / "none.raw", 2e6)
-
-
-def test_root_densities_are_refused(tmp_path):
-    path = write_raw(tmp_path / "if.raw", 2e6, good_vectors(), kind="voltage-density")
-    with pytest.raises(MeasurementError, match="set sqrnoise"):
-        read_noise_run(path, 2e6)
-
-
-def test_sweep_is_refused(tmp_path):
-    path = write_raw(tmp_path / "if.raw", 2e6, good_vectors(), points=2)
-    with pytest.raises(MeasurementError, match="2 points"):
-        read_noise_run(path, 2e6)
-
-
-def test_run_without_device_vectors_is_refused(tmp_path):
-    path = write_raw(tmp_path / "if.raw", 2e6, {})
-    with pytest.raises(MeasurementError, match="points-per-summary"):
-        read_noise_run(path, 2e6)
-
-
-@pytest.mark.parametrize("value, message", [("abc", "non-numeric"), ("-1.0e-18", "not finite and non-negative"),
-                                            ("nan", "not finite and non-negative")])
-def test_garbled_value_is_refused(tmp_path, value, message):
-    marker = 1.234567e-19
-    vectors = {**good_vectors(), **plain("rrfn", marker)}
-    vectors["onoise_rrfn_thermal"] = 0.0
-    vectors["onoise_rrfn_1overf"] = marker
-    text = raw_text(2e6, vectors)
-    assert text.count(f"{marker:.15e}") == 2
-    path = tmp_path / "if.raw"
-    path.write_text(text.replace(f"{marker:.15e}", value, 1))
-    with pytest.raises(MeasurementError, match=message):
-        read_noise_run(path, 2e6)
-
-
-def test_totals_that_miss_the_spectrum_are_refused(tmp_path):
-    path = write_raw(tmp_path / "if.raw", 2e6, good_vectors())
-    text = path.read_text().splitlines()
-    text[-1] = f"\t{2e-14:.15e}"
-    path.write_text("\n".join(text) + "\n")
-    with pytest.raises(MeasurementError, match="device densities add to"):
-        read_noise_run(path, 2e6)
-
-
-def test_generators_that_miss_their_device_are_refused(tmp_path):
-    vectors = good_vectors()
-    vectors["onoise_r.xdut.xload.xrlp.rbody_thermal"] = 3e-17
-    with pytest.raises(MeasurementError, match="generators of xdut.xload.xrlp.rbody"):
-        read_noise_run(write_raw(tmp_path / "if.raw", 2e6, vectors), 2e6)
-
-
-def test_truncated_file_is_refused(tmp_path):
-    path = write_raw(tmp_path / "if.raw", 2e6, good_vectors())
-    path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
-    with pytest.raises(MeasurementError, match="values for"):
-        read_noise_run(path, 2e6)
 
 
 # ------------------------------------------------------------------------------
@@ -373,7 +226,7 @@ def held_vectors(front, loads, back, flicker=0.0):
         **poly("xdut.xbias.xrs", 1e-40),
         **mos("xdut.xcore.xq1", back["quad"], 0.0),
         **mos("xdut.xbias.xmr", 1e-40, 0.0),
-        **plain("rout", 5e-18),
+        **plain("xnext.rdiff", 5e-18),
         **mos("xmix.xpath.xcore.xm1", 0.0, 0.0),
         **poly("xrln", 0.0),
         **poly("xrl", 0.0),
@@ -400,6 +253,7 @@ def write_run(folder, extra=None, drop=None, kit=1e-16):
     for side, vectors in ports.items():
         write_raw(folder / f"noise_port_{side}.raw", side * 1e6, vectors)
     write_raw(folder / "noise_resistor.raw", 2e6, isolated_vectors(kit))
+    (folder / "cells.spice").write_text((ROOT / "cells" / "mixer_core.spice").read_text())
 
     time = grid()
     write_columns(folder / "noise_gain.dat", time, {
@@ -476,6 +330,27 @@ def test_post_fails_when_the_mixing_path_leaks_into_the_held_output(tmp_path, ru
     result = run_post("noise_post.py", write_run(tmp_path, extra=mos("xmix.xpath.xcore.xm2", 1e-18, 0.0)))
     assert result.returncode == 1
     assert "mixing_path adds" in result.stderr
+
+
+def test_post_fails_without_the_core_netlist(tmp_path, run_post):
+    folder = write_run(tmp_path)
+    (folder / "cells.spice").unlink()
+    result = run_post("noise_post.py", folder)
+    assert result.returncode != 0
+    assert "cells.spice" in result.stderr
+
+
+def test_post_groups_an_extracted_core_by_role(tmp_path, run_post):
+    folder = write_run(tmp_path, extra=mos("xdut.xcore.x7", 1e-18, 0.0))
+    netlist = (folder / "cells.spice").read_text()
+    (folder / "cells.spice").write_text(netlist.replace(".ends mixer_core", "X7 drain_p rf_p src_p vss "
+                                                        "sky130_fd_pr__nfet_01v8 w=0.75 l=0.15\n.ends mixer_core"))
+    result = run_post("noise_post.py", folder)
+    assert result.returncode == 0, result.stderr
+
+    (tmp_path / "clean").mkdir()
+    clean = run_post("noise_post.py", write_run(tmp_path / "clean"))
+    assert figures_of(result.stdout)["rf_pair_nv_rthz"] > figures_of(clean.stdout)["rf_pair_nv_rthz"]
 
 
 def test_post_fails_without_a_sideband(tmp_path, run_post):

@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------
+* stimulus.spice  LO, RF sources and next stage of the benches
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* LO drive
+* ------------------------------------------------------------------------------
+* The LO starts at its mean, so the coupling capacitors start at lo_bias
+.subckt lo_drive lo_p lo_n freq=401e6 edge=150p swing=0.4
+Vp    src_p 0 PWL(0 0 {edge/2} {swing} {0.5/freq-edge/2} {swing} {0.5/freq+edge/2} {-swing}
++                 {1/freq-edge/2} {-swing} {1/freq} 0) r=0
+Vn    src_n 0 PWL(0 0 {edge/2} {-swing} {0.5/freq-edge/2} {-swing} {0.5/freq+edge/2} {swing}
++                 {1/freq-edge/2} {swing} {1/freq} 0) r=0
+Rp    src_p lo_p 50
+Rn    src_n lo_n 50
+.ends lo_drive
+
+* ------------------------------------------------------------------------------
+* RF sources
+* ------------------------------------------------------------------------------
+* amplitude is the EMF of one side, half the differential EMF. The default,
+* 8.94 mV differential, is -40 dBm available from 100 ohm.
+.subckt rf_source emf_p emf_n rf_p rf_n amplitude=4.472m freq=403e6
+Vp    emf_p 0 SIN(0 {amplitude} {freq})
+Vn    emf_n 0 SIN(0 {-amplitude} {freq})
+Rp    emf_p rf_p 50
+Rn    emf_n rf_n 50
+.ends rf_source
+
+* Two equal tones in series on each side, -30 dBm a tone by default
+.subckt rf_two_tone emf_p emf_n rf_p rf_n amplitude=14.142m freq1=403e6 freq2=404e6
+V1p   emf_p mid_p SIN(0 {amplitude} {freq1})
+V2p   mid_p 0     SIN(0 {amplitude} {freq2})
+V1n   emf_n mid_n SIN(0 {-amplitude} {freq1})
+V2n   mid_n 0     SIN(0 {-amplitude} {freq2})
+Rp    emf_p rf_p 50
+Rn    emf_n rf_n 50
+.ends rf_two_tone
+
+* ------------------------------------------------------------------------------
+* Next stage
+* ------------------------------------------------------------------------------
+.subckt next_stage out_p out_n
+Rdiff out_p out_n 10k
+Cp    out_p 0 1p
+Cn    out_n 0 1p
+.ends next_stage

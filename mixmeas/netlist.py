@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# netlist.py: device roles of the mixer core from its netlist
+# ------------------------------------------------------------------------------
+import re
+
+from .errors import MeasurementError
+from .wavefile import read_lines
+
+CORE_CELL = "mixer_core"
+
+# MOS roles by gate net
+GATE_ROLES = {
+    "rf_p":      "rf_pair",
+    "rf_n":      "rf_pair",
+    "tail_bias": "tails",
+    "lo_p":      "quad",
+    "lo_n":      "quad",
+}
+DEGENERATION_ENDS = {"src_p", "src_n"}
+GROUND = "vss"
+ROLES = ("rf_pair", "degeneration", "tails", "quad", "dummies")
+
+
+def subcircuit_lines(text, name=CORE_CELL):
+    """Element lines of one subcircuit, continuations joined and comments dropped."""
+    joined = re.sub(r"\n\+", " ", text)
+    lines, inside, found = [], False, False
+    for line in joined.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            lines.append(line.lower())
+    if not found:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def device_role(fields):
+    """Role of one kit device instance, or None for a parasitic capacitor."""
+    element = fields[0]
+    if element.startswith("c"):
+        return None
+    model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+    if element.startswith("x") and "fet_" in model:
+        drain, gate, source, body = fields[1:5]
+        if {drain, gate, source, body} == {GROUND}:
+            return "dummies"
+        if gate in GATE_ROLES:
+            return GATE_ROLES[gate]
+        raise MeasurementError(f"{element}: gate on {gate}, which no core device role uses")
+    if element.startswith("x") and "__res_" in model:
+        if set(fields[1:3]) == DEGENERATION_ENDS:
+            return "degeneration"
+        raise MeasurementError(f"{element}: resistor between {fields[1]} and {fields[2]}, not the source nets")
+    raise MeasurementError(f"{element}: no core device role for '{' '.join(fields)}'")
+
+
+def core_devices(text, name=CORE_CELL):
+    """Element names of the core's devices by role: schematic or extracted netlist alike."""
+    roles = {role: [] for role in ROLES}
+    for line in subcircuit_lines(text, name):
+        fields = line.split()
+        role = device_role(fields)
+        if role:
+            roles[role].append(fields[0])
+    missing = [role for role in ROLES if role != "dummies" and not roles[role]]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} device in {name}")
+    return roles
+
+
+def read_core_devices(path, name=CORE_CELL):
+    """core_devices of a netlist file."""
+    return core_devices("\n".join(read_lines(path, MeasurementError)), name)
