@@ -2,6 +2,7 @@
 # Makefile: build, test and sign off the 403 MHz mixer
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/mixer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
@@ -10,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots test check mix signoff clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings clean
 
 all: gmid
 
@@ -34,23 +35,48 @@ plots: gmid
 	$(PYTHON) sizing/plot_gmid.py --tables $(BUILD)/gmid --out doc/gmid.png
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# the drawn core, from its gdstk script and Magic's device generators
+layout: $(STAMP)
+	$(PYTHON) layout/mixer_core.py
+
+# committed picture of the drawn core
+plot-layout: layout
+	$(PYTHON) layout/plot_core.py --gds $(BUILD)/gds/mixer_core.gds --out doc/mixer_core.png
+
+# ------------------------------------------------------------------------------
+# Sweeps too long for CI, recorded in doc/
+# ------------------------------------------------------------------------------
+# gain, IIP3 and noise figure against D (schematic): doc/degeneration.rst and .png
+sweep-degeneration: $(STAMP)
+	$(PYTHON) -m sweeps.degeneration
+
+# shortest benches at the crossings (extracted core): doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m sweeps.crossings
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # whole build, tests and sign-off, as CI runs them
-check: gmid test signoff
+check: gmid test layout signoff
 
 # one bench at one corner while designing
-mix: $(STAMP)
+mix: layout
 	signoff sim $(CONFIG) mix --corner tt --out $(BUILD)/mix_tt
 
-# the open items first, since signoff prints only the rows among them
-signoff: $(STAMP)
+# the open items first, since signoff prints only the rows among them; then
+# every configuration in signoff/, whole
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

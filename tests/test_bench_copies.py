@@ -28,6 +28,9 @@ def instance_sizes(path, name):
     ("noise.sp", "XRL",  "mixer_loads", "XRLp"),
     ("noise.sp", "XRLN", "mixer_loads", "XRLp"),
     ("headroom.sp", "XMC", "mixer_core", "XM1"),
+    ("core.sp", "XRLp", "mixer_loads", "XRLp"),
+    ("core.sp", "XRLn", "mixer_loads", "XRLn"),
+    ("core.sp", "XMR", "bias_gen", "XMR"),
 ])
 def test_copy_matches_cell(deck, bench_name, cell, cell_name):
     bench = instance_sizes(ROOT / "benches" / deck, bench_name)

@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_sweeps.py: signoff output parsing and sweep arithmetic
+# ------------------------------------------------------------------------------
+import pytest
+
+from sweeps import crossings, degeneration
+from sweeps.runs import Outcome, Unreadable, netlist_of, parse_figures, read_outcome, rst_table
+
+MIX_OUTPUT = """\
+mix tt: if_gain_db=7.2468, if_purity_db=90.725, gate_mean_mv=-0.0056102
+row function_tt, met on the schematic: 7.24684 dB (at least 2) at tt
+row function, met on the schematic: 90.7247 dB (at least 30) at tt
+row conversion_gain, met on the schematic: 7.24684 dB (at least 2) at tt
+Not a sign-off. Schematic of lo_coupling, bias_gen, rf_coupling, mixer_core, mixer_loads and 1 more; runs in x/spec
+"""
+
+MISSED_OUTPUT = """\
+headroom tt: rf_sat_margin_mv=12.5..174.54
+row rf_headroom, missed on the schematic: 12.5 mV (at least 50) at tt; 2 values from 12.5 to 174.54, 1 outside
+Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_core, mixer_loads, if_follower; runs in x/spec
+"""
+
+FAILED_OUTPUT = """\
+bad tt: ngspice: Error: RHS "v(nonexistent)" invalid, Error: &x: no such variable. and 1 more; see x/run.log
+Not a sign-off. Configured netlists; runs in x/spec
+"""
+
+
+# ------------------------------------------------------------------------------
+# Figure lines
+# ------------------------------------------------------------------------------
+def test_known_line():
+    figures = parse_figures("if_gain_db=7.2468, if_purity_db=90.725, gate_mean_mv=-0.0056102")
+    assert figures == {"if_gain_db": (7.2468, 7.2468), "if_purity_db": (90.725, 90.725),
+                       "gate_mean_mv": (-0.0056102, -0.0056102)}
+
+
+def test_range_and_exponent():
+    figures = parse_figures("rf_sat_margin_mv=12.5..174.54, tail_error_pct=-6.3434..-5.4908, idd_ua=2.77e+02")
+    assert figures["rf_sat_margin_mv"] == (12.5, 174.54)
+    assert figures["tail_error_pct"] == (-6.3434, -5.4908)
+    assert figures["idd_ua"] == (277.0, 277.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "if_gain_db=",
+    "if_gain_db=nan",
+    "if_gain_db=inf",
+    "if_gain_db=7.2, and more",
+    "if_gain_db=7.2,if_purity_db=90",
+    "if_gain_db=7.2, if_gain_db=7.3",
+    "no line 'name = number' was printed",
+])
+def test_garbled_line_raises(text):
+    with pytest.raises(Unreadable):
+        parse_figures(text)
+
+
+# ------------------------------------------------------------------------------
+# Whole runs
+# ------------------------------------------------------------------------------
+def test_known_run():
+    outcome = read_outcome(MIX_OUTPUT, "mix", "tt", 0)
+    assert not outcome.failed
+    assert outcome.least("if_gain_db") == 7.2468
+    assert outcome.missed == []
+    assert outcome.netlist == "schematic"
+
+
+def test_missed_row_keeps_figures():
+    outcome = read_outcome(MISSED_OUTPUT, "headroom", "tt", 1)
+    assert not outcome.failed
+    assert outcome.missed == ["rf_headroom"]
+    assert (outcome.least("rf_sat_margin_mv"), outcome.greatest("rf_sat_margin_mv")) == (12.5, 174.54)
+
+
+def test_failed_run_has_reason_and_no_figure():
+    outcome = read_outcome(FAILED_OUTPUT, "bad", "tt", 1)
+    assert outcome.failed
+    assert "ngspice: Error" in outcome.failure
+    assert outcome.figures == {}
+    with pytest.raises(Unreadable):
+        outcome.least("x_mv")
+
+
+@pytest.mark.parametrize("output, bench, status", [
+    ("empty tt: no line 'name = number' was printed\n", "empty", 0),
+    ("SIGNOFF ERROR: there is no corner nocorner; there are tt, slow_cold, fast_hot\n", "tails", 2),
+    ("", "mix", 0),
+    (MIX_OUTPUT, "mix", 1),
+    (MIX_OUTPUT, "mix", -9),
+    (MIX_OUTPUT, "tails", 0),
+])
+def test_run_without_figures_fails(output, bench, status):
+    outcome = read_outcome(output, bench, "tt", status)
+    assert outcome.failed
+    assert outcome.failure
+    assert outcome.figures == {}
+
+
+def test_missing_figure_raises():
+    outcome = read_outcome(MIX_OUTPUT, "mix", "tt", 0)
+    with pytest.raises(Unreadable):
+        outcome.least("iip3_dbm")
+
+
+@pytest.mark.parametrize("line, netlist", [
+    ("Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_core, mixer_loads, if_follower; runs in x", "schematic"),
+    ("Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_loads, if_follower; runs in x", "extracted core"),
+    ("Not a sign-off. Schematic of lo_coupling, bias_gen, rf_coupling, mixer_loads, if_follower and 1 more; runs in x",
+     None),
+    ("Not a sign-off. Configured netlists; runs in x", "extracted core"),
+    ("mix tt: if_gain_db=7.2", None),
+])
+def test_netlist_said(line, netlist):
+    assert netlist_of(line) == netlist
+
+
+def test_table_refuses_empty_cell():
+    assert rst_table(["Corner", "Gain"], [["tt", "7.25"]]).splitlines()[1].split() == ["Corner", "Gain"]
+    with pytest.raises(ValueError):
+        rst_table(["Corner", "Gain"], [["tt", ""]])
+
+
+# ------------------------------------------------------------------------------
+# Crossing marks
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("bench, name, value, missed, flag", [
+    ("mix", "if_gain_db", 7.25, [], ""),
+    ("mix", "if_gain_db", 2.9, [], "close"),
+    ("mix", "if_gain_db", 1.5, ["conversion_gain", "function_tt"], "miss"),
+    ("headroom", "rf_sat_margin_mv", 71.0, [], ""),
+    ("headroom", "rf_sat_margin_mv", 65.0, [], "close"),
+    ("headroom", "rf_sat_margin_mv", 42.5, ["rf_headroom"], "miss"),
+    ("tails", "tail_error_pct", -16.0, ["tail_current"], "miss"),
+    ("tails", "tail_error_pct", -14.5, [], ""),
+])
+def test_crossing_mark(bench, name, value, missed, flag):
+    outcome = Outcome(bench, "ss_hot_low", figures={name: (value, value)}, missed=missed)
+    assert crossings.mark(outcome, name, crossings.rows_by_figure()) == flag
+
+
+def test_failed_crossing_is_not_a_number():
+    outcome = Outcome("mix", "ss_hot_low", failure="ngspice: Error")
+    assert crossings.shown(outcome, "if_gain_db", crossings.rows_by_figure()) == "failed"
+
+
+# ------------------------------------------------------------------------------
+# Degeneration copies and points
+# ------------------------------------------------------------------------------
+def test_length_changed_once(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\nXRS   rs_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9\n"
+                    "XRS2  a 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9\n")
+    degeneration.set_length(deck, "2.85", "3.9", 6.2)
+    assert deck.read_text().splitlines()[1].endswith("w=2.85 l=6.2")
+    assert deck.read_text().splitlines()[2].endswith("w=2.85 l=3.9")
+
+
+@pytest.mark.parametrize("text", [
+    "* deck\n",
+    "* deck\nXRS a 0 0 sky130_fd_pr__res_high_po w=0.35 l=3.9\n",
+    "* deck\nXRS a 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9\nXRS b 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9\n",
+])
+def test_length_change_needs_one_match(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(SystemExit):
+        degeneration.set_length(deck, "2.85", "3.9", 6.2)
+
+
+def point_results(gain_fast_hot):
+    results = {}
+    for corner, gain, intercept in [("tt", 7.2, -4.0), ("slow_cold", 6.1, -3.5), ("fast_hot", gain_fast_hot, -4.6)]:
+        results[(3.9, "mix", corner)] = Outcome("mix", corner, figures={"if_gain_db": (gain, gain)})
+        results[(3.9, "iip3", corner)] = Outcome("iip3", corner, figures={"iip3_dbm": (intercept, intercept)})
+    results[(3.9, "noise", "tt")] = Outcome("noise", "tt", figures={"nf_dsb_db": (18.5, 18.5)})
+    results[(3.9, "oppoint", "tt")] = Outcome("oppoint", "tt", figures={"degeneration": (1.35, 1.35)})
+    return results
+
+
+def test_point_worst_corner():
+    point = degeneration.summary(point_results(5.1), 3.9)
+    assert (point["gain"], point["gain_corner"]) == (5.1, "fast_hot")
+    assert (point["iip3"], point["iip3_corner"]) == (-4.6, "fast_hot")
+    assert point["meets"]
+    assert not degeneration.summary(point_results(3.9), 3.9)["meets"]
+
+
+def test_point_with_failed_run_is_not_judged():
+    results = point_results(5.1)
+    results[(3.9, "mix", "fast_hot")] = Outcome("mix", "fast_hot", failure="ngspice: Error")
+    point = degeneration.summary(results, 3.9)
+    assert not point["complete"]
+    assert not point["meets"]
+    assert "gain" not in point
