@@ -18,7 +18,8 @@ XCS   sink_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * Replica feed
 * One unit finger sinks 5 uA from a PMOS diode, mirrored 1:1 into each replica.
 * The 8/1 mirrors saturate near 0.13 V, so the lo_bias feed stays out of triode
-* at 1.62 V with lo_bias at its highest.
+* at 1.62 V with lo_bias at its highest: 374 mV over Vdsat at tt, 82 mV at the
+* worst crossing (ss, 85 C, 1.62 V; doc/crossings.rst).
 XMF   feed tail_bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1
 +     ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP0  feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
@@ -31,7 +32,8 @@ XMP2  lo_bias feed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 * RF gate replica
 * One RF-pair finger at 5 uA on a long NMOS in triode. Its gate on rf_bias makes
 * the drop track the tails' saturation voltage rather than the poly corner,
-* so the tail drains sit 0.18 to 0.27 V over the corners.
+* so the tail drains sit 0.16 to 0.27 V over the corners and crossings
+* (oppoint bench, doc/crossings.rst).
 XMRF  rf_bias rf_bias rf_src vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1
 +     ad=0.22 as=0.22 pd=2.08 ps=2.08
 XMR1  rf_src rf_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1

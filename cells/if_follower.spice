@@ -19,6 +19,8 @@ CJ_dnw out vdd 36f
 * Sink
 * 9 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails. 45 uA
 * carries the two-tone IF at -24 dBm into 5 kohm and 1 pF with room to spare.
+* The sink sits 557 mV over Vdsat at tt and 282 mV at the lowest crossing
+* (ss, 85 C, 1.62 V, resistors high; oppoint bench, doc/crossings.rst).
 XMS  out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=9
 +    ad=8.70 as=8.70 pd=62.90 ps=62.90
 

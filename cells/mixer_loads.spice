@@ -4,8 +4,9 @@
 .subckt mixer_loads vdd if_p if_n vss
 
 * Loads
-* 6 kohm at 1.41 um width: 80 uA drops 0.48 V at tt, and the width keeps the
-* body mismatch near 0.5 % a resistor.
+* 6 kohm at 1.41 um width: each side's tail current (about 85 uA) puts the IF
+* at 1.295 V at tt, 1.018 V at the lowest crossing (oppoint bench,
+* doc/crossings.rst), and the width keeps the body mismatch near 0.5 % a resistor.
 XRLp vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
 XRLn vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
 

@@ -76,7 +76,7 @@ PMOS devices in the design. The signal path is NMOS alone. In the first cut
 the mirrors were 2/1, and the lo_bias feed sat 3 to 36 mV from triode at
 slow_cold and at the hot crossings with resistors high (FC-3). They are now
 8/1, and the feed keeps at least 82 mV over its saturation voltage at every
-crossing of section 5.
+crossing in doc/crossings.rst.
 
 4. Noise figure above the stretch row
 =====================================
@@ -124,3 +124,31 @@ slow_cold, -5.4 dBm at tt and -5.1 dBm at fast_hot, while the gain stays
 above 5.6 dB at every corner and crossing run (schematic, iip3 and mix benches
 with `signoff sim` on scratch copies of the cells). The choice is recorded
 with the degeneration sweep in doc/degeneration.rst.
+
+7. Probes that the extracted core does not have
+===============================================
+
+The headroom bench read the RF pair's saturation voltage with @m probes of
+XM1 and XM2 inside mixer_core. The extracted core holds each finger as its own
+device (X0, X1 and so on), so those probes name nothing once the drawn core
+is simulated. The bench now reads the drain, gate and source voltages of each
+RF device at its operating point and sets them on a bench-side copy of XM1
+(XMC, kept equal to the cell by tests/test_bench_copies.py), whose Vdsat it
+reads in a second operating point. On the schematic both ways give 174.5 mV
+at tt (`signoff sim` of the headroom bench at tt, commit cb73ca3 cells). The
+oppoint bench still reads device probes, so `make crossings` runs it with
+``--schematic``.
+
+8. A schematic fault that the extracted core did not see
+========================================================
+
+The planted tail slip (tests/faults/tail_slip.patch) edited XMT2 in
+cells/mixer_core.spice. Once signoff/mixer.toml gave mixer_core its layout
+key, every bench simulated the extraction of the drawn core, and a patch of
+the schematic alone would have left the simulated tails untouched. This was
+found by reading, before the fault was run against the drawn core. The patch
+now also turns the two B fingers of the outermost tail group on each side of
+layout/mixer_core.py into dummies, and the fault rebuilds the layout before
+its runs. On a patched copy the tails bench at tt reads -26.3 % on the slipped
+tail against -5.5 % on the other (`signoff sim` of the tails bench at tt,
+extracted core, commit 4e48800 with the patch applied).

@@ -34,16 +34,19 @@ TABLES = {
 # Corners
 # ------------------------------------------------------------------------------
 def corners():
-    """Locked corners first, then the crossings that this configuration adds."""
+    """Included corners (locked, or the project's own) first, then this file's crossings."""
     settings = tomllib.loads((ROOT / CONFIG).read_text())
-    locked, pending = [], [settings.get("include", [])]
+    included, pending = [], [settings.get("include", [])]
     while pending:
         include = pending.pop()
         for path in [include] if isinstance(include, str) else include:
-            included = tomllib.loads((ROOT / path).read_text())
-            locked += included.get("corner", [])
-            pending.append(included.get("include", []))
-    return locked, settings.get("corner", [])
+            loaded = tomllib.loads((ROOT / path).read_text())
+            kind = "locked" if path.endswith(".limits.toml") else "project"
+            included += [dict(corner, kind=kind) for corner in loaded.get("corner", [])]
+            pending.append(loaded.get("include", []))
+    order = {"locked": 0, "project": 1}
+    included.sort(key=lambda corner: order[corner["kind"]])
+    return included, [dict(corner, kind="crossing") for corner in settings.get("corner", [])]
 
 
 def passives(corner):
@@ -118,18 +121,18 @@ def worst(results, names, bench, name):
     return min(found) if found else None
 
 
-def write_record(results, locked, crossing, commit):
+def write_record(results, included, crossing, commit):
     rows = rows_by_figure()
     tables = columns(results)
-    names = [corner["name"] for corner in locked + crossing]
+    names = [corner["name"] for corner in included + crossing]
 
     def table(key):
         headers = ["Corner"] + [name for _, name in tables[key]]
         return rst_table(headers, [[corner] + [shown(results[(bench, corner)], name, rows)
                                                for bench, name in tables[key]] for corner in names])
 
-    corner_rows = [[corner["name"], "locked" if corner in locked else "crossing", corner["process"],
-                    f"{corner['vdd']:g}", f"{corner['temp']:g}", passives(corner)] for corner in locked + crossing]
+    corner_rows = [[corner["name"], corner["kind"], corner["process"],
+                    f"{corner['vdd']:g}", f"{corner['temp']:g}", passives(corner)] for corner in included + crossing]
 
     marked = []
     for (bench, corner), outcome in results.items():
@@ -167,8 +170,9 @@ def write_record(results, locked, crossing, commit):
         wrap("The crossings cover what the three locked corners leave out, each at the lowest supply. "
              "They pair ss and ff with -20 C and 85 C, with resistors and capacitors both low and "
              "both high, and the skewed sf and fs corners with both temperatures and nominal passives. "
-             "The shortest bench of each block runs at every crossing and, for comparison, at the locked "
-             "corners. The mix bench covers the signal path, the tails bench the bias block "
+             "The shortest bench of each block runs at every crossing and, for comparison, at the corners "
+             "of signoff/mixer.toml: the three locked ones and those of the project's own, which CI holds "
+             "every row at. The mix bench covers the signal path, the tails bench the bias block "
              "and the tail sinks, the headroom bench the RF pair's saturation margin at the LO crossing, "
              "and benches/oppoint.sp the operating points of the RF pair and the replica feeds."),
         "",
@@ -231,15 +235,15 @@ def write_record(results, locked, crossing, commit):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    locked, crossing = corners()
+    included, crossing = corners()
     commit = circuit_commit()
-    names = [corner["name"] for corner in locked + crossing]
+    names = [corner["name"] for corner in included + crossing]
     jobs = [Job(bench, corner, CONFIG, BUILD / f"{bench}_{corner}", schematic=bench == "oppoint")
             for bench in BENCHES for corner in names]
     outcomes = run_pool(jobs)
     results = {(job.bench, job.corner): outcome for job, outcome in zip(jobs, outcomes)}
 
-    write_record(results, locked, crossing, commit)
+    write_record(results, included, crossing, commit)
     failed = sum(outcome.failed for outcome in outcomes)
     print(f"{RECORD.relative_to(ROOT)} written, {failed} of {len(outcomes)} runs failed")
     return 1 if failed else 0
