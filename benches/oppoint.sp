@@ -32,6 +32,7 @@ let rf_bias_mv = 1000 * v(xdut.rf_bias)
 let lo_bias_mv = 1000 * v(lo_bias)
 let if_mv = 1000 * v(xdut.if_p)
 let out_mv = 1000 * v(out_p)
+let iref_mv = 1000 * v(iref)
 let sink_margin_mv = 1000 * (v(out_p) - @m.xdut.xfolp.xms.msky130_fd_pr__nfet_01v8[vdsat])
 echo "rf_gm_ms = $&rf_gm_ms"
 echo "rf_gmid = $&rf_gmid"
@@ -46,6 +47,7 @@ echo "rf_bias_mv = $&rf_bias_mv"
 echo "lo_bias_mv = $&lo_bias_mv"
 echo "if_mv = $&if_mv"
 echo "out_mv = $&out_mv"
+echo "iref_mv = $&iref_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 .endc
 .end
