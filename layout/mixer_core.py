@@ -403,20 +403,16 @@ def build():
     # jumpers between the track groups, p side on the left
     src_jumper = free_x(tail_reach, 12.0)
     drain_jumper = max(max(abs(x) for x in quad_reach[n]) for n in quad_reach) + 1.2
-    for net, sign in (("src_p", -1), ("src_n", 1)):
-        x = sign * src_jumper
-        draw.stub(x, tail_tracks[net], rf_tracks[net])
-        draw.via2(x, tail_tracks[net])
-        draw.via2(x, rf_tracks[net])
-        tail_reach[net].append(x)
-        rf_reach[net].append(x)
-    for net, sign in (("drain_p", -1), ("drain_n", 1)):
-        x = sign * drain_jumper
-        draw.stub(x, rf_tracks[net], quad_tracks[net])
-        draw.via2(x, rf_tracks[net])
-        draw.via2(x, quad_tracks[net])
-        rf_reach[net].append(x)
-        quad_reach[net].append(x)
+    for side, jumper, lower, upper in ((("src_p", "src_n"), src_jumper, (tail_tracks, tail_reach),
+                                        (rf_tracks, rf_reach)),
+                                       (("drain_p", "drain_n"), drain_jumper, (rf_tracks, rf_reach),
+                                        (quad_tracks, quad_reach))):
+        for net, sign in zip(side, (-1, 1)):
+            x = sign * jumper
+            draw.stub(x, lower[0][net], upper[0][net])
+            for tracks, reach in (lower, upper):
+                draw.via2(x, tracks[net])
+                reach[net].append(x)
 
     # tracks, each pair drawn to the same symmetric length
     ring_x = max(half_width, drain_jumper + 1.0) + RING_MARGIN
