@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bench.py: model against transistor conversion gain at one corner
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mixmeas import MIX_COLUMNS, MeasurementError, mix_figures, read_wave  # noqa: E402
+from model.blocks import ROOT, Blocks, run  # noqa: E402
+from model.equations import (  # noqa: E402
+    gain_of, harmonics, noise_of, offset_of, transconductance, trapezoid,
+)
+from model.parameters import ModelError, Parameter, Parameters  # noqa: E402
+
+# LO drive of the benches (benches/stimulus.spice, lo_drive)
+LO_FREQUENCY = 401e6           # Hz
+LO_EDGE      = 150e-12         # s
+LO_SWING     = 0.8             # V, differential EMF amplitude
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the block runs
+# ------------------------------------------------------------------------------
+def lo_harmonics(lo):
+    """Odd harmonics of the LO at the quad gates, as amplitude and sine phase."""
+    _, drive = trapezoid(LO_SWING, 1 / LO_FREQUENCY, LO_EDGE)
+    transfers = [lo[f"lo_transfer_{harmonic}"] for harmonic in (1, 3, 5, 7, 9)]
+    phases = [lo[f"lo_phase_{harmonic}"] for harmonic in (1, 3, 5, 7, 9)]
+    return harmonics(drive, transfers, phases)
+
+
+def measure(blocks, vdd, temperature):
+    """Every model parameter of the corner, each from its block run."""
+    core = blocks.core()
+    if_volts = core["if_mv"] / 1000
+    passives = blocks.passives(if_volts)
+    follower = blocks.follower(if_volts)
+    lo = blocks.lo_path()
+    gm = (core["rf_gm_p_ms"] + core["rf_gm_n_ms"]) / 2 * 1e-3
+    conversion = blocks.commutation(core, lo_harmonics(lo), LO_FREQUENCY)
+    switching = conversion / ((2 / math.pi) * transconductance(gm, passives["rs_ohm"]))
+    factors = blocks.noise_factors(core, follower, vdd, temperature)
+    loads, buffers = blocks.offset(if_volts, follower["sink_bias_mv"] / 1000)
+
+    return Parameters([
+        Parameter("rf_gm", gm, "S", "core_op: RF pair fingers of one side, quad held, mean of both sides"),
+        Parameter("rs", passives["rs_ohm"], "ohm", "passives: the drawn RS alone with 1 V across it"),
+        Parameter("rl", passives["rl_ohm"], "ohm", "passives: one load resistor at the held IF level"),
+        Parameter("switching", switching, "1",
+                  "commutation: IF current over (2/pi) gm/D, drain_p pair mirrored, LO from lo_path"),
+        Parameter("rf_transfer", core["rf_transfer"], "1", "core_op: gate over source EMF at 403 MHz, held core as load"),
+        Parameter("follower_transfer", follower["follower_transfer"], "1",
+                  "follower: output over input at 2 MHz into the next stage"),
+        Parameter("side_current", (core["rf_id_p_ua"] + core["rf_id_n_ua"]) / 2 * 1e-6, "A",
+                  "core_op: RF pair current of one side, quad held"),
+        Parameter("tail_gm", (core["tail_gm_p_ms"] + core["tail_gm_n_ms"]) / 2 * 1e-3, "S",
+                  "core_op: tail fingers of one side"),
+        Parameter("follower_gm", follower["follower_gm_ms"] * 1e-3, "S", "follower: XMF at its operating point"),
+        Parameter("sink_gm", follower["sink_gm_ms"] * 1e-3, "S", "follower: XMS at its operating point"),
+        Parameter("gamma_rf", factors["rf"], "1", "noise_factors: an RF pair device at 403 MHz"),
+        Parameter("gamma_tail", factors["tail"], "1", "noise_factors: a tail device at 403 MHz"),
+        Parameter("gamma_follower", factors["follower"], "1", "noise_factors: XMF at 2 MHz, flicker included"),
+        Parameter("gamma_sink", factors["sink"], "1", "noise_factors: XMS at 2 MHz, flicker included"),
+        Parameter("load_mismatch", float(np.std(loads, ddof=1)), "1",
+                  f"offset: dR/R of {len(loads)} load pairs, one mismatch draw each"),
+        Parameter("buffer_sigma", float(np.std(buffers, ddof=1)), "V",
+                  f"offset: output difference of {len(buffers)} follower pairs with sinks"),
+        Parameter("temperature", temperature, "K", "the corner's temperature"),
+    ])
+
+
+# ------------------------------------------------------------------------------
+# Transistor gain
+# ------------------------------------------------------------------------------
+def transistor_gain(blocks):
+    """The mix bench on the whole circuit, with this corner's header and netlist."""
+    deck = (ROOT / "benches" / "mix.sp").read_text()
+    deck = re.sub(r"^\.include\s+(\S+)", lambda match: f".include {ROOT / match[1]}", deck, flags=re.M)
+    title, _, rest = deck.partition("\n")
+    text = "\n".join([title, f".include {blocks.header}", f".include {blocks.netlist}", rest])
+    folder = blocks.folder / "mix"
+    run("mix.sp", text, folder, [])
+    try:
+        return mix_figures(read_wave(folder / "mix.dat", MIX_COLUMNS))["if_gain_db"]
+    except MeasurementError as error:
+        raise ModelError(f"mix: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
+        parameters = measure(blocks, vdd, temperature)
+        gain = gain_of(parameters)
+        noise = noise_of(parameters, 10 ** (gain["model_gain_db"] / 20))
+        offset = offset_of(parameters)
+        transistor = transistor_gain(blocks)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for item in parameters:
+        print(f"parameter {item.name}: {item.value:.6g} {item.unit}, from {item.source}", file=sys.stderr)
+    print(f"rf_gm_ms = {parameters.value('rf_gm', 'S') * 1e3:.6g}")
+    print(f"rs_ohm = {parameters.value('rs', 'ohm'):.6g}")
+    print(f"rl_ohm = {parameters.value('rl', 'ohm'):.6g}")
+    for name, value in {**gain, **noise, **offset}.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_gain_db = {transistor:.6g}")
+    print(f"gain_error_db = {gain['model_gain_db'] - transistor:.6g}")
+    return 0
+
+
+def number(text, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise ModelError(f"{name} = {text!r} is not a number") from None
+
+
+if __name__ == "__main__":
+    sys.exit(main())

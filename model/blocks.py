@@ -1,0 +1,298 @@
+# ------------------------------------------------------------------------------
+# blocks.py: block simulations that feed the model
+# ------------------------------------------------------------------------------
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from mixmeas.errors import MeasurementError
+from mixmeas.spectrum import tone
+from mixmeas.wavefile import read_wave
+from mixmeas.netlist import device_role, subcircuit_lines
+
+from .equations import BOLTZMANN
+from .parameters import ModelError, parse_printed
+
+ROOT    = Path(__file__).resolve().parents[1]
+DECKS   = Path(__file__).resolve().parent / "decks"
+TIMEOUT = 600                    # s, the longest block run is the transistor transient
+MOS     = "msky130_fd_pr__nfet_01v8"
+ERROR   = re.compile(r"^\s*(error|fatal)\b", re.I | re.M)
+MARK    = re.compile(r"@[A-Z_]+@")
+
+
+# ------------------------------------------------------------------------------
+# Core devices by role, schematic or extracted
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Device:
+    name:   str
+    fields: tuple
+    role:   str
+
+    @property
+    def channel(self):
+        return {self.fields[1], self.fields[3]}
+
+    @property
+    def gate(self):
+        return self.fields[2]
+
+
+def core_devices(netlist_text):
+    """Every kit device of mixer_core with its role."""
+    try:
+        lines = subcircuit_lines(netlist_text)
+        devices = []
+        for line in lines:
+            fields = tuple(line.split())
+            role = device_role(fields)
+            if role:
+                devices.append(Device(fields[0], fields, role))
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    return devices
+
+
+def side(devices, role, net):
+    """Devices of one role whose gate or channel is on net."""
+    found = [device for device in devices if device.role == role and (device.gate == net or net in device.channel)]
+    if not found:
+        raise ModelError(f"no {role} device on {net} in mixer_core")
+    return found
+
+
+def probe(device, quantity, path="xdut.xcore"):
+    return f"@m.{path}.{device.name}.{MOS}[{quantity}]"
+
+
+def probe_sum(devices, quantity):
+    return " + ".join(f"abs({probe(device, quantity)})" for device in devices)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def fill(name, values):
+    """A deck of model/decks with its @MARKS@ replaced; every mark must be given."""
+    text = (DECKS / name).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(MARK.findall(text)))
+    if left:
+        raise ModelError(f"{name}: no value for {', '.join(left)}")
+    return text
+
+
+def run(name, text, folder, expected):
+    """Run one deck in its own folder and return the figures that it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / name
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name} ran over {TIMEOUT} s") from None
+    log = done.stdout + done.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    if done.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited with status {done.returncode}")
+    errors = ERROR.findall(log)
+    if errors:
+        first = next(line for line in log.splitlines() if ERROR.match(line))
+        raise ModelError(f"{name}: {first.strip()}")
+    figures = parse_printed(done.stdout)
+    missing = [figure for figure in expected if figure not in figures]
+    if missing:
+        raise ModelError(f"{name} printed no {', '.join(missing)}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+class Blocks:
+    """The short decks of one corner, each in a folder of its own."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        if not self.header.is_file() or not self.netlist.is_file():
+            raise ModelError(f"header {header} or netlist {netlist} is missing")
+        self.devices = core_devices(self.netlist.read_text())
+
+    def values(self, **extra):
+        return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **extra}
+
+    def core(self):
+        """Held core: RF pair gm and current on each side, IF level, lo_bias, RF transfer."""
+        sides = {net[-1]: side(self.devices, "rf_pair", net) for net in ("rf_p", "rf_n")}
+        tails = {net[-1]: side(self.devices, "tails", net) for net in ("src_p", "src_n")}
+        saves = [probe(device, quantity) for group in (*sides.values(), *tails.values())
+                 for device in group for quantity in ("gm", "id")]
+        lines = []
+        for key in ("p", "n"):
+            lines.append(f"let rf_gm_{key}_ms = 1000 * ({probe_sum(sides[key], 'gm')})")
+            lines.append(f"let rf_id_{key}_ua = 1e6 * ({probe_sum(sides[key], 'id')})")
+            lines.append(f"let tail_gm_{key}_ms = 1000 * ({probe_sum(tails[key], 'gm')})")
+            lines.append(f"echo \"tail_gm_{key}_ms = $&tail_gm_{key}_ms\"")
+        text = fill("core_op.sp", self.values(SAVES="\n".join(f"save {item}" for item in saves),
+                                              SIDES="\n".join(lines)))
+        return run("core_op.sp", text, self.folder / "core_op",
+                   ["rf_gm_p_ms", "rf_gm_n_ms", "rf_id_p_ua", "rf_id_n_ua", "tail_gm_p_ms",
+                    "tail_gm_n_ms", "if_mv", "lo_bias_mv", "src_mv", "rfg_mv", "tail_bias_mv", "drain_mv", "rf_transfer"])
+
+    def passives(self, if_volts):
+        """RS as drawn, and one load resistor at the held IF level."""
+        resistors = [device for device in self.devices if device.role == "degeneration"]
+        lines = []
+        for device in resistors:
+            fields = list(device.fields)
+            fields[1:4] = ["rs_top" if net == "src_p" else "0" for net in fields[1:3]] + ["0"]
+            lines.append(" ".join(fields))
+        text = fill("passives.sp", self.values(RS="\n".join(lines), IF_V=f"{if_volts:.6f}"))
+        return run("passives.sp", text, self.folder / "passives", ["rs_ohm", "rl_ohm"])
+
+    def follower(self, if_volts):
+        """Differential follower gain at 2 MHz into the next stage, and its gm."""
+        text = fill("follower.sp", self.values(IF_V=f"{if_volts:.6f}"))
+        return run("follower.sp", text, self.folder / "follower",
+                   ["follower_transfer", "follower_gm_ms", "sink_gm_ms", "out_mv", "sink_bias_mv"])
+
+    def commutation(self, core, lo_harmonics, lo_frequency):
+        """Differential IF current at 2 MHz over differential gate voltage at 403 MHz.
+
+        The transconductor runs as drawn, with the drain_p switching pair and
+        its mirror image on drain_n in place of the quad, so the quad is taken
+        to be two equal pairs. The IF ports are held at their level and the LO
+        arrives at the gates as the LO path delivers it.
+        """
+        swap = {"drain_p": "drain_n", "if_p": "if_n", "if_n": "if_p"}
+        pair = side(self.devices, "quad", "drain_p")
+        body = []
+        for line in subcircuit_lines(self.netlist.read_text()):
+            fields = line.split()
+            if not any(fields[0] == device.name for device in self.devices if device.role == "quad"):
+                body.append(line)
+        for device in pair:
+            body.append(" ".join(device.fields))
+            mirror = [device.name + "_mirror"] + [swap.get(net, net) for net in device.fields[1:5]]
+            body.append(" ".join(mirror + list(device.fields[5:])))
+        subckt = "\n".join([".subckt model_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss", *body,
+                            ".ends model_core"])
+
+        sources = []
+        for net, sign in (("lo_p", 0), ("lo_n", 180)):
+            node = "lo_mid"
+            for index, (harmonic, amplitude, phase) in enumerate(lo_harmonics):
+                top = net if index == len(lo_harmonics) - 1 else f"{net}_{harmonic}"
+                sources.append(f"V{net}_{harmonic} {top} {node} SIN(0 {amplitude / 2:.6e} "
+                               f"{harmonic * lo_frequency:.6e} 0 0 {phase + sign:.4f})")
+                node = top
+        folder = self.folder / "commutation"
+        text = fill("commutation.sp", self.values(
+            CORE=subckt, IF_V=f"{core['if_mv'] / 1000:.6f}", TAIL_V=f"{core['tail_bias_mv'] / 1000:.6f}",
+            RFG_V=f"{core['rfg_mv'] / 1000:.6f}", LO_BIAS_V=f"{core['lo_bias_mv'] / 1000:.6f}",
+            LO_SOURCES="\n".join(sources)))
+        run("commutation.sp", text, folder, ["commutation_done"])
+        try:
+            wave = read_wave(folder / "commutation.dat", ("out", "rf"))
+            out = abs(tone(wave["out"], wave.step, 2e6))
+            rf = abs(tone(wave["rf"], wave.step, 403e6))
+        except MeasurementError as error:
+            raise ModelError(f"commutation: {error}") from None
+        if not rf > 0:
+            raise ModelError("commutation: no RF at the gates")
+        return out / rf
+
+    def offset(self, if_volts, sink_volts, copies=40):
+        """Mismatch draws of the load pair and of the follower pair with its sinks.
+
+        Every copy is its own instance, so each takes its own draw.
+        """
+        lines, measures = [], []
+        for copy in range(copies):
+            lines += [f"Vlp{copy} ifp{copy} if_dc 0", f"Vln{copy} ifn{copy} if_dc 0",
+                      f"Xload{copy} vdd ifp{copy} ifn{copy} 0 mixer_loads",
+                      f"Xfp{copy} vdd if_dc outp{copy} sink_bias 0 if_follower",
+                      f"Xfn{copy} vdd if_dc outn{copy} sink_bias 0 if_follower",
+                      f"Xnext{copy} outp{copy} outn{copy} next_stage"]
+            measures += [f"let load_{copy} = 2 * (i(vlp{copy}) - i(vln{copy})) / (i(vlp{copy}) + i(vln{copy}))",
+                         f"let buffer_{copy}_mv = 1000 * (v(outp{copy}) - v(outn{copy}))",
+                         f"echo \"load_{copy} = $&load_{copy}\"",
+                         f"echo \"buffer_{copy}_mv = $&buffer_{copy}_mv\""]
+        text = fill("offset.sp", self.values(IF_V=f"{if_volts:.6f}", SINK_V=f"{sink_volts:.6f}",
+                                             COPIES="\n".join(lines), MEASURES="\n".join(measures)))
+        names = [f"load_{copy}" for copy in range(copies)] + [f"buffer_{copy}_mv" for copy in range(copies)]
+        figures = run("offset.sp", text, self.folder / "offset", names)
+        loads = [figures[f"load_{copy}"] for copy in range(copies)]
+        buffers = [figures[f"buffer_{copy}_mv"] / 1000 for copy in range(copies)]
+        return loads, buffers
+
+    def noise_factors(self, core, follower, vdd, temperature):
+        """Input-referred density times gm over 4kT of each device kind at its bias."""
+        if_volts = core["if_mv"] / 1000
+        out_volts = follower["out_mv"] / 1000
+        kinds = {
+            # kind: (device line, {net: (role of the copy's terminal, volts)}, frequency)
+            "rf": (side(self.devices, "rf_pair", "rf_p")[0].fields,
+                   {"drain_p": ("d", core["drain_mv"] / 1000), "rf_p": ("g", core["rfg_mv"] / 1000),
+                    "src_p": ("s", core["src_mv"] / 1000), "vss": ("b", 0.0)}, 403e6),
+            "tail": (side(self.devices, "tails", "src_p")[0].fields,
+                     {"src_p": ("d", core["src_mv"] / 1000), "tail_bias": ("g", core["tail_bias_mv"] / 1000),
+                      "vss": ("s", 0.0)}, 403e6),
+            "follower": (cell_device(self.netlist.read_text(), "if_follower", "xmf"),
+                         {"vdd": ("d", vdd), "in": ("g", if_volts), "out": ("s", out_volts)}, 2e6),
+            "sink": (cell_device(self.netlist.read_text(), "if_follower", "xms"),
+                     {"out": ("d", out_volts), "sink_bias": ("g", follower["sink_bias_mv"] / 1000),
+                      "vss": ("s", 0.0)}, 2e6),
+        }
+        devices, saves, gms, noises = [], [], [], []
+        for index, (kind, (fields, nets, frequency)) in enumerate(kinds.items()):
+            if set(fields[1:5]) - set(nets):
+                raise ModelError(f"{kind} device {fields[0]} is on nets the noise deck does not bias")
+            node = {net: f"{role}_{kind}" if role != "b" else "0" for net, (role, _) in nets.items()}
+            terminals = [node[net] for net in fields[1:5]]
+            devices.append(" ".join([f"xn{kind}", *terminals, *fields[5:]]))
+            for net, (role, volts) in nets.items():
+                if role == "g":
+                    devices.append(f"Vg_{kind} g_{kind} 0 dc {volts:.6f} ac 1")
+                elif role == "d":
+                    devices += [f"Vd_{kind} feed_{kind} 0 {volts:.6f}", f"Ld_{kind} feed_{kind} d_{kind} 1"]
+                elif role == "s" and volts != 0.0:
+                    devices.append(f"Vs_{kind} s_{kind} 0 {volts:.6f}")
+                elif role == "s":
+                    devices.append(f"Vs_{kind} s_{kind} 0 0")
+            gm = f"@m.xn{kind}.{MOS}[gm]"
+            saves.append(gm)
+            gms += [f"let gm_{kind} = {gm}", f"echo \"gm_{kind} = $&gm_{kind}\""]
+            noises += [f"noise v(d_{kind}) vg_{kind} lin 1 {frequency:.6e} {frequency:.6e}",
+                       f"let input_{kind} = noise{index + 1}.inoise_spectrum",
+                       f"echo \"input_{kind} = $&input_{kind}\""]
+        text = fill("noise_factors.sp", self.values(DEVICES="\n".join(devices), SAVES=" ".join(saves),
+                                                    GMS="\n".join(gms), NOISES="\n".join(noises)))
+        names = [f"{prefix}_{kind}" for kind in kinds for prefix in ("gm", "input")]
+        figures = run("noise_factors.sp", text, self.folder / "noise_factors", names)
+        return {kind: figures[f"input_{kind}"] * figures[f"gm_{kind}"] / (4 * BOLTZMANN * temperature)
+                for kind in kinds}
+
+    def lo_path(self):
+        """Gain and phase from the LO EMF to the quad gates at the first five odd harmonics."""
+        names = [f"lo_{kind}_{harmonic}" for kind in ("transfer", "phase") for harmonic in (1, 3, 5, 7, 9)]
+        return run("lo_path.sp", fill("lo_path.sp", self.values()), self.folder / "lo_path", names)
+
+
+def cell_device(netlist_text, cell, name):
+    """Fields of one device of another cell in the netlist."""
+    try:
+        lines = subcircuit_lines(netlist_text, cell)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    for line in lines:
+        fields = tuple(line.split())
+        if fields[0] == name:
+            return fields
+    raise ModelError(f"no {name} in {cell}")

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# equations.py: conversion gain, offset and noise of the mixer
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from .parameters import ModelError
+
+BOLTZMANN  = 1.380649e-23       # J/K
+T0         = 290.0              # K, noise figure reference
+SOURCE     = 100.0              # ohm, differential RF source
+NEXT_STAGE = 10e3             # ohm, differential load of the followers
+
+
+def decibels(ratio):
+    return 20 * math.log10(ratio)
+
+
+# ------------------------------------------------------------------------------
+# Transconductor
+# ------------------------------------------------------------------------------
+def degeneration(gm, rs):
+    """D = 1 + gm RS/2, with gm that of one side of the RF pair."""
+    return 1 + gm * rs / 2
+
+
+def transconductance(gm, rs):
+    """Differential output current over differential gate voltage, 1 / (1/gm + RS/2)."""
+    return 1 / (1 / gm + rs / 2)
+
+
+# ------------------------------------------------------------------------------
+# Quad
+# ------------------------------------------------------------------------------
+def trapezoid(amplitude, period, edge, points=2048):
+    """The LO drive's differential EMF over one period, starting at its mean."""
+    time = np.arange(points) * period / points
+    rise = edge / 2
+    corners_t = [0, rise, period / 2 - rise, period / 2 + rise, period - rise, period]
+    corners_v = [0, amplitude, amplitude, -amplitude, -amplitude, 0]
+    return time, np.interp(time, corners_t, corners_v)
+
+
+def harmonics(wave, transfers, phases):
+    """Amplitude and sine phase (degrees) of each odd harmonic of the wave through the LO path."""
+    spectrum = np.fft.rfft(wave) * 2 / len(wave)
+    found = []
+    for harmonic, gain, phase in zip(range(1, 2 * len(transfers), 2), transfers, phases):
+        value = spectrum[harmonic] * gain * np.exp(1j * math.radians(phase))
+        found.append((harmonic, abs(value), math.degrees(np.angle(value)) + 90))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Conversion gain
+# ------------------------------------------------------------------------------
+def conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer):
+    """Differential IF over differential source EMF.
+
+    G = (2/pi) RL / (1/gm + RS/2), times the quad's switching efficiency, the
+    follower gain and the RF coupling transfer.
+    """
+    return (2 / math.pi) * rl * transconductance(gm, rs) * switching * follower_transfer * rf_transfer
+
+
+def gain_of(parameters):
+    """Conversion gain and its factors from a parameter set."""
+    gm = parameters.value("rf_gm", "S")
+    rs = parameters.value("rs", "ohm")
+    rl = parameters.value("rl", "ohm")
+    switching = parameters.value("switching", "1")
+    rf_transfer = parameters.value("rf_transfer", "1")
+    follower_transfer = parameters.value("follower_transfer", "1")
+    if switching > 1.0 or rf_transfer > 1.0 or follower_transfer > 1.0:
+        raise ModelError("a passive or follower transfer above 1 cannot be right here")
+    return {
+        "degeneration":  degeneration(gm, rs),
+        "core_gain_db":  decibels((2 / math.pi) * rl * transconductance(gm, rs)),
+        "switching_db":  decibels(switching),
+        "rf_loss_db":    decibels(rf_transfer),
+        "follower_db":   decibels(follower_transfer),
+        "model_gain_db": decibels(conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Output offset
+# ------------------------------------------------------------------------------
+def offset_sigma(current, rl, load_mismatch, follower_transfer, buffer_sigma):
+    """Sigma of the differential output offset, the two quad states averaged.
+
+    Tail, RF pair and quad mismatch cancel in the average. What remains is
+    the load pair, I RL dR/R through the followers, and the follower pair
+    with its sinks. Each sigma is that of the pair's difference.
+    """
+    load = current * rl * load_mismatch * follower_transfer
+    return math.sqrt(load ** 2 + buffer_sigma ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+def thermal(temperature):
+    return 4 * BOLTZMANN * temperature
+
+
+def front_end_density(gm, rs, gamma_rf, tail_gm, gamma_tail, rf_transfer, temperature):
+    """Differential noise at the RF gates, V^2/Hz, by part.
+
+    The source is taken at 290 K, as the noise figure defines it. Each RF
+    device adds 4kT gamma/gm, RS its own 4kT RS, and each tail
+    4kT gamma gm_t (RS/2)^2, because a tail's current reaches the output
+    scaled by (D - 1)/D while the signal is scaled by gm/D.
+    """
+    kt4 = thermal(temperature)
+    return {
+        "source":       thermal(T0) * SOURCE * rf_transfer ** 2,
+        "rf_pair":      2 * kt4 * gamma_rf / gm,
+        "degeneration": kt4 * rs,
+        "tails":        2 * kt4 * gamma_tail * tail_gm * (rs / 2) ** 2,
+    }
+
+
+def back_end_density(rl, follower_transfer, follower_gm, gamma_follower, sink_gm, gamma_sink,
+                     load, temperature):
+    """Differential noise at the IF output, V^2/Hz, of the loads, followers and sinks.
+
+    The sink's current sees the follower's output, 1/gm_f in parallel with
+    half the next stage's differential resistance.
+    """
+    kt4 = thermal(temperature)
+    output = 1 / (follower_gm + 2 / load)
+    return {
+        "loads":     2 * kt4 * rl * follower_transfer ** 2,
+        "followers": 2 * kt4 * gamma_follower / follower_gm * follower_transfer ** 2,
+        "sinks":     2 * kt4 * gamma_sink * sink_gm * output ** 2,
+    }
+
+
+def output_noise(front, back, gm, rs, rl, follower_transfer):
+    """Output density by part, the front end through the held quad.
+
+    White noise of the transconductor keeps its total density when the quad
+    chops it, so it reaches the output as RL Gm A_f, with no 2/pi.
+    """
+    through = (rl * transconductance(gm, rs) * follower_transfer) ** 2
+    parts = {name: density * through for name, density in front.items()}
+    parts.update(back)
+    return parts
+
+
+def noise_figure_dsb(parts, gain):
+    """F = N_out / (2 G^2 4kT 100 ohm), both sidebands counted as signal."""
+    total = sum(parts.values())
+    if total <= 0 or gain <= 0:
+        raise ModelError("noise and gain must be above zero")
+    return 10 * math.log10(total / (2 * gain ** 2 * thermal(T0) * SOURCE))
+
+
+def noise_of(parameters, gain):
+    """Output noise by part (nV/rtHz) and the DSB noise figure for a conversion gain."""
+    gm = parameters.value("rf_gm", "S")
+    rs = parameters.value("rs", "ohm")
+    rl = parameters.value("rl", "ohm")
+    follower_transfer = parameters.value("follower_transfer", "1")
+    temperature = parameters.value("temperature", "K")
+    front = front_end_density(gm, rs, parameters.value("gamma_rf", "1"), parameters.value("tail_gm", "S"),
+                              parameters.value("gamma_tail", "1"), parameters.value("rf_transfer", "1"),
+                              temperature)
+    back = back_end_density(rl, follower_transfer, parameters.value("follower_gm", "S"),
+                            parameters.value("gamma_follower", "1"), parameters.value("sink_gm", "S"),
+                            parameters.value("gamma_sink", "1"), NEXT_STAGE, temperature)
+    parts = output_noise(front, back, gm, rs, rl, follower_transfer)
+    figures = {f"model_{name}_nv_rthz": math.sqrt(density) * 1e9 for name, density in parts.items()}
+    figures["model_output_nv_rthz"] = math.sqrt(sum(parts.values())) * 1e9
+    figures["model_nf_dsb_db"] = noise_figure_dsb(parts, gain)
+    return figures
+
+
+def offset_of(parameters):
+    """Three sigma of the output offset, in mV."""
+    sigma = offset_sigma(parameters.value("side_current", "A"), parameters.value("rl", "ohm"),
+                         parameters.value("load_mismatch", "1"), parameters.value("follower_transfer", "1"),
+                         parameters.value("buffer_sigma", "V"))
+    return {"model_offset_3sigma_mv": 3 * sigma * 1e3}
