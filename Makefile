@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report clean
 
 all: gmid
 
@@ -55,6 +55,10 @@ sweep-degeneration: $(STAMP)
 # shortest benches at the crossings (extracted core): doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m sweeps.crossings
+
+# model against the transistors at tt, and its records: doc/model.rst and .png
+model-report: layout
+	$(PYTHON) model/report.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -28,16 +28,16 @@ LO_SWING     = 0.8             # V, differential EMF amplitude
 # ------------------------------------------------------------------------------
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
-def lo_harmonics(lo):
+def lo_harmonics(lo, swing=LO_SWING):
     """Odd harmonics of the LO at the quad gates, as amplitude and sine phase."""
-    _, drive = trapezoid(LO_SWING, 1 / LO_FREQUENCY, LO_EDGE)
+    _, drive = trapezoid(swing, 1 / LO_FREQUENCY, LO_EDGE)
     transfers = [lo[f"lo_transfer_{harmonic}"] for harmonic in (1, 3, 5, 7, 9)]
     phases = [lo[f"lo_phase_{harmonic}"] for harmonic in (1, 3, 5, 7, 9)]
     return harmonics(drive, transfers, phases)
 
 
 def measure(blocks, vdd, temperature):
-    """Every model parameter of the corner, each from its block run."""
+    """Every model parameter of the corner, each from its block run, and the held core's levels."""
     core = blocks.core()
     if_volts = core["if_mv"] / 1000
     passives = blocks.passives(if_volts)
@@ -49,7 +49,7 @@ def measure(blocks, vdd, temperature):
     factors = blocks.noise_factors(core, follower, vdd, temperature)
     loads, buffers = blocks.offset(if_volts, follower["sink_bias_mv"] / 1000)
 
-    return Parameters([
+    return core, lo, Parameters([
         Parameter("rf_gm", gm, "S", "core_op: RF pair fingers of one side, quad held, mean of both sides"),
         Parameter("rs", passives["rs_ohm"], "ohm", "passives: the drawn RS alone with 1 V across it"),
         Parameter("rl", passives["rl_ohm"], "ohm", "passives: one load resistor at the held IF level"),
@@ -109,7 +109,7 @@ def main():
         blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
         vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
         temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
-        parameters = measure(blocks, vdd, temperature)
+        _, _, parameters = measure(blocks, vdd, temperature)
         gain = gain_of(parameters)
         noise = noise_of(parameters, 10 ** (gain["model_gain_db"] / 20))
         offset = offset_of(parameters)

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from mixmeas.errors import MeasurementError
 from mixmeas.spectrum import tone
 from mixmeas.wavefile import read_wave
@@ -162,7 +164,7 @@ class Blocks:
         return run("follower.sp", text, self.folder / "follower",
                    ["follower_transfer", "follower_gm_ms", "sink_gm_ms", "out_mv", "sink_bias_mv"])
 
-    def commutation(self, core, lo_harmonics, lo_frequency):
+    def commutation(self, core, lo_harmonics, lo_frequency, name="commutation"):
         """Differential IF current at 2 MHz over differential gate voltage at 403 MHz.
 
         The transconductor runs as drawn, with the drain_p switching pair and
@@ -192,7 +194,7 @@ class Blocks:
                 sources.append(f"V{net}_{harmonic} {top} {node} SIN(0 {amplitude / 2:.6e} "
                                f"{harmonic * lo_frequency:.6e} 0 0 {phase + sign:.4f})")
                 node = top
-        folder = self.folder / "commutation"
+        folder = self.folder / name
         text = fill("commutation.sp", self.values(
             CORE=subckt, IF_V=f"{core['if_mv'] / 1000:.6f}", TAIL_V=f"{core['tail_bias_mv'] / 1000:.6f}",
             RFG_V=f"{core['rfg_mv'] / 1000:.6f}", LO_BIAS_V=f"{core['lo_bias_mv'] / 1000:.6f}",
@@ -279,6 +281,42 @@ class Blocks:
         return {kind: figures[f"input_{kind}"] * figures[f"gm_{kind}"] / (4 * BOLTZMANN * temperature)
                 for kind in kinds}
 
+    def rf_band(self, frequencies):
+        """RF coupling transfer at each frequency of the band, held core as load."""
+        if len(frequencies) != 7:
+            raise ModelError("the band deck runs 7 points")
+        echoes = []
+        for index in range(len(frequencies)):
+            echoes += [f"let rf_band_{index} = transfer[{index}]", f"echo \"rf_band_{index} = $&rf_band_{index}\""]
+        figures = run("rf_band.sp", fill("rf_band.sp", self.values(ECHOES="\n".join(echoes))),
+                      self.folder / "rf_band", [f"rf_band_{index}" for index in range(len(frequencies))])
+        return [figures[f"rf_band_{index}"] for index in range(len(frequencies))]
+
+    def transconductor_dc(self, core, scale, name):
+        """Differential drain current against gate voltage with RS at scale times its length."""
+        def scaled(fields):
+            return [re.sub(r"^l=([0-9.eE+-]+)$", lambda match: f"l={float(match[1]) * scale:.6g}", field)
+                    for field in fields]
+
+        body, copies = [], []
+        for device in self.devices:
+            if device.role in ("rf_pair", "tails"):
+                body.append(" ".join(device.fields))
+            elif device.role == "degeneration":
+                body.append(" ".join(scaled(device.fields)))
+                fields = scaled(device.fields)
+                fields[1:4] = ["rs_top" if net == "src_p" else "0" for net in fields[1:3]] + ["0"]
+                copies.append(" ".join(fields))
+        subckt = "\n".join([".subckt transconductor rf_p rf_n drain_p drain_n tail_bias vss", *body,
+                            ".ends transconductor"])
+        folder = self.folder / name
+        text = fill("pair_dc.sp", self.values(
+            PAIR=subckt, RS="\n".join(copies), DRAIN_V=f"{core['drain_mv'] / 1000:.6f}",
+            TAIL_V=f"{core['tail_bias_mv'] / 1000:.6f}", RFG_V=f"{core['rfg_mv'] / 1000:.6f}"))
+        figures = run("pair_dc.sp", text, folder, ["rs_ohm"])
+        table = read_columns(folder / "pair_dc.dat", ("gate", "current"))
+        return figures["rs_ohm"], table["gate"], table["current"]
+
     def lo_path(self):
         """Gain and phase from the LO EMF to the quad gates at the first five odd harmonics."""
         names = [f"lo_{kind}_{harmonic}" for kind in ("transfer", "phase") for harmonic in (1, 3, 5, 7, 9)]
@@ -296,3 +334,26 @@ def cell_device(netlist_text, cell, name):
         if fields[0] == name:
             return fields
     raise ModelError(f"no {name} in {cell}")
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file written with vector names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise ModelError(f"{path}: too few lines")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise ModelError(f"{path}: rows do not match the header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ModelError(f"{path}: no column {', '.join(missing)}")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: a value is not finite")
+    return {name: data[:, header.index(name)] for name in names}

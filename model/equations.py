@@ -85,6 +85,33 @@ def gain_of(parameters):
 
 
 # ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+def intercept_amplitude(gate, current, span=0.15):
+    """Differential gate amplitude at the third-order intercept, sqrt(4/3 a1/|a3|).
+
+    a1 and a3 come from an odd fit, up to the fifth power, of the differential
+    drain current over gate voltages within the span.
+    """
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    chosen = np.abs(gate) <= span
+    if chosen.sum() < 10:
+        raise ModelError("too few points of the transfer within the fit span")
+    design = np.column_stack([gate[chosen], gate[chosen] ** 3, gate[chosen] ** 5])
+    (a1, a3, _), *_ = np.linalg.lstsq(design, current[chosen], rcond=None)
+    if a1 <= 0 or a3 >= 0:
+        raise ModelError(f"a transfer with a1 = {a1:.3g} and a3 = {a3:.3g} does not compress")
+    return math.sqrt(4 / 3 * a1 / abs(a3))
+
+
+def available_dbm(gate_amplitude, rf_transfer):
+    """Power available from the 100 ohm source whose EMF gives this gate amplitude, in dBm."""
+    emf = gate_amplitude / rf_transfer
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE) / 1e-3)
+
+
+# ------------------------------------------------------------------------------
 # Output offset
 # ------------------------------------------------------------------------------
 def offset_sigma(current, rl, load_mismatch, follower_transfer, buffer_sigma):

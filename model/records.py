@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# records.py: model records too long for CI, at one corner
+# ------------------------------------------------------------------------------
+import json
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.bench import LO_FREQUENCY, LO_SWING, environment, lo_harmonics, measure, number  # noqa: E402
+from model.blocks import Blocks  # noqa: E402
+from model.equations import (  # noqa: E402
+    available_dbm, degeneration, gain_of, intercept_amplitude, transconductance,
+)
+from model.parameters import ModelError, Parameter, Parameters  # noqa: E402
+
+RS_SCALES = (0.128, 0.436, 1.0, 1.59, 2.154, 2.718)   # XRS length over the drawn 3.9 um
+LO_SWINGS = (0.2, 0.3, 0.4, 0.5, 0.6)                   # V a side, EMF amplitude
+BAND      = [402e6 + index * 0.5e6 for index in range(7)]
+
+
+def replaced(parameters, **values):
+    """A copy of the parameters with some values changed, each keeping its unit."""
+    items = []
+    for item in parameters:
+        if item.name in values:
+            items.append(Parameter(item.name, values[item.name], item.unit, item.source + ", swept"))
+        else:
+            items.append(item)
+    return Parameters(items)
+
+
+def against_degeneration(blocks, core, parameters):
+    """Model gain and transconductor IIP3 for each length of RS."""
+    gm = parameters.value("rf_gm", "S")
+    rf_transfer = parameters.value("rf_transfer", "1")
+    points = []
+    for scale in RS_SCALES:
+        rs, gate, current = blocks.transconductor_dc(core, scale, f"pair_dc_{scale:g}")
+        gain = gain_of(replaced(parameters, rs=rs))["model_gain_db"]
+        points.append({"scale": scale, "rs_ohm": rs, "degeneration": degeneration(gm, rs),
+                       "gain_db": gain,
+                       "iip3_dbm": available_dbm(intercept_amplitude(gate, current), rf_transfer)})
+    return points
+
+
+def against_lo(blocks, core, lo, parameters):
+    """Model gain for each LO amplitude, the switching efficiency from its own run."""
+    gm = parameters.value("rf_gm", "S")
+    rs = parameters.value("rs", "ohm")
+    points = []
+    for swing in LO_SWINGS:
+        conversion = blocks.commutation(core, lo_harmonics(lo, 2 * swing), LO_FREQUENCY,
+                                        name=f"commutation_{swing:g}")
+        switching = conversion / ((2 / math.pi) * transconductance(gm, rs))
+        gain = gain_of(replaced(parameters, switching=min(switching, 1.0)))["model_gain_db"]
+        points.append({"swing_v": swing, "switching_db": 20 * math.log10(switching), "gain_db": gain})
+    return points
+
+
+def across_band(blocks, parameters):
+    """Model gain with the LO tuned 2 MHz below each RF frequency."""
+    transfers = blocks.rf_band(BAND)
+    design = parameters.value("rf_transfer", "1")
+    gain = gain_of(parameters)["model_gain_db"]
+    return [{"rf_mhz": frequency / 1e6, "gain_db": gain + 20 * math.log10(transfer / design)}
+            for frequency, transfer in zip(BAND, transfers)]
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
+        core, lo, parameters = measure(blocks, vdd, temperature)
+        records = {
+            "corner":       environment("SIGNOFF_CORNER"),
+            "parameters":   {item.name: {"value": item.value, "unit": item.unit, "source": item.source}
+                             for item in parameters},
+            "degeneration": against_degeneration(blocks, core, parameters),
+            "lo_amplitude": against_lo(blocks, core, lo, parameters),
+            "band":         across_band(blocks, parameters),
+        }
+    except ModelError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+
+    (folder / "records.json").write_text(json.dumps(records, indent=1))
+    design = next(point for point in records["degeneration"] if point["scale"] == 1.0)
+    print(f"model_iip3_dbm = {design['iip3_dbm']:.6g}")
+    print(f"model_gain_db = {design['gain_db']:.6g}")
+    print(f"band_spread_db = {max(p['gain_db'] for p in records['band']) - min(p['gain_db'] for p in records['band']):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
