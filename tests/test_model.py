@@ -181,3 +181,27 @@ def test_core_sides_by_net():
     assert [device.name for device in side(devices, "quad", "drain_p")] == ["x4", "x5"]
     with pytest.raises(ModelError, match="no quad device on drain_n"):
         side(devices, "quad", "drain_n")
+
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+def test_intercept_of_a_cubic():
+    from model.equations import intercept_amplitude
+    gate = np.linspace(-0.2, 0.2, 201)
+    current = 1e-3 * gate - 1e-2 * gate ** 3
+    assert intercept_amplitude(gate, current) == pytest.approx(math.sqrt(4 / 3 * 0.1), rel=1e-6)
+
+
+def test_expanding_transfer_is_refused():
+    from model.equations import intercept_amplitude
+    gate = np.linspace(-0.2, 0.2, 201)
+    with pytest.raises(ModelError, match="does not compress"):
+        intercept_amplitude(gate, 1e-3 * gate + 1e-2 * gate ** 3)
+
+
+def test_available_power_of_the_source():
+    from model.equations import available_dbm
+    # 8.944 mV differential EMF is -40 dBm from 100 ohm; a 0.5 transfer halves the gate
+    assert available_dbm(math.sqrt(8e-5), 1.0) == pytest.approx(-40.0, abs=1e-9)
+    assert available_dbm(math.sqrt(8e-5) / 2, 0.5) == pytest.approx(-40.0, abs=1e-9)
