@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report plot-compression plot-spectrum plot-corners clean
 
 all: gmid
 
@@ -55,6 +55,18 @@ sweep-degeneration: $(STAMP)
 # shortest benches at the crossings (extracted core): doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m sweeps.crossings
+
+# IF output and gain against input level at tt (extracted core): doc/compression.rst and .png
+plot-compression: layout
+	$(PYTHON) -m plots.compression
+
+# IF output spectrum of one mix run at tt (extracted core): doc/spectrum.png
+plot-spectrum: layout
+	$(PYTHON) -m plots.spectrum
+
+# conversion gain at every corner of the last sign-off run: doc/corners.png
+plot-corners: $(STAMP)
+	$(PYTHON) -m plots.corners --values $(BUILD)/signoff/mixer/spec/values.csv
 
 # model against the transistors at tt, and its records: doc/model.rst and .png
 model-report: layout

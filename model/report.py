@@ -45,13 +45,13 @@ def figures_of(outcome):
 
 
 def offset_of(log):
-    """Three sigma of the offset row, and the sample sigma, from the offset run's output."""
+    """Three sigma about the mean, from the row's two ends, and the sample sigma."""
     text = log.read_text()
     row = re.search(r"^row offset, [^:]+: (\S+) mV .* (\d+) values from (\S+) to (\S+)$", text, re.M)
     sigma = re.search(r"^offset \S+ mismatch: offset_mv=\S+\(sigma ([0-9.eE+-]+)\)", text, re.M)
     if not row or not sigma:
         raise ReportError(f"{log}: no offset row or sigma printed")
-    return max(abs(float(row[3])), abs(float(row[4]))), float(sigma[1])
+    return (float(row[4]) - float(row[3])) / 2, float(sigma[1])
 
 
 def records_of():

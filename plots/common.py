@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# common.py: tree copies and PNG output of the plots
+# ------------------------------------------------------------------------------
+import re
+import shutil
+from pathlib import Path
+
+from sweeps.runs import ROOT
+
+COPIED   = ("cells", "benches", "mixmeas", "signoff")
+GDS      = Path("build/gds/mixer_core.gds")
+DPI      = 90
+PNG_SIZE = 100_000          # bytes
+
+
+# ------------------------------------------------------------------------------
+# Copies of the tree
+# ------------------------------------------------------------------------------
+def copy_tree(folder):
+    """A fresh copy of what signoff sim reads, the drawn core included."""
+    if not (ROOT / GDS).is_file():
+        raise SystemExit(f"{GDS} is missing: run make layout first")
+    if folder.exists():
+        shutil.rmtree(folder)
+    for name in COPIED:
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (folder / GDS).parent.mkdir(parents=True)
+    shutil.copy(ROOT / GDS, folder / GDS)
+    return folder
+
+
+def replace_once(path, pattern, value):
+    """Put value in the one group that pattern matches in a file."""
+    text = path.read_text()
+    hits = list(re.finditer(pattern, text, re.M))
+    if len(hits) != 1:
+        raise SystemExit(f"{path}: {len(hits)} matches of {pattern!r}, expected exactly one")
+    hit = hits[0]
+    path.write_text(text[:hit.start(1)] + value + text[hit.end(1):])
+
+
+def netlist_label(outcomes):
+    """What signoff said it simulated for mixer_core, alike in every run."""
+    said = {outcome.netlist for outcome in outcomes} - {None}
+    if said == {"extracted core"}:
+        return "extracted core"
+    if said == {"schematic"}:
+        return "schematic"
+    return "netlists that signoff did not name, or named unlike"
+
+
+# ------------------------------------------------------------------------------
+# PNG files
+# ------------------------------------------------------------------------------
+def save_png(figure, path, description):
+    """Write a small PNG that names its generator, and refuse an oversized one."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, metadata={"Description": description}, pil_kwargs={"optimize": True})
+    size = path.stat().st_size
+    if size > PNG_SIZE:
+        raise SystemExit(f"{path} is {size} bytes, over {PNG_SIZE}")
+    return path
