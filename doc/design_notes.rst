@@ -152,3 +152,20 @@ layout/mixer_core.py into dummies, and the fault rebuilds the layout before
 its runs. On a patched copy the tails bench at tt reads -26.3 % on the slipped
 tail against -5.5 % on the other (`signoff sim` of the tails bench at tt,
 extracted core, commit 4e48800 with the patch applied).
+
+9. A quasi-static quad in the model
+===================================
+
+The first model took the quad's switching loss from the DC steering of one
+switching pair under the LO at its gates. That loss came to 0.003 dB, and
+the model read 8.40 dB against the transistors' 7.01 dB at tt. A transient
+of one side alone, its source held at RF ground, also lost nothing (0.5 %).
+With the tail and half of RS on that side the loss was 0.38 dB, and with the
+whole transconductor and two equal switching pairs it was 1.16 dB, close to
+the 1.46 dB that the whole circuit shows between gate and IF. The quad's
+common sources bounce together at twice the LO, the tails hold the common-mode
+current, and so the RF devices' operating point moves at 2 f_LO and mixes
+part of the signal away. The model's switching efficiency now comes from that
+transient (model/decks/commutation.sp), and the model reads 0.34 to 0.42 dB
+high at the four corners (`signoff sim` of the model bench at each corner,
+commit 0df8bfd). These runs were made on scratch decks under build/.
