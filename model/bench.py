@@ -103,12 +103,18 @@ def environment(name):
     return value
 
 
+def corner():
+    """The run's blocks, supply and temperature (K), from the environment signoff sets."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
+    return blocks, vdd, temperature
+
+
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
+        blocks, vdd, temperature = corner()
         _, _, parameters = measure(blocks, vdd, temperature)
         gain = gain_of(parameters)
         noise = noise_of(parameters, 10 ** (gain["model_gain_db"] / 20))

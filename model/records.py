@@ -9,8 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.bench import LO_FREQUENCY, LO_SWING, environment, lo_harmonics, measure, number  # noqa: E402
-from model.blocks import Blocks  # noqa: E402
+from model.bench import LO_FREQUENCY, corner, environment, lo_harmonics, measure  # noqa: E402
 from model.equations import (  # noqa: E402
     available_dbm, degeneration, gain_of, intercept_amplitude, transconductance,
 )
@@ -71,10 +70,7 @@ def across_band(blocks, parameters):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        blocks = Blocks(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        temperature = number(environment("SIGNOFF_TEMP"), "SIGNOFF_TEMP") + 273.15
+        blocks, vdd, temperature = corner()
         core, lo, parameters = measure(blocks, vdd, temperature)
         records = {
             "corner":       environment("SIGNOFF_CORNER"),
@@ -88,7 +84,7 @@ def main():
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    (folder / "records.json").write_text(json.dumps(records, indent=1))
+    (blocks.folder / "records.json").write_text(json.dumps(records, indent=1))
     design = next(point for point in records["degeneration"] if point["scale"] == 1.0)
     print(f"model_iip3_dbm = {design['iip3_dbm']:.6g}")
     print(f"model_gain_db = {design['gain_db']:.6g}")
