@@ -78,7 +78,7 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
 otherwise, each figure comes from the sign-off run ``signoff run
-signoff/mixer.toml`` in .ci/run on a clean clone of commit SIGNOFF_COMMIT,
+signoff/mixer.toml`` in .ci/run on a clean clone of commit 5275adf,
 with mixer_core simulated from the extraction of its layout and the other
 blocks from their netlists (source "extracted core").
 
@@ -98,7 +98,7 @@ Offset (mV)               -8.75                   8.26        +/- 30      extrac
 Model gain error (dB)     0.34        0.42        0.42        +/- 1       model             model bench, sign-off run
 DSB noise figure (dB)                 19.6                    <= 20       extracted core    noise bench, estimate
 RF pair margin (mV)       122         175         233         >= 50       extracted core    headroom bench, sign-off run
-Core gain (dB)            8.22                    10.15       >= 6.5      extracted core    core bench, mixer_core.toml
+Core gain (dB)            8.22        9.23        10.15       >= 6.5      extracted core    core bench, mixer_core.toml
 Input 1 dB compression                -14.8 dBm                           extracted core    make plot-compression
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 
@@ -226,6 +226,7 @@ blocks are not drawn.
 ==============
 
 The I/Q pair that shares the transconductor is not designed. Every row of the
-specification is met in the sign-off run. The noise model leaves out the held
+specification is met in the sign-off run, which ends SIGNOFF PASS for
+signoff/mixer.toml and signoff/mixer_core.toml. The noise model leaves out the held
 quad (9.2 nV/rtHz of 38.3 at tt), and the model's IIP3 leaves out the quad
 and the followers. signoff/pending lists what is open.

@@ -123,7 +123,7 @@ without it.
 =======
 
 The figures come from `signoff run signoff/mixer.toml` in .ci/run on a clean
-clone of commit 820771a, with mixer_core simulated from the extraction of its
+clone of commit 5275adf, with mixer_core simulated from the extraction of its
 layout and the other blocks from their netlists. The table gives the figures
 that bear on the findings at each corner.
 
@@ -140,9 +140,11 @@ tail error, worse tail (%)         -5.5        -8.1        -3.2        -5.0
 The planted tail slip reads -28.4 % on the slipped tail at slow_cold and
 fails the tail_current row at every corner. The iip3 bench at tt gives IM3
 slopes of 2.90 and 3.02 dB/dB and a floor margin of 77.5 dB in the 16 to 20
-MHz band. The offset row gives 8.75 mV, 3 sigma of 40 samples at tt (7.34 mV
-on the schematic core before it was drawn, `signoff sim` of the offset bench
-at tt on commit cb73ca3). The noise bench at tt gives 19.6 dB DSB, within the
+MHz band. The offset row reads -8.75 and 8.26 mV at tt, the mean of 40
+samples less and plus 3 sigma (7.34 mV at its worse end on the schematic core
+before it was drawn, `signoff sim` of the offset bench at tt on commit
+cb73ca3). The model row reads 0.34 to 0.42 dB, and the planted quad fault
+fails it by 27.6 to 57.5 dB. Both configurations end SIGNOFF PASS. The noise bench at tt gives 19.6 dB DSB, within the
 20 dB stretch row, and 19.4 dB on the schematic core (commit cb73ca3).
 
 The operating points below come from the oppoint bench, `signoff sim

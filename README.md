@@ -51,7 +51,7 @@ tails, headroom, offset and noise benches drive its quad gates directly.
 ## 2. Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/mixer.toml` in .ci/run on a clean clone of commit 820771a. The core
+signoff/mixer.toml` in .ci/run on a clean clone of commit 5275adf. The core
 (mixer_core) is simulated from the extraction of its layout, and the other
 blocks from their SPICE netlists, so signoff labels each row "met on the
 schematic". Gain is the differential IF amplitude over the differential
@@ -71,16 +71,20 @@ The table lists every row of the specification's limits and the project's own.
 | supply_current  | current  | 285 uA (tt)                 | tt only            | at most 600 uA   | met     |
 | power           | current  | 0.513 mW (tt)               | tt only            | at most 0.55 mW  | met (stretch) |
 | tail_current    | tails    | -8.1 % (slow_cold)          | -8.1 to -3.2 %     | within 15 %      | met     |
-| offset          | offset   | 8.75 mV, 3 sigma of 40 (tt) | tt only            | at most 30 mV    | met     |
-| model_agreement | model    | not measured                | none               | within 1 dB      | pending |
+| offset          | offset   | -8.75 mV, mean less 3 sigma of 40 (tt) | -8.75 to 8.26 mV | at most 30 mV | met |
+| model_agreement | model    | 0.42 dB (tt)                | 0.34 to 0.42 dB    | within 1 dB      | met     |
 | noise_figure    | noise    | 19.6 dB DSB (tt)            | tt only            | at most 20 dB    | met (stretch) |
 | rf_headroom     | headroom | 122 mV (slow_cold)          | 122 to 233 mV      | at least 50 mV   | met     |
 
 rf_headroom is the project's own row: the RF pair's Vds over Vdsat with both
 quad gates at lo_bias. The noise figure is estimated from held .noise runs
 and referred through the transient gain, because ngspice has no periodic
-noise analysis. The planted tail slip (tests/faults/tail_slip.patch) reads
--28.4 % at slow_cold and fails tail_current at every corner.
+noise analysis. The model row compares the Python model of model/, fed by
+block runs at each corner, with one transistor transient of the whole circuit.
+The planted tail slip (tests/faults/tail_slip.patch) reads -28.4 % at
+slow_cold and fails tail_current at every corner. The planted quad fault
+(tests/faults/quad_swap.patch) collapses the transistor gain while the model
+holds, so model_agreement fails by 27.6 to 57.5 dB. The run ends SIGNOFF PASS.
 
 The drawn core has its own sign-off, `signoff run signoff/mixer_core.toml`,
 in the same CI run. It passes DRC, LVS and extraction, and its core_gain row
@@ -98,8 +102,9 @@ The crossings of process, temperature and resistor corner at 1.62 V are in
 doc/crossings.rst (extracted core), where no crossing misses a row or comes
 close to one.
 
-signoff/pending lists every row and part that is not finished, and CI prints
-it. doc/design_review.rst keeps the review findings and the runs that cover
+doc/datasheet.rst gives every figure with its source and run, the choice of
+D, the noise method and the model. signoff/pending lists every row and part
+that is not finished, and CI prints it. doc/design_review.rst keeps the review findings and the runs that cover
 them, and doc/design_notes.rst the failures met on the way.
 
 ## 3. Use
@@ -137,6 +142,10 @@ These targets run work too long for CI and record it in doc/.
 | make plots              | redraws doc/gmid.png from the gm/ID tables                   |
 | make sweep-degeneration | gain, IIP3 and noise figure against D (doc/degeneration.rst) |
 | make crossings          | shortest benches at the crossings (doc/crossings.rst)        |
+| make model-report       | model against the benches at tt, and its records (doc/model.rst) |
+| make plot-compression   | gain and IM3 against input level (doc/compression.rst)       |
+| make plot-spectrum      | IF spectrum at tt (doc/spectrum.png)                         |
+| make plot-corners       | gain at every corner of the last sign-off run (doc/corners.png) |
 
 ## 4. Layout of the repository
 
@@ -148,6 +157,8 @@ These targets run work too long for CI and record it in doc/.
 | sizing    | gm/ID table generator and its plot                              |
 | layout    | gdstk script of the drawn core and its plot                     |
 | sweeps    | degeneration sweep and crossing runs                            |
+| model     | model of gain, offset and noise, its block decks, bench and report |
+| plots     | datasheet plots from transistor runs                            |
 | signoff   | sign-off configurations, the limits' copy and the pending list  |
 | tests     | pytest tests and the planted faults                             |
 | doc       | design review, design notes, sweep records and plots            |
