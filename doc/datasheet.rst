@@ -107,6 +107,12 @@ alone. The RF pair margin is a row of the project's own (Vds over Vdsat with
 both quad gates at lo_bias). The core gain row belongs to the drawn core's
 own sign-off, signoff/mixer_core.toml, at tt, slow_cold and fast_hot. The
 compression point comes from the sweep recorded in doc/compression.rst.
+That sweep also shows the intercept moving with level: the lower IM3 product
+(1 MHz) rises with a slope of 2.7 to 2.9 dB/dB below -24 dBm, so the run at
+-40 dBm a tone gives -6.76 dBm against the -5.72 dBm of the bench's -30 and
+-24 dBm, and the run at -48 dBm is refused by the bench's slope check. The
+cause, possibly a second-order product at f2 - f1 landing on 1 MHz, has not
+been checked.
 
 .. figure:: corners.png
 
