@@ -5,12 +5,16 @@ import math
 
 import numpy as np
 
+from mixmeas.errors import MeasurementError
+from mixmeas.iip3 import available_power_dbm
+from mixmeas.noise import BOLTZMANN
+from mixmeas.noise import REFERENCE_TEMPERATURE as T0
+from mixmeas.noise import SOURCE_RESISTANCE as SOURCE
+from mixmeas.noise import noise_figure_dsb as bench_noise_figure
+
 from .parameters import ModelError
 
-BOLTZMANN  = 1.380649e-23       # J/K
-T0         = 290.0              # K, noise figure reference
-SOURCE     = 100.0              # ohm, differential RF source
-NEXT_STAGE = 10e3             # ohm, differential load of the followers
+NEXT_STAGE = 10e3               # ohm, differential load of the followers
 
 
 def decibels(ratio):
@@ -107,8 +111,10 @@ def intercept_amplitude(gate, current, span=0.15):
 
 def available_dbm(gate_amplitude, rf_transfer):
     """Power available from the 100 ohm source whose EMF gives this gate amplitude, in dBm."""
-    emf = gate_amplitude / rf_transfer
-    return 10 * math.log10(emf ** 2 / (8 * SOURCE) / 1e-3)
+    try:
+        return available_power_dbm(gate_amplitude / rf_transfer)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -178,11 +184,11 @@ def output_noise(front, back, gm, rs, rl, follower_transfer):
 
 
 def noise_figure_dsb(parts, gain):
-    """F = N_out / (2 G^2 4kT 100 ohm), both sidebands counted as signal."""
-    total = sum(parts.values())
-    if total <= 0 or gain <= 0:
-        raise ModelError("noise and gain must be above zero")
-    return 10 * math.log10(total / (2 * gain ** 2 * thermal(T0) * SOURCE))
+    """F = N_out / (2 G^2 4kT 100 ohm), both sidebands counted as signal, as the noise bench takes it."""
+    try:
+        return bench_noise_figure(parts, gain).nf_dsb_db
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
 
 
 def noise_of(parameters, gain):
