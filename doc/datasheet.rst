@@ -169,7 +169,8 @@ in .noise (the bench checks this).
 
 At tt the bench gives 38.3 nV/rtHz at the output and 19.6 dB DSB. The RF pair
 gives 26.2, RS 13.9, the tails 12.7, the loads 11.0, the followers 11.1, the
-sinks 8.7 and the held quad 9.2 nV/rtHz. The model gives 19.4 dB, with
+sinks 8.7, and the held quad with the lo_bias replica that feeds its gates
+9.2 nV/rtHz. The model gives 19.4 dB, with
 the quad left out (doc/model.rst).
 
 7. Model
@@ -234,5 +235,5 @@ blocks are not drawn.
 The I/Q pair that shares the transconductor is not designed. Every row of the
 specification is met in the sign-off run, which ends SIGNOFF PASS for
 signoff/mixer.toml and signoff/mixer_core.toml. The noise model leaves out the held
-quad (9.2 nV/rtHz of 38.3 at tt), and the model's IIP3 leaves out the quad
+quad and its lo_bias replica (9.2 nV/rtHz of 38.3 at tt), and the model's IIP3 leaves out the quad
 and the followers. signoff/pending lists what is open.
