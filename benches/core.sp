@@ -48,9 +48,11 @@ tran 50p 1.5u 0.5u 25p
 linearize
 let out  = v(if_p) - v(if_n)
 let emf  = v(emf_p) - v(emf_n)
+let load_p = v(if_p)
+let load_n = v(if_n)
 let gate = v(lo_p) - v(lo_n)
 set wr_singlescale
 set wr_vecnames
-wrdata mix.dat out emf gate
+wrdata mix.dat out emf gate load_p load_n
 .endc
 .end

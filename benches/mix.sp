@@ -13,14 +13,16 @@ Xnext out_p out_n next_stage
 .control
 set num_threads=1
 option reltol=1e-5
-save v(out_p) v(out_n) v(emf_p) v(emf_n) v(xdut.gate_p) v(xdut.gate_n)
+save v(out_p) v(out_n) v(emf_p) v(emf_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xpath.if_p) v(xdut.xpath.if_n)
 tran 50p 1.5u 0.5u 25p
 linearize
 let out  = v(out_p) - v(out_n)
 let emf  = v(emf_p) - v(emf_n)
+let load_p = v(xdut.xpath.if_p)
+let load_n = v(xdut.xpath.if_n)
 let gate = v(xdut.gate_p) - v(xdut.gate_n)
 set wr_singlescale
 set wr_vecnames
-wrdata mix.dat out emf gate
+wrdata mix.dat out emf gate load_p load_n
 .endc
 .end

@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# mix_post.py: IF gain, purity and gate mean from mix.dat
+# mix_post.py: IF gain, purity, LO leakage and load ripple from mix.dat
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mixmeas import MIX_COLUMNS, mix_figures, read_wave, report  # noqa: E402
+from mixmeas import LOAD_COLUMNS, MIX_COLUMNS, load_figures, mix_figures, read_wave, report  # noqa: E402
 
 
 def measure(folder):
-    return mix_figures(read_wave(folder / "mix.dat", MIX_COLUMNS))
+    wave = read_wave(folder / "mix.dat", MIX_COLUMNS + LOAD_COLUMNS)
+    return {**mix_figures(wave), **load_figures(wave)}
 
 
 if __name__ == "__main__":

@@ -4,7 +4,18 @@
 from .errors import MeasurementError, WaveFileError
 from .iip3 import IIP3_COLUMNS, Level, available_power_dbm, iip3_figures, intercepts, measure_level
 from .netlist import core_devices, read_core_devices
-from .mix import MIX_COLUMNS, check_gate, gate_mean, if_gain_db, if_purity_db, mix_figures
+from .mix import (
+    LOAD_COLUMNS,
+    MIX_COLUMNS,
+    check_gate,
+    gate_mean,
+    if_gain_db,
+    if_purity_db,
+    lo_leakage_dbv,
+    load_figures,
+    load_ripple_mv,
+    mix_figures,
+)
 from .noise import (
     NoiseFigure,
     flicker_density,
@@ -21,6 +32,7 @@ from .wavefile import Wave, read_wave, run_folder
 
 __all__ = [
     "IIP3_COLUMNS",
+    "LOAD_COLUMNS",
     "MIX_COLUMNS",
     "Level",
     "MeasurementError",
@@ -43,6 +55,9 @@ __all__ = [
     "if_purity_db",
     "iip3_figures",
     "intercepts",
+    "lo_leakage_dbv",
+    "load_figures",
+    "load_ripple_mv",
     "measure_level",
     "mix_figures",
     "noise_figure_dsb",

@@ -7,10 +7,13 @@ from .errors import MeasurementError
 from .spectrum import band_peak, decibels, tone
 
 RF_FREQUENCY    = 403e6         # Hz
+LO_FREQUENCY    = 401e6         # Hz
 IF_FREQUENCY    = 2e6           # Hz
 PURITY_BAND     = (0.5e6, 50e6) # Hz, inclusive
+RIPPLE_CORNER   = 50e6          # Hz, lowest bin counted as ripple
 GATE_MEAN_LIMIT = 10e-3         # V
 MIX_COLUMNS     = ("out", "emf", "gate")
+LOAD_COLUMNS    = ("load_p", "load_n")
 
 
 def gate_mean(wave):
@@ -41,6 +44,33 @@ def if_purity_db(wave, band=PURITY_BAND, if_frequency=IF_FREQUENCY):
     low, high = band
     _, spur = band_peak(wave["out"], wave.step, low, high, exclude=(if_frequency,))
     return decibels(output) - decibels(spur)
+
+
+def lo_leakage_dbv(wave, lo_frequency=LO_FREQUENCY):
+    """Differential LO tone at the output, peak, in dBV."""
+    return decibels(tone(wave["out"], wave.step, lo_frequency))
+
+
+def ripple(signal, step, corner=RIPPLE_CORNER):
+    """Peak-to-peak of what lies at and above the corner frequency, in V."""
+    spectrum = np.fft.rfft(signal)
+    frequencies = np.fft.rfftfreq(len(signal), step)
+    spectrum[frequencies < corner] = 0
+    fast = np.fft.irfft(spectrum, len(signal))
+    return float(np.ptp(fast))
+
+
+def load_ripple_mv(wave, columns=LOAD_COLUMNS):
+    """Worse load node's LO-rate ripple, peak-to-peak in mV."""
+    return max(ripple(wave[name], wave.step) for name in columns) * 1e3
+
+
+def load_figures(wave):
+    """LO leakage at the output and ripple at the load nodes."""
+    return {
+        "lo_leakage_dbv":  lo_leakage_dbv(wave),
+        "load_ripple_mv":  load_ripple_mv(wave),
+    }
 
 
 def mix_figures(wave):
