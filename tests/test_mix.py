@@ -6,7 +6,8 @@ import math
 import pytest
 
 from conftest import cosines
-from mixmeas import MeasurementError, check_gate, gate_mean, if_gain_db, if_purity_db, mix_figures
+from mixmeas import (MeasurementError, check_gate, gate_mean, if_gain_db, if_purity_db, lo_leakage_dbv,
+                     load_ripple_mv, mix_figures)
 
 EMF     = 0.01      # V, RF peak
 LO      = 0.4       # V, gate swing at 401 MHz
@@ -91,3 +92,43 @@ def test_mix_figures(waves):
     assert figures["if_gain_db"] == pytest.approx(6.8485, abs=0.005)
     assert figures["if_purity_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["gate_mean_mv"] == pytest.approx(-4.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# LO leakage and load ripple
+# ------------------------------------------------------------------------------
+def test_lo_leakage_reads_the_lo_tone(waves):
+    # mix_columns puts 0.5 V of 401 MHz on the output
+    assert lo_leakage_dbv(waves(mix_columns())) == pytest.approx(-6.0206, abs=0.005)
+
+
+def test_lo_leakage_follows_the_tone(waves):
+    columns = mix_columns()
+    columns["out"] = lambda time: cosines(time, [(0.02, 2e6), (1e-4, 401e6, 0.7)])
+    assert lo_leakage_dbv(waves(columns)) == pytest.approx(-80.0, abs=0.01)
+
+
+def load_columns(ripple_p, ripple_n):
+    """Load nodes with a large IF swing, DC and ripple of the given peak at 401 and 802 MHz."""
+    return {
+        "load_p": lambda time: cosines(time, [(0.2, 2e6), (ripple_p, 401e6)]) + 1.3,
+        "load_n": lambda time: cosines(time, [(0.2, 2e6, math.pi), (ripple_n, 802e6)]) + 1.3,
+    }
+
+
+@pytest.mark.parametrize("ripple_p, ripple_n", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_load_ripple_takes_the_worse_node(waves, ripple_p, ripple_n):
+    wave = waves(load_columns(ripple_p, ripple_n))
+    assert load_ripple_mv(wave) == pytest.approx(2e3 * max(ripple_p, ripple_n), rel=1e-3)
+
+
+def test_load_ripple_ignores_the_if(waves):
+    # wrdata keeps nine digits, about 10 nV at 1.3 V
+    assert load_ripple_mv(waves(load_columns(0.0, 0.0))) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_load_ripple_needs_both_nodes(waves):
+    columns = load_columns(2e-3, 2e-3)
+    del columns["load_n"]
+    with pytest.raises(MeasurementError, match="load_n"):
+        load_ripple_mv(waves(columns))

@@ -19,12 +19,17 @@ def cubic(x):
     return LINEAR * x - CUBIC * x ** 3
 
 
-def write_mix(folder, offset=3e-3, columns=("out", "emf", "gate")):
+MIX_FILE  = ("out", "emf", "gate", "load_p", "load_n")
+
+
+def write_mix(folder, offset=3e-3, columns=MIX_FILE):
     time = grid()
     signals = {
-        "out":  cosines(time, [(2.2 * EMF, 2e6), (2.2 * EMF / 100, 6e6), (0.5, 401e6)]),
-        "emf":  cosines(time, [(EMF, 403e6)]),
-        "gate": cosines(time, [(0.4, 401e6)]) + offset,
+        "out":    cosines(time, [(2.2 * EMF, 2e6), (2.2 * EMF / 100, 6e6), (0.5, 401e6)]),
+        "emf":    cosines(time, [(EMF, 403e6)]),
+        "gate":   cosines(time, [(0.4, 401e6)]) + offset,
+        "load_p": cosines(time, [(0.1, 2e6), (2e-3, 401e6)]) + 1.3,
+        "load_n": cosines(time, [(0.1, 2e6, 3.14159), (3e-3, 802e6)]) + 1.3,
     }
     return write_columns(folder / "mix.dat", time, {name: signals[name] for name in columns})
 
@@ -53,10 +58,13 @@ def test_mix_post_prints_figures(tmp_path, run_post):
     result = run_post("mix_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert list(figures) == ["if_gain_db", "if_purity_db", "gate_mean_mv"]
+    assert list(figures) == ["if_gain_db", "if_purity_db", "gate_mean_mv", "lo_leakage_dbv",
+                             "load_ripple_mv"]
     assert figures["if_gain_db"] == pytest.approx(6.8485, abs=0.005)
     assert figures["if_purity_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["gate_mean_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["lo_leakage_dbv"] == pytest.approx(-6.0206, abs=0.005)
+    assert figures["load_ripple_mv"] == pytest.approx(6.0, abs=0.01)
 
 
 def test_iip3_post_prints_figures(tmp_path, run_post):
@@ -126,9 +134,9 @@ def test_mix_post_refuses_missing_file(tmp_path, run_post):
     assert_refused(run_post("mix_post.py", tmp_path), "mix_post", "mix.dat", "not found")
 
 
-@pytest.mark.parametrize("missing", ["out", "emf", "gate"])
+@pytest.mark.parametrize("missing", MIX_FILE)
 def test_mix_post_refuses_missing_column(tmp_path, run_post, missing):
-    write_mix(tmp_path, columns=[name for name in ("out", "emf", "gate") if name != missing])
+    write_mix(tmp_path, columns=[name for name in MIX_FILE if name != missing])
     assert_refused(run_post("mix_post.py", tmp_path), "mix_post", f"missing column {missing}")
 
 

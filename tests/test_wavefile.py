@@ -203,7 +203,9 @@ def write_iip3(folder):
 
 
 def test_post_scripts_pass_good_files(tmp_path, run_post):
-    write_good(tmp_path / "mix.dat")
+    time = grid()
+    loads = {name: cosines(time, [(0.01, 401e6)]) + 1.3 for name in ("load_p", "load_n")}
+    write_columns(tmp_path / "mix.dat", time, {**good_columns(time), **loads})
     write_iip3(tmp_path)
     for script in ("mix_post.py", "iip3_post.py"):
         result = run_post(script, tmp_path)
