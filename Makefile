@@ -37,13 +37,15 @@ plots: gmid
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-# the drawn core, from its gdstk script and Magic's device generators
+# the drawn cores, from one gdstk script and Magic's device generators
 layout: $(STAMP)
-	$(PYTHON) layout/mixer_core.py
+	$(PYTHON) layout/mixer_core.py mixer_core
+	$(PYTHON) layout/mixer_core.py mixer_iq_core
 
-# committed picture of the drawn core
+# committed pictures of the drawn cores
 plot-layout: layout
-	$(PYTHON) layout/plot_core.py --gds $(BUILD)/gds/mixer_core.gds --out doc/mixer_core.png
+	$(PYTHON) layout/plot_core.py mixer_core
+	$(PYTHON) layout/plot_core.py mixer_iq_core
 
 # ------------------------------------------------------------------------------
 # Sweeps too long for CI, recorded in doc/

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# mixer_core.py: placement and wiring of the Gilbert core
+# mixer_core.py: placement and wiring of the Gilbert cores
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import subprocess
 import sys
@@ -11,20 +12,51 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
-OUTPUT = ROOT / "build" / "gds" / "mixer_core.gds"
+OUTPUT = ROOT / "build" / "gds"
 
 # Degeneration resistor, may still move after the degeneration sweep
 RS_LENGTH = 3.9
 RS_WIDTH = 2.85
 
-# Tail array, left to right: A is XMT1 (src_p), B is XMT2 (src_n), D a dummy
-TAIL_PATTERN = "DABBAABBAABBAABBAABBAABBAABBAABBAABBAD"
+# Tail array, left to right: A is XMT1 (src_p), B is XMT2 (src_n), D a dummy.
+# Two mirrored islands, each with one unshared drain of A and one of B, so
+# both tails have the same end columns and every island end faces a dummy.
+TAIL_ISLAND = "ABBAABBAABBAABBAAB"
+TAIL_PATTERN = "D" + TAIL_ISLAND + "D" + TAIL_ISLAND[::-1] + "D"
 TAIL_W = 6.0
 TAIL_L = 1.0
 
 # RF pair halves (A is XM1, B is XM2) and quad halves (digits are XQ1 to XQ4)
 RF_PATTERN = "ABBA"
 QUAD_PATTERN = "12344321"
+
+# I/Q quad halves, mirrored about the centre. Neighbouring halves face each
+# other gate bar to gate bar or IF column to IF column. In this order each I
+# net faces its own-sign Q net as often as the opposite one, and the p and n
+# net of every pair face other nets equally often, vss bars included.
+IQ_QUAD_HALF = ["I1", "Q1", "I2", "Q2", "I4", "Q3", "Q4", "I3"]
+IQ_QUAD_PATTERN = IQ_QUAD_HALF + IQ_QUAD_HALF[::-1]
+
+# Quad device nets: (drain side, IF side, gate)
+QUAD_NETS = {
+    "mixer_core": {"1": ("drain_p", "if_p", "lo_p"), "2": ("drain_p", "if_n", "lo_n"),
+                   "3": ("drain_n", "if_n", "lo_p"), "4": ("drain_n", "if_p", "lo_n")},
+    "mixer_iq_core": {
+        f"{phase}{digit}": (drain, f"if_{phase.lower()}_{out}", f"lo_{phase.lower()}_{gate}")
+        for phase in "IQ"
+        for digit, (drain, out, gate) in zip("1234", (("drain_p", "p", "p"), ("drain_p", "n", "n"),
+                                                       ("drain_n", "n", "p"), ("drain_n", "p", "n")))
+    },
+}
+QUAD_ORDER = {"mixer_core": list(QUAD_PATTERN), "mixer_iq_core": IQ_QUAD_PATTERN}
+
+# Track groups away from the quad row, nearest first; vss is a shield track.
+# Every p/n pair lies between two shields, and its stubs run across both of
+# its tracks, so the two nets see the same neighbours at the same distance.
+LO_GROUPS = {"mixer_core": ["vss", "lo_p", "lo_n", "vss"],
+             "mixer_iq_core": ["vss", "lo_i_p", "lo_i_n", "vss", "lo_q_p", "lo_q_n", "vss"]}
+IF_GROUPS = {"mixer_core": ["vss", "if_p", "if_n", "vss"],
+             "mixer_iq_core": ["vss", "if_i_p", "if_i_n", "vss", "if_q_p", "if_q_n", "vss"]}
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -47,15 +79,16 @@ TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5)}
 # ------------------------------------------------------------------------------
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 0.9
+ROW_CLEARANCE = 1.5        # row centre to its nearest track
 BAR_OFFSET = 0.53          # gate bar centre beyond the outer column
-RF_PITCH = 5.4
-QUAD_PITCH = 3.8
+RF_PITCH = 6.0             # wide enough for two gate bars face to face
+QUAD_PITCH = 4.2
 DUMMY_GAP = 0.3            # diffusion gap between a dummy and the strip
 
 Y_TAIL = 0.0
-Y_RS = 8.6
-Y_RF = 15.5
-Y_QUAD = 21.5
+Y_TAIL_TRACKS = 4.2
+Y_RS = 10.4
+RS_CLEARANCE = 2.6         # RS centre to the first RF track
 RING_MARGIN = 1.6
 
 
@@ -118,29 +151,30 @@ def device_list(islands):
     return devices
 
 
-def generate(devices):
+def generate(devices, prefix):
     """Write one GDS a device with Magic and return the cells, renamed."""
-    BUILD.mkdir(parents=True, exist_ok=True)
+    folder = BUILD / prefix
+    folder.mkdir(parents=True, exist_ok=True)
     lines = []
     for name, (generator, params) in devices.items():
         lines += [f"set cell [magic::gencell_makecell sky130::{generator} {params}]",
                   "load $cell",
                   f"gds write {name}.gds"]
     lines.append("quit -noprompt")
-    (BUILD / "devices.tcl").write_text("\n".join(lines) + "\n")
+    (folder / "devices.tcl").write_text("\n".join(lines) + "\n")
 
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
-                         cwd=BUILD, capture_output=True, text=True, timeout=300)
-    (BUILD / "magic.log").write_text(run.stdout + run.stderr)
+                         cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "magic.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        sys.exit(f"magic failed, see {BUILD / 'magic.log'}")
+        sys.exit(f"magic failed, see {folder / 'magic.log'}")
 
     cells = {}
     for name in devices:
-        library = gdstk.read_gds(BUILD / f"{name}.gds")
+        library = gdstk.read_gds(folder / f"{name}.gds")
         (top,) = library.top_level()
-        top.name = f"mixer_core_{name}"
+        top.name = f"{prefix}_{name}"
         cells[name] = top
     return cells
 
@@ -203,20 +237,65 @@ def mirrored(x, flip):
 
 
 # ------------------------------------------------------------------------------
+# Track groups
+# ------------------------------------------------------------------------------
+def partner(net):
+    return {"_p": net[:-2] + "_n", "_n": net[:-2] + "_p"}.get(net[-2:])
+
+
+def stack(origin, direction, names):
+    """Signal tracks and shields of groups stacked away from a row."""
+    tracks, shields = {}, []
+    for index, name in enumerate(names):
+        y = origin + direction * (ROW_CLEARANCE + index * TRACK_PITCH)
+        if name == "vss":
+            shields.append(y)
+        else:
+            tracks[name] = y
+    return tracks, shields
+
+
+def far_end(tracks, nets, origin):
+    """Where a stub from origin stops: across every track of the given nets."""
+    end = max((tracks[net] for net in nets), key=lambda y: abs(y - origin))
+    return end + (TRACK_WIDTH / 2 if end > origin else -TRACK_WIDTH / 2)
+
+
+def stub_to(draw, x, origin, tracks, net, nets=None):
+    """Stub from origin across the tracks of nets (default: the net's pair)."""
+    if nets is None:
+        nets = [net] + ([partner(net)] if partner(net) in tracks else [])
+    end = far_end(tracks, nets, origin)
+    draw.stub(x, min(origin, end), max(origin, end))
+    draw.via2(x, tracks[net])
+
+
+# ------------------------------------------------------------------------------
 # Finger rows of the RF pair and the quad
 # ------------------------------------------------------------------------------
-def finger_row(draw, device, y, pitch, order, nets, gate_up, tracks):
-    """Place halves in a row, left half as drawn and right half mirrored.
+def finger_row(draw, device, y, pitch, order, nets, tracks, screens):
+    """Place halves in a row, the odd slots mirrored.
 
-    nets maps a half's key to (even column net, odd column net, gate net);
-    tracks maps a net to the y of its track. Stubs run up or down to it.
+    Neighbouring halves then face gate bar to gate bar or outer column to
+    outer column, and the row is its own mirror image about x = 0. The bars at
+    both ends and the two at the centre face a vss bar at the same distance as
+    the bars of two halves face each other. nets maps a half's key to (even
+    column net, odd column net, gate net); tracks maps a net to the y of its
+    track. Gates and even columns run down, odd columns up. Above every bar a
+    vss stub runs up across the shields at screens, so that each odd column
+    has the same neighbours whichever device faces it.
     """
     columns, pads = terminals(device)
+    bar = columns[0][0] - BAR_OFFSET
+    face = pitch + 2 * bar
     count = len(order)
+    # every stub of a role runs across the tracks of all its nets, so that
+    # the stubs of two devices side by side are equally long
+    roles = [sorted({nets[key][role] for key in order}) for role in range(3)]
     reach = {}
     for slot, key in enumerate(order):
-        x = (slot - (count - 1) / 2) * pitch
-        flip = slot >= count / 2
+        x = (slot - (count - 1) / 2) * pitch + (face / 2 if slot >= count / 2 else -face / 2)
+        flip = slot % 2 == 1
         # a reflection about x and a half turn mirror the cell about y
         draw.place(device, x, y, mirror=flip, rotation=3.141592653589793 if flip else 0.0)
         even, odd, gate = nets[key]
@@ -225,13 +304,10 @@ def finger_row(draw, device, y, pitch, order, nets, gate_up, tracks):
             net = even if index % 2 == 0 else odd
             column_x = x + mirrored(cx, flip)
             draw.via1(column_x, y)
-            target = tracks[net]
-            draw.stub(column_x, min(y, target), max(y, target))
-            draw.via2(column_x, target)
+            stub_to(draw, column_x, y, tracks, net, roles[index % 2])
             reach.setdefault(net, []).append(column_x)
 
         # gate pads joined by top and bottom straps and a bar beside column 0
-        bar = columns[0][0] - BAR_OFFSET
         half_height = max(abs(pad[1]) for pad in pads)
         tops = [pad for pad in pads if pad[1] > 0]
         bottoms = [pad for pad in pads if pad[1] < 0]
@@ -239,16 +315,30 @@ def finger_row(draw, device, y, pitch, order, nets, gate_up, tracks):
             far = max(pad[2] for pad in group)
             y0, y1 = group[0][1], group[0][3]
             draw.box(M1, x + mirrored(bar - 0.16, flip), y + y0, x + mirrored(far, flip), y + y1)
-        draw.box(M1, x + mirrored(bar - 0.16, flip), y - half_height,
-                 x + mirrored(bar + 0.16, flip), y + half_height)
         bar_x = x + mirrored(bar, flip)
-        via_y = y + (0.6 if gate_up else -0.6)
-        draw.via1(bar_x, via_y)
-        target = tracks[gate]
-        draw.stub(bar_x, min(via_y, target), max(via_y, target))
-        draw.via2(bar_x, target)
+        gate_bar(draw, bar_x, y, half_height, tracks, roles[2])
+        draw.via2(bar_x, tracks[gate])
         reach.setdefault(gate, []).append(bar_x)
+        draw.stub(bar_x, y, max(screens, key=lambda screen: abs(screen - y)))
+        for screen in screens:
+            draw.via2(bar_x, screen)
+
+        # vss bars at the row ends and the centre, stubs as long as the gates',
+        # and the gate tracks drawn over them
+        if slot in (0, count - 1, count // 2 - 1):
+            dummy_x = bar_x + (face if flip else -face)
+            gate_bar(draw, dummy_x, y, half_height, tracks, roles[2])
+            draw.via2(dummy_x, y - ROW_CLEARANCE)
+            reach[gate].append(dummy_x)
     return reach
+
+
+def gate_bar(draw, x, y, half_height, tracks, gates):
+    """Vertical metal 1 bar with its stub down across the gate tracks."""
+    draw.box(M1, x - 0.16, y - half_height, x + 0.16, y + half_height)
+    draw.via1(x, y - 0.6)
+    end = far_end(tracks, gates, y - 0.6)
+    draw.stub(x, end, y - 0.6)
 
 
 # ------------------------------------------------------------------------------
@@ -285,9 +375,7 @@ def tail_row(draw, cells, islands, y, tracks, ring_inner):
                 continue
             via_y = y + top - 0.45
             draw.via1(column_x, via_y)
-            target = tracks[net]
-            draw.stub(column_x, via_y, target)
-            draw.via2(column_x, target)
+            stub_to(draw, column_x, via_y, tracks, net)
             reach.setdefault(net, []).append(column_x)
 
         if set(fingers) == {"D"}:
@@ -326,51 +414,64 @@ def tail_row(draw, cells, islands, y, tracks, ring_inner):
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
-def guard_ring(draw, x0, y0, x1, y1, width=0.45, pitch=0.5):
+def guard_ring(draw, x0, y0, x1, y1, width=0.45):
     """p-tap ring on vss, its inner edge at x0, y0, x1, y1."""
     sides = [(x0 - width, y0 - width, x1 + width, y0),
              (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1),
              (x1, y0, x1 + width, y1)]
-    for bx0, by0, bx1, by1 in sides:
-        draw.box(TAP, bx0, by0, bx1, by1)
-        draw.box(LI, bx0, by0, bx1, by1)
-        draw.box(M1, bx0, by0, bx1, by1)
-        draw.box(PSDM, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
-        horizontal = bx1 - bx0 > by1 - by0
-        length = (bx1 - bx0) if horizontal else (by1 - by0)
-        count = int((length - 0.5) // pitch) + 1
-        start = (length - (count - 1) * pitch) / 2
-        for index in range(count):
-            along = start + index * pitch
-            cx = bx0 + along if horizontal else (bx0 + bx1) / 2
-            cy = (by0 + by1) / 2 if horizontal else by0 + along
-            draw.square(LICON, cx, cy, 0.17)
-            draw.square(MCON, cx, cy, 0.17)
+    for side in sides:
+        tap_strip(draw, *side)
+
+
+def tap_strip(draw, bx0, by0, bx1, by1, pitch=0.5):
+    """p-tap bar with its contacts up to metal 1."""
+    draw.box(TAP, bx0, by0, bx1, by1)
+    draw.box(LI, bx0, by0, bx1, by1)
+    draw.box(M1, bx0, by0, bx1, by1)
+    draw.box(PSDM, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+    horizontal = bx1 - bx0 > by1 - by0
+    length = (bx1 - bx0) if horizontal else (by1 - by0)
+    count = int((length - 0.5) // pitch) + 1
+    start = (length - (count - 1) * pitch) / 2
+    for index in range(count):
+        along = start + index * pitch
+        cx = bx0 + along if horizontal else (bx0 + bx1) / 2
+        cy = (by0 + by1) / 2 if horizontal else by0 + along
+        draw.square(LICON, cx, cy, 0.17)
+        draw.square(MCON, cx, cy, 0.17)
 
 
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-def build():
+def build(cell, output):
     islands = tail_islands(TAIL_PATTERN)
-    cells = generate(device_list(islands))
+    cells = generate(device_list(islands), cell)
 
-    library = gdstk.Library("mixer_core")
-    top = gdstk.Cell("mixer_core")
+    library = gdstk.Library(cell)
+    top = gdstk.Cell(cell)
     draw = Drawing(top)
+    shields = []
 
-    # track heights
-    tail_tracks = {"tail_bias": Y_TAIL + 4.2,
-                   "src_n": Y_TAIL + 4.2 + TRACK_PITCH,
-                   "src_p": Y_TAIL + 4.2 + 2 * TRACK_PITCH}
-    rf_tracks = {"src_p": Y_RF - 1.5, "src_n": Y_RF - 1.5 - TRACK_PITCH,
-                 "rf_p": Y_RF - 1.5 - 2 * TRACK_PITCH, "rf_n": Y_RF - 1.5 - 3 * TRACK_PITCH,
-                 "drain_n": Y_RF + 1.5, "drain_p": Y_RF + 1.5 + TRACK_PITCH}
-    quad_tracks = {"drain_n": Y_QUAD - 1.5, "drain_p": Y_QUAD - 1.5 - TRACK_PITCH,
-                   "if_p": Y_QUAD + 1.5, "if_n": Y_QUAD + 1.5 + TRACK_PITCH,
-                   "lo_p": Y_QUAD + 1.5 + 2 * TRACK_PITCH,
-                   "lo_n": Y_QUAD + 1.5 + 3 * TRACK_PITCH}
+    # track heights: tails, RF below and above, quad below and above
+    tail_tracks, found = stack(Y_TAIL_TRACKS - ROW_CLEARANCE, 1,
+                               ["tail_bias", "vss", "src_n", "src_p", "vss"])
+    shields += found
+    y_rf = Y_RS + RS_CLEARANCE + ROW_CLEARANCE + 6 * TRACK_PITCH
+    rf_below, found = stack(y_rf, -1, ["vss", "src_p", "src_n", "vss", "rf_p", "rf_n", "vss"])
+    shields += found
+    above = ["vss", "drain_p", "drain_n", "vss"]
+    rf_above, rf_screens = stack(y_rf, 1, above)
+    shields += rf_screens
+    below = LO_GROUPS[cell] + ["drain_n", "drain_p"]
+    y_quad = y_rf + 2 * ROW_CLEARANCE + (len(above) - 1 + len(below)) * TRACK_PITCH
+    quad_below, found = stack(y_quad, -1, below)
+    shields += found
+    quad_above, quad_screens = stack(y_quad, 1, IF_GROUPS[cell])
+    shields += quad_screens
+    rf_tracks = {**rf_below, **rf_above}
+    quad_tracks = {**quad_below, **quad_above}
 
     ring_bottom = Y_TAIL - 4.9
 
@@ -380,14 +481,12 @@ def build():
 
     # RF pair, ABBA
     rf_nets = {"A": ("src_p", "drain_p", "rf_p"), "B": ("src_n", "drain_n", "rf_n")}
-    rf_reach = finger_row(draw, cells["rf_half"], Y_RF, RF_PITCH, RF_PATTERN, rf_nets,
-                          False, rf_tracks)
+    rf_reach = finger_row(draw, cells["rf_half"], y_rf, RF_PITCH, RF_PATTERN, rf_nets, rf_tracks,
+                          rf_screens)
 
     # quad, each device split in mirrored halves
-    quad_nets = {"1": ("drain_p", "if_p", "lo_p"), "2": ("drain_p", "if_n", "lo_n"),
-                 "3": ("drain_n", "if_n", "lo_p"), "4": ("drain_n", "if_p", "lo_n")}
-    quad_reach = finger_row(draw, cells["quad_half"], Y_QUAD, QUAD_PITCH, QUAD_PATTERN,
-                            quad_nets, True, quad_tracks)
+    quad_reach = finger_row(draw, cells["quad_half"], y_quad, QUAD_PITCH, QUAD_ORDER[cell],
+                            QUAD_NETS[cell], quad_tracks, quad_screens)
 
     # degeneration resistor across the middle, src_p on the left
     rs = cells["degeneration"]
@@ -396,49 +495,69 @@ def build():
         x = sign * free_x(tail_reach, 3.2)
         via_y = Y_RS - 1.0
         draw.via1(x, via_y)
-        draw.stub(x, tail_tracks[net], via_y)
-        draw.via2(x, tail_tracks[net])
+        stub_to(draw, x, via_y, tail_tracks, net)
         tail_reach[net].append(x)
 
-    # jumpers between the track groups, p side on the left
-    src_jumper = free_x(tail_reach, 12.0)
-    drain_jumper = max(max(abs(x) for x in quad_reach[n]) for n in quad_reach) + 1.2
-    for side, jumper, lower, upper in ((("src_p", "src_n"), src_jumper, (tail_tracks, tail_reach),
-                                        (rf_tracks, rf_reach)),
-                                       (("drain_p", "drain_n"), drain_jumper, (rf_tracks, rf_reach),
-                                        (quad_tracks, quad_reach))):
-        for net, sign in zip(side, (-1, 1)):
-            x = sign * jumper
-            draw.stub(x, lower[0][net], upper[0][net])
-            for tracks, reach in (lower, upper):
-                draw.via2(x, tracks[net])
-                reach[net].append(x)
+    # p-taps beside the RF row, which lies too far from the ring for latch-up,
+    # tied to the shields above and below it
+    tap_x = max(abs(x) for xs in rf_reach.values() for x in xs) + 2.5
+    tap_y0 = max(rf_below["src_p"], rf_below["src_n"]) + TRACK_PITCH
+    tap_y1 = min(rf_above["drain_p"], rf_above["drain_n"]) - TRACK_PITCH
+    for sign in (-1, 1):
+        tap_strip(draw, sign * tap_x - 0.225, tap_y0, sign * tap_x + 0.225, tap_y1)
+        for y in (tap_y0, tap_y1):
+            draw.via1(sign * tap_x, y)
+            draw.via2(sign * tap_x, y)
 
-    # tracks, each pair drawn to the same symmetric length
-    ring_x = max(half_width, drain_jumper + 1.0) + RING_MARGIN
+    # jumpers between track groups, p on the left, each across both pairs
+    src_jumper = free_x(tail_reach, tap_x + 1.2)
+    drain_jumper = max(abs(x) for xs in quad_reach.values() for x in xs) + 1.2
+    for pair, x, (lower, lower_reach), (upper, upper_reach) in (
+            (("src_p", "src_n"), src_jumper, (tail_tracks, tail_reach), (rf_below, rf_reach)),
+            (("drain_p", "drain_n"), drain_jumper, (rf_above, rf_reach), (quad_below, quad_reach))):
+        low = min(lower[net] for net in pair)
+        high = max(upper[net] for net in pair)
+        for net, sign in zip(pair, (-1, 1)):
+            draw.stub(sign * x, low, high)
+            for tracks, reach in ((lower, lower_reach), (upper, upper_reach)):
+                draw.via2(sign * x, tracks[net])
+                reach.setdefault(net, []).append(sign * x)
+
+    # tracks of one kind (LO, IF, ...) in a group all drawn to the same
+    # symmetric length, so that every stub of that kind crosses all of them
+    reaches = {}
+    for reach in (tail_reach, rf_reach, quad_reach):
+        for net, xs in reach.items():
+            reaches.setdefault(net, []).extend(xs)
+    ring_x = max([half_width] + [abs(x) for xs in reaches.values() for x in xs]) + RING_MARGIN
     labelled = set()
-    for tracks, reach in ((tail_tracks, tail_reach), (rf_tracks, rf_reach),
-                          (quad_tracks, quad_reach)):
+    for tracks, reach in ((tail_tracks, tail_reach), (rf_below, rf_reach), (rf_above, rf_reach),
+                          (quad_below, quad_reach), (quad_above, quad_reach)):
         for net, y in tracks.items():
-            span = max(abs(x) for x in reach[net]) + 0.4
-            partner = {"p": "n", "n": "p"}.get(net[-1])
-            if partner and net[:-1] + partner in tracks:
-                other = reach[net[:-1] + partner]
-                span = max(span, max(abs(x) for x in other) + 0.4)
+            kind = [other for other in tracks if other.split("_")[0] == net.split("_")[0]]
+            span = max(abs(x) for other in kind for x in reach[other]) + 0.4
             draw.track(y, -span, span)
             if net not in labelled:
                 draw.label(M3, net, -span + 0.3, y)
                 labelled.add(net)
 
+    # shields across the ring, tied to it at both ends
+    ring_top = max(quad_above.values()) + TRACK_PITCH + RING_MARGIN
+    for y in shields:
+        draw.track(y, -ring_x - 0.225, ring_x + 0.225)
+        for x in (-ring_x - 0.225, ring_x + 0.225):
+            draw.via1(x, y)
+            draw.via2(x, y)
+
     # guard ring on vss
-    ring_top = quad_tracks["lo_n"] + RING_MARGIN
     guard_ring(draw, -ring_x, ring_bottom + 0.225, ring_x, ring_top)
     draw.label(M1, "vss", 0.0, ring_bottom)
 
     library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    output.mkdir(parents=True, exist_ok=True)
+    path = output / f"{cell}.gds"
+    library.write_gds(path)
+    print(f"wrote {path}")
 
 
 def free_x(reach, near):
@@ -454,5 +573,13 @@ def free_x(reach, near):
     raise ValueError(f"no free column near {near}")
 
 
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("cell", nargs="?", default="mixer_core", choices=sorted(QUAD_ORDER))
+    parser.add_argument("--out", type=Path, default=OUTPUT, help="folder of the written GDS")
+    args = parser.parse_args()
+    build(args.cell, args.out.resolve())
+
+
 if __name__ == "__main__":
-    build()
+    main()

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_layout_sizes.py: the drawn core's sizes follow its schematic
+# test_layout_sizes.py: the drawn cores' sizes and nets follow their schematics
 # ------------------------------------------------------------------------------
 import importlib.util
 import re
@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CORES = ("mixer_core", "mixer_iq_core")
 
 
 def layout_script():
@@ -17,16 +18,22 @@ def layout_script():
     return module
 
 
-def schematic_sizes():
-    """w, l and nf of each core instance, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", (ROOT / "cells" / "mixer_core.spice").read_text())
-    sizes = {}
+def schematic(cell):
+    """Terminal nets and w, l, nf of each core instance, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", (ROOT / "cells" / f"{cell}.spice").read_text())
+    devices = {}
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].startswith("X"):
             found = dict(re.findall(r"\b(w|l|nf)=([0-9.]+)", line))
-            sizes[fields[0]] = {key: float(value) for key, value in found.items()}
-    return sizes
+            devices[fields[0]] = {"nets": fields[1:4],
+                                  **{key: float(value) for key, value in found.items()}}
+    return devices
+
+
+def half_sizes(drawn, name):
+    devices = drawn.device_list(drawn.tail_islands(drawn.TAIL_PATTERN))
+    return {key: float(value) for key, value in re.findall(r"(\w+) ([0-9.]+)", devices[name][1])}
 
 
 @pytest.fixture(scope="module")
@@ -34,14 +41,19 @@ def drawn():
     return layout_script()
 
 
-def test_degeneration_resistor_matches(drawn):
-    rs = schematic_sizes()["XRS"]
+# ------------------------------------------------------------------------------
+# Transconductor, shared by both cores
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CORES)
+def test_degeneration_resistor_matches(drawn, cell):
+    rs = schematic(cell)["XRS"]
     assert (drawn.RS_WIDTH, drawn.RS_LENGTH) == (rs["w"], rs["l"])
 
 
+@pytest.mark.parametrize("cell", CORES)
 @pytest.mark.parametrize("letter, name", [("A", "XMT1"), ("B", "XMT2")])
-def test_tail_fingers_match(drawn, letter, name):
-    tail = schematic_sizes()[name]
+def test_tail_fingers_match(drawn, cell, letter, name):
+    tail = schematic(cell)[name]
     count = drawn.TAIL_PATTERN.count(letter)
     assert count == tail["nf"]
     assert count * drawn.TAIL_W == pytest.approx(tail["w"])
@@ -55,14 +67,67 @@ def test_tail_array_is_symmetric_with_end_dummies(drawn):
     assert pattern == pattern[::-1]
 
 
-def test_rf_and_quad_halves_match(drawn):
-    sizes = schematic_sizes()
-    devices = drawn.device_list(drawn.tail_islands(drawn.TAIL_PATTERN))
-    rf = dict(re.findall(r"(\w+) ([0-9.]+)", devices["rf_half"][1]))
-    quad = dict(re.findall(r"(\w+) ([0-9.]+)", devices["quad_half"][1]))
-    assert drawn.RF_PATTERN.count("A") * float(rf["nf"]) == sizes["XM1"]["nf"]
-    assert drawn.RF_PATTERN.count("B") * float(rf["nf"]) == sizes["XM2"]["nf"]
-    assert float(rf["w"]) * sizes["XM1"]["nf"] == pytest.approx(sizes["XM1"]["w"])
-    for digit, name in zip("1234", ("XQ1", "XQ2", "XQ3", "XQ4")):
-        assert drawn.QUAD_PATTERN.count(digit) * float(quad["nf"]) == sizes[name]["nf"]
-    assert float(quad["w"]) * sizes["XQ1"]["nf"] == pytest.approx(sizes["XQ1"]["w"])
+def test_both_tails_have_the_same_unshared_drains(drawn):
+    ends = []
+    for fingers, nets in drawn.tail_islands(drawn.TAIL_PATTERN):
+        if "D" not in fingers:
+            ends += [net for net in (nets[0], nets[-1]) if net != "vss"]
+    assert ends
+    assert ends.count("src_p") == ends.count("src_n")
+
+
+@pytest.mark.parametrize("cell", CORES)
+def test_rf_halves_match(drawn, cell):
+    sizes = schematic(cell)
+    rf = half_sizes(drawn, "rf_half")
+    assert drawn.RF_PATTERN.count("A") * rf["nf"] == sizes["XM1"]["nf"]
+    assert drawn.RF_PATTERN.count("B") * rf["nf"] == sizes["XM2"]["nf"]
+    assert rf["w"] * sizes["XM1"]["nf"] == pytest.approx(sizes["XM1"]["w"])
+
+
+# ------------------------------------------------------------------------------
+# Quads
+# ------------------------------------------------------------------------------
+def quad_instances(cell):
+    return {name: device for name, device in schematic(cell).items() if name.startswith("XQ")}
+
+
+def instance_key(name):
+    """XQ3 is device 3 of the row's keys, XQQ3 is Q3."""
+    return name[2:]
+
+
+@pytest.mark.parametrize("cell", CORES)
+def test_quad_halves_match(drawn, cell):
+    quad = half_sizes(drawn, "quad_half")
+    order = drawn.QUAD_ORDER[cell]
+    instances = quad_instances(cell)
+    assert len(instances) == len(drawn.QUAD_NETS[cell])
+    for name, device in instances.items():
+        assert order.count(instance_key(name)) * quad["nf"] == device["nf"]
+        assert quad["w"] * device["nf"] == pytest.approx(device["w"])
+
+
+@pytest.mark.parametrize("cell", CORES)
+def test_quad_row_is_common_centroid(drawn, cell):
+    order = drawn.QUAD_ORDER[cell]
+    assert order == order[::-1]
+
+
+@pytest.mark.parametrize("cell", CORES)
+def test_quad_nets_follow_the_schematic(drawn, cell):
+    for name, device in quad_instances(cell).items():
+        output, gate, drain = device["nets"]
+        assert drawn.QUAD_NETS[cell][instance_key(name)] == (drain, output, gate)
+
+
+@pytest.mark.parametrize("cell", CORES)
+def test_every_quad_net_has_a_track_between_shields(drawn, cell):
+    nets = {net for key in drawn.QUAD_NETS[cell] for net in drawn.QUAD_NETS[cell][key][1:]}
+    groups = drawn.LO_GROUPS[cell] + drawn.IF_GROUPS[cell]
+    assert nets == {name for name in groups if name != "vss"}
+    for group in (drawn.LO_GROUPS[cell], drawn.IF_GROUPS[cell]):
+        for index, name in enumerate(group):
+            if name.endswith("_p"):
+                assert group[index + 1] == name[:-2] + "_n"
+                assert group[index - 1] == group[index + 2] == "vss"

@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# symmetry.py: p/n balance of an extracted differential block
+# ------------------------------------------------------------------------------
+import re
+from itertools import combinations
+
+from .errors import MeasurementError
+from .netlist import subcircuit_lines
+from .wavefile import read_lines
+
+# The RF pair's own device capacitances couple these pairs by design, so their
+# differential coupling among themselves is not an imbalance
+TRANSCONDUCTOR = ("rf", "src", "drain")
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?[a-z]*$")
+
+
+def value(text):
+    """A SPICE number with its scale letter, as a float."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a number")
+    number, scale = match.groups()
+    return float(number) * (1e6 if scale == "meg" else SCALE.get(scale, 1.0))
+
+
+def net_of(name):
+    """Net of one piece: Magic names the pieces of a resistive net NET__k."""
+    return name.split("__")[0]
+
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+def capacitors(lines):
+    """Wiring capacitance in fF between each two nets, keyed by the sorted pair."""
+    coupling = {}
+    for line in lines:
+        fields = line.split()
+        if not fields[0].startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise MeasurementError(f"capacitor line '{line}' has no value")
+        first, second = net_of(fields[1]), net_of(fields[2])
+        farads = value(fields[3])
+        if farads < 0:
+            raise MeasurementError(f"capacitor line '{line}' is negative")
+        if first != second:
+            key = tuple(sorted((first, second)))
+            coupling[key] = coupling.get(key, 0.0) + farads * 1e15
+    if not coupling:
+        raise MeasurementError("the netlist holds no wiring capacitor")
+    return coupling
+
+
+def junctions(lines):
+    """Source and drain junction area on each net, from every MOSFET's ad and as.
+
+    The kit's models take sizes in um, so ad and as are um2 as written.
+    """
+    area = {}
+    for line in lines:
+        fields = line.split()
+        if not (fields[0].startswith(("x", "m")) and any("fet_" in field for field in fields)):
+            continue
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "ad" not in sizes or "as" not in sizes:
+            raise MeasurementError(f"{fields[0]} has no ad or as")
+        drain, source = net_of(fields[1]), net_of(fields[3])
+        area[drain] = area.get(drain, 0.0) + value(sizes["ad"])
+        area[source] = area.get(source, 0.0) + value(sizes["as"])
+    # to the extractor's own resolution, so that equal sums compare equal
+    return {net: round(total, 6) for net, total in area.items()}
+
+
+def pairs(nets):
+    """p/n pairs by stem, for every net whose partner is also in the netlist."""
+    found = {}
+    for net in sorted(nets):
+        if net.endswith("_p") and net[:-2] + "_n" in nets:
+            found[net[:-2]] = (net, net[:-2] + "_n")
+    if not found:
+        raise MeasurementError("the netlist has no p/n pair of nets")
+    return found
+
+
+def pair_class(stem):
+    return "transconductor" if stem in TRANSCONDUCTOR else stem
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def total(coupling, net):
+    return sum(farads for key, farads in coupling.items() if net in key)
+
+
+def between(coupling, first, second):
+    return coupling.get(tuple(sorted((first, second))), 0.0)
+
+
+def differential_coupling(coupling, aggressor, victim):
+    """Net coupling in fF of one pair's differential signal into another pair.
+
+    (C(a_p, v_p) + C(a_n, v_n)) - (C(a_p, v_n) + C(a_n, v_p)), which is zero
+    when the victim's two nets see the aggressor's two nets alike.
+    """
+    (ap, an), (vp, vn) = aggressor, victim
+    return (between(coupling, ap, vp) + between(coupling, an, vn)
+            - between(coupling, ap, vn) - between(coupling, an, vp))
+
+
+def mismatch(first, second):
+    """Difference and its percentage of the mean of two positive quantities."""
+    difference = abs(first - second)
+    mean = (first + second) / 2
+    return difference, 100.0 * difference / mean if mean > 0 else 0.0
+
+
+def device_nets(lines):
+    """Nets on the terminals of every device, so that a net without capacitors shows."""
+    nets = set()
+    for line in lines:
+        fields = line.split()
+        if fields[0].startswith("x"):
+            nets.update(net_of(field) for field in fields[1:] if "=" not in field
+                        and not field.startswith("sky130_"))
+    return nets
+
+
+def balance(lines):
+    """Pair totals, junctions and couplings of one subcircuit's element lines."""
+    coupling = capacitors(lines)
+    area = junctions(lines)
+    nets = {net for key in coupling for net in key} | device_nets(lines)
+    found = pairs(nets)
+
+    totals, worst_femtofarads, worst_percent = {}, (0.0, ""), (0.0, "")
+    for stem, (p, n) in found.items():
+        totals[stem] = (total(coupling, p), total(coupling, n))
+        if min(totals[stem]) <= 0:
+            raise MeasurementError(f"pair {stem} has a net without wiring capacitance")
+        difference, percent = mismatch(*totals[stem])
+        if difference > worst_femtofarads[0]:
+            worst_femtofarads = (difference, stem)
+        if percent > worst_percent[0]:
+            worst_percent = (percent, stem)
+
+    worst_junction = (0.0, "")
+    for stem, (p, n) in found.items():
+        sides = (area.get(p, 0.0), area.get(n, 0.0))
+        if max(sides) > 0:
+            percent = mismatch(*sides)[1]
+            if percent > worst_junction[0]:
+                worst_junction = (percent, stem)
+
+    couplings = {}
+    for first, second in combinations(sorted(found), 2):
+        if pair_class(first) != pair_class(second):
+            couplings[(first, second)] = differential_coupling(coupling, found[first], found[second])
+    worst_coupling = max(couplings.items(), key=lambda item: abs(item[1]),
+                         default=((None, None), 0.0))
+    return {"totals": totals, "couplings": couplings, "worst_femtofarads": worst_femtofarads,
+            "worst_percent": worst_percent, "worst_junction": worst_junction,
+            "worst_coupling": worst_coupling}
+
+
+def figures(result, aggressor="lo", victim="if"):
+    """Printed figures: worst pair imbalance, worst coupling, and the LO into the IF.
+
+    aggressor and victim are stem prefixes, so that lo_i and lo_q both count as LO.
+    """
+    leakage = [abs(value) for (first, second), value in result["couplings"].items()
+               if {first.split("_")[0], second.split("_")[0]} == {aggressor, victim}]
+    if not leakage:
+        raise MeasurementError(f"no {aggressor} pair and {victim} pair to couple")
+    return {
+        "total_mismatch_ff":    result["worst_femtofarads"][0],
+        "total_mismatch_pct":   result["worst_percent"][0],
+        "junction_mismatch_pct": result["worst_junction"][0],
+        "coupling_ff":          abs(result["worst_coupling"][1]),
+        "lo_if_coupling_ff":    max(leakage),
+    }
+
+
+def read_balance(path, cell):
+    """balance of one subcircuit of a netlist file."""
+    return balance(subcircuit_lines("\n".join(read_lines(path, MeasurementError)), cell))
