@@ -23,29 +23,29 @@ XMT2 src_n tail_bias vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=18
 +    ad=15.66 as=17.40 pd=113.22 ps=125.80
 
 * I quad
-* One I and one Q device conduct on each side between LO edges, so each device
-* carries half the side current, 2.25 uA a finger at the crossing. 10 fingers
-* a device rather than 5: the held average no longer cancels the I/Q split of
-* the side current, and the threshold mismatch of the split scales as one over
-* the square root of the gate area.
-XQI1 if_i_p lo_i_p drain_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQI2 if_i_n lo_i_n drain_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQI3 if_i_n lo_i_p drain_n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQI4 if_i_p lo_i_n drain_n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
+* One I and one Q device conduct on each side between LO edges, so each takes
+* half the side current, 4.5 uA a finger. Their split follows their mismatch,
+* which the held average does not cancel. 0.75/0.15 fingers left 54 to 60 mV
+* of offset at 3 sigma, while 1.5/0.3 fingers, with the replica's W/L, keep
+* about 23 mV (doc/design_notes.rst).
+XQI1 if_i_p lo_i_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQI2 if_i_n lo_i_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQI3 if_i_n lo_i_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQI4 if_i_p lo_i_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
 
 * Q quad
 * Same devices, driven a quarter LO period later
-XQQ1 if_q_p lo_q_p drain_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQQ2 if_q_n lo_q_n drain_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQQ3 if_q_n lo_q_p drain_n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
-XQQ4 if_q_p lo_q_n drain_n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=10
-+    ad=1.09 as=1.31 pd=10.40 ps=12.48
+XQQ1 if_q_p lo_q_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQQ2 if_q_n lo_q_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQQ3 if_q_n lo_q_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
+XQQ4 if_q_p lo_q_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
++    ad=2.18 as=2.61 pd=17.90 ps=21.48
 
 .ends mixer_iq_core

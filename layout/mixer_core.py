@@ -50,6 +50,12 @@ QUAD_NETS = {
 }
 QUAD_ORDER = {"mixer_core": list(QUAD_PATTERN), "mixer_iq_core": IQ_QUAD_PATTERN}
 
+# Quad finger width and length (um) and the pitch of its halves. The I/Q
+# quad's fingers are twice as wide and long, because its I and Q devices
+# share each side's current and their mismatch sets the held offset.
+QUAD_FINGER = {"mixer_core": (0.75, 0.15), "mixer_iq_core": (1.5, 0.3)}
+QUAD_PITCH = {"mixer_core": 4.2, "mixer_iq_core": 5.0}
+
 # Track groups away from the quad row, nearest first; vss is a shield track.
 # Every p/n pair lies between two shields, and its stubs run across both of
 # its tracks, so the two nets see the same neighbours at the same distance.
@@ -82,7 +88,6 @@ TRACK_PITCH = 0.9
 ROW_CLEARANCE = 1.5        # row centre to its nearest track
 BAR_OFFSET = 0.53          # gate bar centre beyond the outer column
 RF_PITCH = 6.0             # wide enough for two gate bars face to face
-QUAD_PITCH = 4.2
 DUMMY_GAP = 0.3            # diffusion gap between a dummy and the strip
 
 Y_TAIL = 0.0
@@ -137,10 +142,11 @@ def active_nets(fingers):
     raise ValueError(f"tail run {fingers} cannot share its drains")
 
 
-def device_list(islands):
+def device_list(islands, cell):
+    width, length = QUAD_FINGER[cell]
     devices = {
         "rf_half": ("sky130_fd_pr__nfet_01v8", "w 0.75 l 0.15 nf 8 guard 0"),
-        "quad_half": ("sky130_fd_pr__nfet_01v8", "w 0.75 l 0.15 nf 5 guard 0"),
+        "quad_half": ("sky130_fd_pr__nfet_01v8", f"w {width} l {length} nf 5 guard 0"),
         "degeneration": ("sky130_fd_pr__res_high_po_2p85",
                          f"w {RS_WIDTH} l {RS_LENGTH} guard 0"),
     }
@@ -447,7 +453,7 @@ def tap_strip(draw, bx0, by0, bx1, by1, pitch=0.5):
 # ------------------------------------------------------------------------------
 def build(cell, output):
     islands = tail_islands(TAIL_PATTERN)
-    cells = generate(device_list(islands), cell)
+    cells = generate(device_list(islands, cell), cell)
 
     library = gdstk.Library(cell)
     top = gdstk.Cell(cell)
@@ -485,7 +491,7 @@ def build(cell, output):
                           rf_screens)
 
     # quad, each device split in mirrored halves
-    quad_reach = finger_row(draw, cells["quad_half"], y_quad, QUAD_PITCH, QUAD_ORDER[cell],
+    quad_reach = finger_row(draw, cells["quad_half"], y_quad, QUAD_PITCH[cell], QUAD_ORDER[cell],
                             QUAD_NETS[cell], quad_tracks, quad_screens)
 
     # degeneration resistor across the middle, src_p on the left

@@ -31,8 +31,8 @@ def schematic(cell):
     return devices
 
 
-def half_sizes(drawn, name):
-    devices = drawn.device_list(drawn.tail_islands(drawn.TAIL_PATTERN))
+def half_sizes(drawn, name, cell="mixer_core"):
+    devices = drawn.device_list(drawn.tail_islands(drawn.TAIL_PATTERN), cell)
     return {key: float(value) for key, value in re.findall(r"(\w+) ([0-9.]+)", devices[name][1])}
 
 
@@ -99,13 +99,14 @@ def instance_key(name):
 
 @pytest.mark.parametrize("cell", CORES)
 def test_quad_halves_match(drawn, cell):
-    quad = half_sizes(drawn, "quad_half")
+    quad = half_sizes(drawn, "quad_half", cell)
     order = drawn.QUAD_ORDER[cell]
     instances = quad_instances(cell)
     assert len(instances) == len(drawn.QUAD_NETS[cell])
     for name, device in instances.items():
         assert order.count(instance_key(name)) * quad["nf"] == device["nf"]
         assert quad["w"] * device["nf"] == pytest.approx(device["w"])
+        assert quad["l"] == pytest.approx(device["l"])
 
 
 @pytest.mark.parametrize("cell", CORES)
