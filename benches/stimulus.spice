@@ -5,15 +5,22 @@
 * ------------------------------------------------------------------------------
 * LO drive
 * ------------------------------------------------------------------------------
-* The LO starts at its mean, so the coupling capacitors start at lo_bias
-.subckt lo_drive lo_p lo_n freq=401e6 edge=150p swing=0.4
+* The LO starts at its mean, so the coupling capacitors start at lo_bias. A
+* delayed drive holds its mean until the delay has passed.
+.subckt lo_drive lo_p lo_n freq=401e6 edge=150p swing=0.4 delay=0
 Vp    src_p 0 PWL(0 0 {edge/2} {swing} {0.5/freq-edge/2} {swing} {0.5/freq+edge/2} {-swing}
-+                 {1/freq-edge/2} {-swing} {1/freq} 0) r=0
++                 {1/freq-edge/2} {-swing} {1/freq} 0) r=0 td={delay}
 Vn    src_n 0 PWL(0 0 {edge/2} {-swing} {0.5/freq-edge/2} {-swing} {0.5/freq+edge/2} {swing}
-+                 {1/freq-edge/2} {swing} {1/freq} 0) r=0
++                 {1/freq-edge/2} {swing} {1/freq} 0) r=0 td={delay}
 Rp    src_p lo_p 50
 Rn    src_n lo_n 50
 .ends lo_drive
+
+* Quadrature LO of the I/Q pair: Q is the LO a quarter period after I
+.subckt lo_quadrature lo_i_p lo_i_n lo_q_p lo_q_n freq=401e6 edge=150p swing=0.4
+Xi    lo_i_p lo_i_n lo_drive freq={freq} edge={edge} swing={swing}
+Xq    lo_q_p lo_q_n lo_drive freq={freq} edge={edge} swing={swing} delay={0.25/freq}
+.ends lo_quadrature
 
 * ------------------------------------------------------------------------------
 * RF sources

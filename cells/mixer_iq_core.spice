@@ -25,27 +25,27 @@ XMT2 src_n tail_bias vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=18
 * I quad
 * One I and one Q device conduct on each side between LO edges, so each takes
 * half the side current, 4.5 uA a finger. Their split follows their mismatch,
-* which the held average does not cancel. 0.75/0.15 fingers left 54 to 60 mV
-* of offset at 3 sigma, while 1.5/0.3 fingers, with the replica's W/L, keep
-* about 23 mV (doc/design_notes.rst).
-XQI1 if_i_p lo_i_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+* which the held average does not cancel. Long fingers of 1.5/0.5 lower both
+* the threshold mismatch and gm/ID: 0.75/0.15 fingers left about 60 mV of
+* offset at 3 sigma on the extracted core (doc/design_notes.rst).
+XQI1 if_i_p lo_i_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQI2 if_i_n lo_i_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQI2 if_i_n lo_i_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQI3 if_i_n lo_i_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQI3 if_i_n lo_i_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQI4 if_i_p lo_i_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQI4 if_i_p lo_i_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
 
 * Q quad
 * Same devices, driven a quarter LO period later
-XQQ1 if_q_p lo_q_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQQ1 if_q_p lo_q_p drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQQ2 if_q_n lo_q_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQQ2 if_q_n lo_q_n drain_p vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQQ3 if_q_n lo_q_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQQ3 if_q_n lo_q_p drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
-XQQ4 if_q_p lo_q_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 nf=10
+XQQ4 if_q_p lo_q_n drain_n vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=10
 +    ad=2.18 as=2.61 pd=17.90 ps=21.48
 
 .ends mixer_iq_core

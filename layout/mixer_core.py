@@ -51,10 +51,10 @@ QUAD_NETS = {
 QUAD_ORDER = {"mixer_core": list(QUAD_PATTERN), "mixer_iq_core": IQ_QUAD_PATTERN}
 
 # Quad finger width and length (um) and the pitch of its halves. The I/Q
-# quad's fingers are twice as wide and long, because its I and Q devices
+# quad's fingers are longer and twice as wide, because its I and Q devices
 # share each side's current and their mismatch sets the held offset.
-QUAD_FINGER = {"mixer_core": (0.75, 0.15), "mixer_iq_core": (1.5, 0.3)}
-QUAD_PITCH = {"mixer_core": 4.2, "mixer_iq_core": 5.0}
+QUAD_FINGER = {"mixer_core": (0.75, 0.15), "mixer_iq_core": (1.5, 0.5)}
+QUAD_PITCH = {"mixer_core": 4.2, "mixer_iq_core": 6.0}
 
 # Track groups away from the quad row, nearest first; vss is a shield track.
 # Every p/n pair lies between two shields, and its stubs run across both of

@@ -1,0 +1,40 @@
+* iq_iip3: I/Q pair, two tones at 403 and 404 MHz, at -30 and -24 dBm each
+.include cells/mixer_iq.spice
+.include benches/stimulus.spice
+
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 10u
+
+Xlo   lo_i_p lo_i_n lo_q_p lo_q_n lo_quadrature
+Xrf   emf_p emf_n rf_p rf_n rf_two_tone
+Xdut  vdd 0 iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
+Xnxi  out_i_p out_i_n next_stage
+Xnxq  out_q_p out_q_n next_stage
+
+.control
+set num_threads=1
+* IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
+option reltol=1e-5
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
+set wr_singlescale
+set wr_vecnames
+
+* -30 dBm a tone, the stimulus default
+tran 50p 1.5u 0.5u 5p
+linearize
+let out_i = v(out_i_p) - v(out_i_n)
+let out_q = v(out_q_p) - v(out_q_n)
+let emf   = v(emf_p) - v(emf_n)
+wrdata iq_iip3_low.dat out_i out_q emf
+
+* 6 dB up: -24 dBm a tone
+alterparam rf_two_tone amplitude = 28.218m
+reset
+tran 50p 1.5u 0.5u 5p
+linearize
+let out_i = v(out_i_p) - v(out_i_n)
+let out_q = v(out_q_p) - v(out_q_n)
+let emf   = v(emf_p) - v(emf_n)
+wrdata iq_iip3_high.dat out_i out_q emf
+.endc
+.end

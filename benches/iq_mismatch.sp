@@ -1,0 +1,32 @@
+* iq_mismatch: I/Q image rejection of one mismatch sample, short window
+.include cells/mixer_iq.spice
+.include benches/stimulus.spice
+
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 10u
+
+Xlo   lo_i_p lo_i_n lo_q_p lo_q_n lo_quadrature
+Xrf   emf_p emf_n rf_p rf_n rf_source
+Xdut  vdd 0 iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
+Xnxi  out_i_p out_i_n next_stage
+Xnxq  out_q_p out_q_n next_stage
+
+.control
+set num_threads=1
+option reltol=1e-5
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
++    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n)
+
+* One 2 MHz period after 0.5 us of settling is all that the IF phasors need
+tran 50p 1.0u 0.5u 25p
+linearize
+let out_i  = v(out_i_p) - v(out_i_n)
+let out_q  = v(out_q_p) - v(out_q_n)
+let emf    = v(emf_p) - v(emf_n)
+let gate_i = v(xdut.gate_i_p) - v(xdut.gate_i_n)
+let gate_q = v(xdut.gate_q_p) - v(xdut.gate_q_n)
+set wr_singlescale
+set wr_vecnames
+wrdata iq_mismatch.dat out_i out_q emf gate_i gate_q
+.endc
+.end

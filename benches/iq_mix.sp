@@ -1,0 +1,31 @@
+* iq_mix: I/Q pair, one RF tone at -40 dBm, 403 MHz to 2 MHz
+.include cells/mixer_iq.spice
+.include benches/stimulus.spice
+
+Vdd   vdd 0 {vdd}
+Iref  vdd iref 10u
+
+Xlo   lo_i_p lo_i_n lo_q_p lo_q_n lo_quadrature
+Xrf   emf_p emf_n rf_p rf_n rf_source
+Xdut  vdd 0 iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
+Xnxi  out_i_p out_i_n next_stage
+Xnxq  out_q_p out_q_n next_stage
+
+.control
+set num_threads=1
+option reltol=1e-5
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
++    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n) v(xdut.xpath.sink_bias)
+tran 50p 1.5u 0.5u 25p
+linearize
+let out_i  = v(out_i_p) - v(out_i_n)
+let out_q  = v(out_q_p) - v(out_q_n)
+let emf    = v(emf_p) - v(emf_n)
+let gate_i = v(xdut.gate_i_p) - v(xdut.gate_i_n)
+let gate_q = v(xdut.gate_q_p) - v(xdut.gate_q_n)
+let sink   = v(xdut.xpath.sink_bias)
+set wr_singlescale
+set wr_vecnames
+wrdata iq_mix.dat out_i out_q emf gate_i gate_q sink
+.endc
+.end
