@@ -20,6 +20,6 @@ Xfolqn vdd if_q_n out_q_n sink_bias vss                             if_follower
 + out_i_p out_i_n out_q_p out_q_n
 Xpath  vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n lo_bias
 +      out_i_p out_i_n out_q_p out_q_n                              mixer_iq_path
-Xloi   lo_i_p lo_i_n gate_i_p gate_i_n lo_bias vss                  lo_coupling
-Xloq   lo_q_p lo_q_n gate_q_p gate_q_n lo_bias vss                  lo_coupling
+Xloi   lo_i_p lo_i_n gate_i_p gate_i_n lo_bias vss                  iq_lo_coupling
+Xloq   lo_q_p lo_q_n gate_q_p gate_q_n lo_bias vss                  iq_lo_coupling
 .ends mixer_iq
