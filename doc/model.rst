@@ -6,18 +6,19 @@
 403 MHz Gilbert Mixer: Model
 ===================================
 
-The model (model/equations.py) gives the conversion gain as G = (2/pi) RL /
-(1/gm + RS/2) times the quad's switching efficiency, the follower gain and the
-RF coupling transfer, the output offset from the load pair and the follower
-pair with its sinks, and the output noise from the parts that the noise bench
-lists. Its parameters come from short block runs at the corner (model/decks),
-on the extracted core and the other blocks' netlists.
+The model (model/equations.py) gives the conversion gain as G = (2/pi) RL Gm
+times the quad's switching efficiency, the follower gain and the RF coupling
+transfer, the output offset from the load pair and the follower pair with its
+sinks, and the output noise from the parts that the noise bench lists. Its
+parameters come from short block runs at the corner (model/decks), on the
+extracted core and the other blocks' netlists.
 
 Every figure here comes from the runs of ``make model-report`` at tt on the
-circuit of commit bb5ed2d: the records bench of sweeps/model.toml, and the
-model, noise, offset and iip3 benches of signoff/mixer.toml, each once through
-``signoff sim`` with the extracted core. The transistor figures are those of
-the benches, the model figures those of the model.
+circuit of commit 583dbce with uncommitted changes: the records bench of
+sweeps/model.toml, and the model, noise, offset and iip3 benches of
+signoff/mixer.toml, each once through ``signoff sim`` with the extracted core.
+The transistor figures are those of the benches, the model figures those of the
+model.
 
 1. Model against the transistors
 ================================
@@ -27,33 +28,41 @@ The table compares the model with the benches at tt.
 =====================  ===========  =====  ======================
 Figure                 Transistors  Model  Model less transistors
 =====================  ===========  =====  ======================
-conversion gain (dB)   7.01         7.43   +0.42
-DSB noise figure (dB)  19.60        19.40  -0.20
-offset, 3 sigma (mV)   8.51         8.42   -0.09
-IIP3 (dBm)             -5.72        -3.62  transconductor alone
+conversion gain (dB)   6.91         7.43   +0.52
+DSB noise figure (dB)  19.66        19.41  -0.25
+offset, 3 sigma (mV)   11.20        7.94   -3.26
+IIP3 (dBm)             -4.57        -3.61  transconductor alone
 =====================  ===========  =====  ======================
 
 The model takes the quad as two copies of its drain_p pair, and its IIP3 is
 that of the transconductor alone, so the quad's and the followers' distortion
-are left out. The offset bench gives a sample sigma of 2.84 mV over its 40
+are left out. The offset bench gives a sample sigma of 3.73 mV over its 40
 samples.
+
+The quad's switching efficiency comes from a commutation run in which a bench
+current at the model's Gm drives the drains of the drain_p pair and its mirror
+image, with the extracted wiring and the transconductor in place at its bias.
+gm, gmb, gds and RS therefore reach the gain only through Gm = 1 / (1/gm + (1 +
+(gmb + gds)/gm) RS/2). The body of the RF pair is on vss and its drain is held
+by the quad, so a source that moves with the signal drives gmb and gds against
+gm.
 
 The noise parts at the output, in nV/rtHz, are these.
 
 =====================  ===========  ============
 Part                   Noise bench  Model
 =====================  ===========  ============
-source                 4.80         5.23
-rf_pair                26.18        29.79
-degeneration           13.88        13.15
-tails                  12.74        11.38
-loads                  11.00        11.24
-followers              11.11        11.11
+source                 4.77         4.94
+rf_pair                26.03        28.17
+degeneration           13.78        15.18
+tails                  12.64        13.14
+loads                  10.96        11.24
+followers              11.12        11.11
 sinks                  8.66         8.74
-quad                   9.16         not modelled
+quad                   9.13         not modelled
 rf_coupling            0.91         not modelled
-output, total          38.31        39.28
-DSB noise figure (dB)  19.60        19.40
+output, total          38.12        39.34
+DSB noise figure (dB)  19.66        19.41
 =====================  ===========  ============
 
 2. Parameters
@@ -61,14 +70,16 @@ DSB noise figure (dB)  19.60        19.40
 
 The parameters of the model at tt are these, each with the block run that gives it.
 
-=================  =========  ====  ================================================================================
+=================  =========  ====  =====================================================================================================
 Name               Value      Unit  Source
-=================  =========  ====  ================================================================================
+=================  =========  ====  =====================================================================================================
 rf_gm              0.001193   S     core_op: RF pair fingers of one side, quad held, mean of both sides
+rf_gmb             0.0001815  S     core_op: as rf_gm, body transconductance
+rf_gds             8.182e-05  S     core_op: as rf_gm, output conductance
 rs                 587.4      ohm   passives: the drawn RS alone with 1 V across it
 rl                 5966       ohm   passives: one load resistor at the held IF level
-switching          0.8935     1     commutation: IF current over (2/pi) gm/D, drain_p pair mirrored, LO from lo_path
-rf_transfer        0.9813     1     core_op: gate over source EMF at 403 MHz, held core as load
+switching          0.9459     1     commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path
+rf_transfer        0.98       1     core_op: gate over source EMF at 403 MHz, held core as load
 follower_transfer  0.7991     1     follower: output over input at 2 MHz into the next stage
 side_current       8.506e-05  A     core_op: RF pair current of one side, quad held
 tail_gm            0.00152    S     core_op: tail fingers of one side
@@ -78,10 +89,10 @@ gamma_rf           1.799      1     noise_factors: an RF pair device at 403 MHz
 gamma_tail         1.678      1     noise_factors: a tail device at 403 MHz
 gamma_follower     4.892      1     noise_factors: XMF at 2 MHz, flicker included
 gamma_sink         3.117      1     noise_factors: XMS at 2 MHz, flicker included
-load_mismatch      0.006191   1     offset: dR/R of 40 load pairs, one mismatch draw each
-buffer_sigma       0.001251   V     offset: output difference of 40 follower pairs with sinks
+load_mismatch      0.005702   1     offset: dR/R of 40 load pairs, one mismatch draw each
+buffer_sigma       0.001289   V     offset: output difference of 40 follower pairs with sinks
 temperature        300.1      K     the corner's temperature
-=================  =========  ====  ================================================================================
+=================  =========  ====  =====================================================================================================
 
 3. Records
 ==========
@@ -93,18 +104,34 @@ from its own block run.
 ========  ====  =========  ==========
 RS (ohm)  D     Gain (dB)  IIP3 (dBm)
 ========  ====  =========  ==========
-200       1.12  9.06       -6.45
-337       1.20  8.45       -5.39
-587       1.35  7.43       -3.62
-850       1.51  6.48       -2.00
-1100      1.66  5.65       -0.64
-1351      1.81  4.90       0.58
+200       1.12  9.34       -6.44
+337       1.20  8.61       -5.37
+587       1.35  7.43       -3.61
+850       1.51  6.34       -1.99
+1100      1.66  5.41       -0.63
+1351      1.81  4.57       0.60
 ========  ====  =========  ==========
 
 .. figure:: model_degeneration.png
 
    Model gain and transconductor IIP3 against D at tt, with the transistor
-   figures at the design point.
+   figures at the design point and, for the gain, with RS three times longer.
+
+The same runs were repeated on a copy of the corner's netlist in which only the
+length of the degeneration resistor is 3 times the drawn one, through the model
+and through the mix bench. The table gives both points.
+
+========  ========  ====  =======  ==============  ==========  ================  ======================
+Netlist   RS (ohm)  D     Gm (mS)  Switching (dB)  Model (dB)  Transistors (dB)  Model less transistors
+========  ========  ====  =======  ==============  ==========  ================  ======================
+as drawn  587       1.35  0.836    -0.48           7.43        6.91              +0.52
+RS x 3    1476      1.88  0.575    -0.37           4.31        4.08              +0.22
+========  ========  ====  =======  ==============  ==========  ================  ======================
+
+With RS 3 times longer the transistor gain moves by -2.83 dB and the model gain
+by -3.12 dB. Of the model's change, -3.25 dB comes through Gm and +0.11 dB
+through the switching efficiency, whose drain nodes are loaded by the RF pair's
+output resistance, which rises with RS.
 
 Gain against the LO amplitude (EMF amplitude a side) takes the switching
 efficiency from a commutation run at each amplitude.
@@ -112,11 +139,11 @@ efficiency from a commutation run at each amplitude.
 =============  ==============  =========
 LO (V a side)  Switching (dB)  Gain (dB)
 =============  ==============  =========
-0.2            -1.09           7.31
-0.3            -1.03           7.38
-0.4            -0.98           7.43
-0.5            -0.91           7.49
-0.6            -0.60           7.81
+0.2            -0.57           7.34
+0.3            -0.52           7.39
+0.4            -0.48           7.43
+0.5            -0.46           7.45
+0.6            -0.44           7.47
 =============  ==============  =========
 
 Gain across the band holds the LO 2 MHz below the RF, so only the RF coupling

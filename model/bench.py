@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # bench.py: model against transistor conversion gain at one corner
 # ------------------------------------------------------------------------------
-import math
 import os
 import re
 import sys
@@ -36,6 +35,11 @@ def lo_harmonics(lo, swing=LO_SWING):
     return harmonics(drive, transfers, phases)
 
 
+def mean_of_sides(core, name):
+    """Mean of a held-core figure printed in mS for each side, in S."""
+    return (core[f"{name}_p_ms"] + core[f"{name}_n_ms"]) / 2 * 1e-3
+
+
 def measure(blocks, vdd, temperature):
     """Every model parameter of the corner, each from its block run, and the held core's levels."""
     core = blocks.core()
@@ -43,18 +47,20 @@ def measure(blocks, vdd, temperature):
     passives = blocks.passives(if_volts)
     follower = blocks.follower(if_volts)
     lo = blocks.lo_path()
-    gm = (core["rf_gm_p_ms"] + core["rf_gm_n_ms"]) / 2 * 1e-3
-    conversion = blocks.commutation(core, lo_harmonics(lo), LO_FREQUENCY)
-    switching = conversion / ((2 / math.pi) * transconductance(gm, passives["rs_ohm"]))
+    gm, gmb, gds = (mean_of_sides(core, f"rf_{name}") for name in ("gm", "gmb", "gds"))
+    drive = transconductance(gm, passives["rs_ohm"], gmb, gds)
+    switching = blocks.commutation(core, drive, lo_harmonics(lo), LO_FREQUENCY)
     factors = blocks.noise_factors(core, follower, vdd, temperature)
     loads, buffers = blocks.offset(if_volts, follower["sink_bias_mv"] / 1000)
 
     return core, lo, Parameters([
         Parameter("rf_gm", gm, "S", "core_op: RF pair fingers of one side, quad held, mean of both sides"),
+        Parameter("rf_gmb", gmb, "S", "core_op: as rf_gm, body transconductance"),
+        Parameter("rf_gds", gds, "S", "core_op: as rf_gm, output conductance"),
         Parameter("rs", passives["rs_ohm"], "ohm", "passives: the drawn RS alone with 1 V across it"),
         Parameter("rl", passives["rl_ohm"], "ohm", "passives: one load resistor at the held IF level"),
         Parameter("switching", switching, "1",
-                  "commutation: IF current over (2/pi) gm/D, drain_p pair mirrored, LO from lo_path"),
+                  "commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path"),
         Parameter("rf_transfer", core["rf_transfer"], "1", "core_op: gate over source EMF at 403 MHz, held core as load"),
         Parameter("follower_transfer", follower["follower_transfer"], "1",
                   "follower: output over input at 2 MHz into the next stage"),

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # blocks.py: block simulations that feed the model
 # ------------------------------------------------------------------------------
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -130,21 +131,26 @@ class Blocks:
         return {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT, **extra}
 
     def core(self):
-        """Held core: RF pair gm and current on each side, IF level, lo_bias, RF transfer."""
+        """Held core: RF pair gm, gmb, gds and current on each side, IF level, lo_bias, RF transfer."""
         sides = {net[-1]: side(self.devices, "rf_pair", net) for net in ("rf_p", "rf_n")}
         tails = {net[-1]: side(self.devices, "tails", net) for net in ("src_p", "src_n")}
         saves = [probe(device, quantity) for group in (*sides.values(), *tails.values())
-                 for device in group for quantity in ("gm", "id")]
+                 for device in group for quantity in ("gm", "gmbs", "gds", "id")]
         lines = []
         for key in ("p", "n"):
             lines.append(f"let rf_gm_{key}_ms = 1000 * ({probe_sum(sides[key], 'gm')})")
+            lines.append(f"let rf_gmb_{key}_ms = 1000 * ({probe_sum(sides[key], 'gmbs')})")
+            lines.append(f"let rf_gds_{key}_ms = 1000 * ({probe_sum(sides[key], 'gds')})")
+            lines.append(f"echo \"rf_gmb_{key}_ms = $&rf_gmb_{key}_ms\"")
+            lines.append(f"echo \"rf_gds_{key}_ms = $&rf_gds_{key}_ms\"")
             lines.append(f"let rf_id_{key}_ua = 1e6 * ({probe_sum(sides[key], 'id')})")
             lines.append(f"let tail_gm_{key}_ms = 1000 * ({probe_sum(tails[key], 'gm')})")
             lines.append(f"echo \"tail_gm_{key}_ms = $&tail_gm_{key}_ms\"")
         text = fill("core_op.sp", self.values(SAVES="\n".join(f"save {item}" for item in saves),
                                               SIDES="\n".join(lines)))
         return run("core_op.sp", text, self.folder / "core_op",
-                   ["rf_gm_p_ms", "rf_gm_n_ms", "rf_id_p_ua", "rf_id_n_ua", "tail_gm_p_ms",
+                   ["rf_gm_p_ms", "rf_gm_n_ms", "rf_gmb_p_ms", "rf_gmb_n_ms", "rf_gds_p_ms", "rf_gds_n_ms",
+                    "rf_id_p_ua", "rf_id_n_ua", "tail_gm_p_ms",
                     "tail_gm_n_ms", "if_mv", "lo_bias_mv", "src_mv", "rfg_mv", "tail_bias_mv", "drain_mv", "rf_transfer"])
 
     def passives(self, if_volts):
@@ -164,27 +170,24 @@ class Blocks:
         return run("follower.sp", text, self.folder / "follower",
                    ["follower_transfer", "follower_gm_ms", "sink_gm_ms", "out_mv", "sink_bias_mv"])
 
-    def commutation(self, core, lo_harmonics, lo_frequency, name="commutation"):
-        """Differential IF current at 2 MHz over differential gate voltage at 403 MHz.
+    def commutation(self, core, transconductance, lo_harmonics, lo_frequency, name="commutation"):
+        """Switching efficiency of the quad, driven at the drains by a bench current.
 
-        The transconductor runs as drawn, with the drain_p switching pair and
-        its mirror image on drain_n in place of the quad, so the quad is taken
-        to be two equal pairs. The IF ports are held at their level and the LO
-        arrives at the gates as the LO path delivers it.
+        The drive is Gm of the model's equation, so gm and RS reach the gain
+        only through that equation. The transconductor stays in place with
+        its gates at bias, so the drain nodes keep their wiring and junctions.
+        The drain_p pair and its mirror image on drain_n stand in for the quad.
         """
         swap = {"drain_p": "drain_n", "if_p": "if_n", "if_n": "if_p"}
         pair = side(self.devices, "quad", "drain_p")
-        body = []
-        for line in subcircuit_lines(self.netlist.read_text()):
-            fields = line.split()
-            if not any(fields[0] == device.name for device in self.devices if device.role == "quad"):
-                body.append(line)
+        quad = {device.name for device in self.devices if device.role == "quad"}
+        body = [line for line in subcircuit_lines(self.netlist.read_text()) if line.split()[0] not in quad]
         for device in pair:
             body.append(" ".join(device.fields))
             mirror = [device.name + "_mirror"] + [swap.get(net, net) for net in device.fields[1:5]]
             body.append(" ".join(mirror + list(device.fields[5:])))
-        subckt = "\n".join([".subckt model_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss", *body,
-                            ".ends model_core"])
+        subckt = "\n".join([".subckt model_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss drain_p drain_n",
+                            *body, ".ends model_core"])
 
         sources = []
         for net, sign in (("lo_p", 0), ("lo_n", 180)):
@@ -194,21 +197,23 @@ class Blocks:
                 sources.append(f"V{net}_{harmonic} {top} {node} SIN(0 {amplitude / 2:.6e} "
                                f"{harmonic * lo_frequency:.6e} 0 0 {phase + sign:.4f})")
                 node = top
+        if not transconductance > 0:
+            raise ModelError(f"commutation: a drive of Gm = {transconductance} S")
         folder = self.folder / name
         text = fill("commutation.sp", self.values(
             CORE=subckt, IF_V=f"{core['if_mv'] / 1000:.6f}", TAIL_V=f"{core['tail_bias_mv'] / 1000:.6f}",
             RFG_V=f"{core['rfg_mv'] / 1000:.6f}", LO_BIAS_V=f"{core['lo_bias_mv'] / 1000:.6f}",
-            LO_SOURCES="\n".join(sources)))
+            HALF_GM=f"{transconductance / 2:.6e}", LO_SOURCES="\n".join(sources)))
         run("commutation.sp", text, folder, ["commutation_done"])
         try:
-            wave = read_wave(folder / "commutation.dat", ("out", "rf"))
+            wave = read_wave(folder / "commutation.dat", ("out", "drive"))
             out = abs(tone(wave["out"], wave.step, 2e6))
-            rf = abs(tone(wave["rf"], wave.step, 403e6))
+            drive = abs(tone(wave["drive"], wave.step, 403e6))
         except MeasurementError as error:
             raise ModelError(f"commutation: {error}") from None
-        if not rf > 0:
-            raise ModelError("commutation: no RF at the gates")
-        return out / rf
+        if not drive > 0:
+            raise ModelError("commutation: no drive current at the drains")
+        return switching_efficiency(out, drive)
 
     def offset(self, if_volts, sink_volts, copies=40):
         """Mismatch draws of the load pair and of the follower pair with its sinks.
@@ -321,6 +326,36 @@ class Blocks:
         """Gain and phase from the LO EMF to the quad gates at the first five odd harmonics."""
         names = [f"lo_{kind}_{harmonic}" for kind in ("transfer", "phase") for harmonic in (1, 3, 5, 7, 9)]
         return run("lo_path.sp", fill("lo_path.sp", self.values()), self.folder / "lo_path", names)
+
+
+def switching_efficiency(if_current, drive_current):
+    """IF current over (2/pi) times the drain current drive, 1 for instant switching."""
+    if not drive_current > 0:
+        raise ModelError("no drive current")
+    return if_current / ((2 / math.pi) * drive_current)
+
+
+def scale_degeneration(netlist_text, scale, cell="mixer_core"):
+    """The netlist with the length of the core's degeneration resistor scaled, all else as it was."""
+    names = {device.name for device in core_devices(netlist_text) if device.role == "degeneration"}
+    lines, inside, scaled = [], False, 0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword in names:
+            line, count = re.subn(r"(?i)(\sl=)([0-9.eE+-]+)", lambda match: f"{match[1]}{float(match[2]) * scale:.6g}",
+                                  line)
+            if count != 1:
+                raise ModelError(f"{fields[0]}: no single l= on its line to scale")
+            scaled += 1
+        lines.append(line)
+    if scaled != len(names) or not names:
+        raise ModelError(f"scaled {scaled} of {len(names)} degeneration resistors")
+    return "\n".join(lines) + "\n"
 
 
 def cell_device(netlist_text, cell, name):

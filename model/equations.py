@@ -29,9 +29,14 @@ def degeneration(gm, rs):
     return 1 + gm * rs / 2
 
 
-def transconductance(gm, rs):
-    """Differential output current over differential gate voltage, 1 / (1/gm + RS/2)."""
-    return 1 / (1 / gm + rs / 2)
+def transconductance(gm, rs, gmb=0.0, gds=0.0):
+    """Differential drain current over differential gate voltage, drains held.
+
+    1 / (1/gm + (1 + (gmb + gds)/gm) RS/2). The body sits on vss and the
+    drain is held, so a source that moves with the signal also drives gmb
+    and gds against gm.
+    """
+    return 1 / (1 / gm + (1 + (gmb + gds) / gm) * rs / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -59,18 +64,29 @@ def harmonics(wave, transfers, phases):
 # ------------------------------------------------------------------------------
 # Conversion gain
 # ------------------------------------------------------------------------------
-def conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer):
+def conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer, gmb=0.0, gds=0.0):
     """Differential IF over differential source EMF.
 
-    G = (2/pi) RL / (1/gm + RS/2), times the quad's switching efficiency, the
-    follower gain and the RF coupling transfer.
+    G = (2/pi) RL Gm, times the quad's switching efficiency, the follower
+    gain and the RF coupling transfer.
     """
-    return (2 / math.pi) * rl * transconductance(gm, rs) * switching * follower_transfer * rf_transfer
+    return ((2 / math.pi) * rl * transconductance(gm, rs, gmb, gds) * switching * follower_transfer
+            * rf_transfer)
+
+
+def pair_conductances(parameters):
+    """gm, gmb and gds of one side of the RF pair; gmb and gds may be zero, never negative."""
+    gm = parameters.value("rf_gm", "S")
+    gmb = parameters.value("rf_gmb", "S", positive=False)
+    gds = parameters.value("rf_gds", "S", positive=False)
+    if gmb < 0 or gds < 0:
+        raise ModelError(f"rf_gmb = {gmb} S and rf_gds = {gds} S cannot be negative")
+    return gm, gmb, gds
 
 
 def gain_of(parameters):
     """Conversion gain and its factors from a parameter set."""
-    gm = parameters.value("rf_gm", "S")
+    gm, gmb, gds = pair_conductances(parameters)
     rs = parameters.value("rs", "ohm")
     rl = parameters.value("rl", "ohm")
     switching = parameters.value("switching", "1")
@@ -78,13 +94,15 @@ def gain_of(parameters):
     follower_transfer = parameters.value("follower_transfer", "1")
     if switching > 1.0 or rf_transfer > 1.0 or follower_transfer > 1.0:
         raise ModelError("a passive or follower transfer above 1 cannot be right here")
+    gain = conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer, gmb, gds)
     return {
-        "degeneration":  degeneration(gm, rs),
-        "core_gain_db":  decibels((2 / math.pi) * rl * transconductance(gm, rs)),
-        "switching_db":  decibels(switching),
-        "rf_loss_db":    decibels(rf_transfer),
-        "follower_db":   decibels(follower_transfer),
-        "model_gain_db": decibels(conversion_gain(gm, rs, rl, switching, rf_transfer, follower_transfer)),
+        "degeneration":      degeneration(gm, rs),
+        "transconductor_ms": transconductance(gm, rs, gmb, gds) * 1e3,
+        "core_gain_db":      decibels((2 / math.pi) * rl * transconductance(gm, rs, gmb, gds)),
+        "switching_db":      decibels(switching),
+        "rf_loss_db":        decibels(rf_transfer),
+        "follower_db":       decibels(follower_transfer),
+        "model_gain_db":     decibels(gain),
     }
 
 
@@ -138,20 +156,23 @@ def thermal(temperature):
     return 4 * BOLTZMANN * temperature
 
 
-def front_end_density(gm, rs, gamma_rf, tail_gm, gamma_tail, rf_transfer, temperature):
+def front_end_density(gm, rs, gamma_rf, tail_gm, gamma_tail, rf_transfer, temperature, gmb=0.0, gds=0.0):
     """Differential noise at the RF gates, V^2/Hz, by part.
 
     The source is taken at 290 K, as the noise figure defines it. Each RF
     device adds 4kT gamma/gm, RS its own 4kT RS, and each tail
     4kT gamma gm_t (RS/2)^2, because a tail's current reaches the output
-    scaled by (D - 1)/D while the signal is scaled by gm/D.
+    scaled by (D - 1)/D while the signal is scaled by gm/D. RS and tail
+    noise move the sources, which gmb and gds turn into drain current as
+    well, so both are scaled by ((gm + gmb + gds)/gm)^2.
     """
     kt4 = thermal(temperature)
+    source_share = ((gm + gmb + gds) / gm) ** 2
     return {
         "source":       thermal(T0) * SOURCE * rf_transfer ** 2,
         "rf_pair":      2 * kt4 * gamma_rf / gm,
-        "degeneration": kt4 * rs,
-        "tails":        2 * kt4 * gamma_tail * tail_gm * (rs / 2) ** 2,
+        "degeneration": kt4 * rs * source_share,
+        "tails":        2 * kt4 * gamma_tail * tail_gm * (rs / 2) ** 2 * source_share,
     }
 
 
@@ -171,13 +192,13 @@ def back_end_density(rl, follower_transfer, follower_gm, gamma_follower, sink_gm
     }
 
 
-def output_noise(front, back, gm, rs, rl, follower_transfer):
+def output_noise(front, back, gm, rs, rl, follower_transfer, gmb=0.0, gds=0.0):
     """Output density by part, the front end through the held quad.
 
     White noise of the transconductor keeps its total density when the quad
     chops it, so it reaches the output as RL Gm A_f, with no 2/pi.
     """
-    through = (rl * transconductance(gm, rs) * follower_transfer) ** 2
+    through = (rl * transconductance(gm, rs, gmb, gds) * follower_transfer) ** 2
     parts = {name: density * through for name, density in front.items()}
     parts.update(back)
     return parts
@@ -193,18 +214,18 @@ def noise_figure_dsb(parts, gain):
 
 def noise_of(parameters, gain):
     """Output noise by part (nV/rtHz) and the DSB noise figure for a conversion gain."""
-    gm = parameters.value("rf_gm", "S")
+    gm, gmb, gds = pair_conductances(parameters)
     rs = parameters.value("rs", "ohm")
     rl = parameters.value("rl", "ohm")
     follower_transfer = parameters.value("follower_transfer", "1")
     temperature = parameters.value("temperature", "K")
     front = front_end_density(gm, rs, parameters.value("gamma_rf", "1"), parameters.value("tail_gm", "S"),
                               parameters.value("gamma_tail", "1"), parameters.value("rf_transfer", "1"),
-                              temperature)
+                              temperature, gmb, gds)
     back = back_end_density(rl, follower_transfer, parameters.value("follower_gm", "S"),
                             parameters.value("gamma_follower", "1"), parameters.value("sink_gm", "S"),
                             parameters.value("gamma_sink", "1"), NEXT_STAGE, temperature)
-    parts = output_noise(front, back, gm, rs, rl, follower_transfer)
+    parts = output_noise(front, back, gm, rs, rl, follower_transfer, gmb, gds)
     figures = {f"model_{name}_nv_rthz": math.sqrt(density) * 1e9 for name, density in parts.items()}
     figures["model_output_nv_rthz"] = math.sqrt(sum(parts.values())) * 1e9
     figures["model_nf_dsb_db"] = noise_figure_dsb(parts, gain)

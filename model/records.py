@@ -9,15 +9,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.bench import LO_FREQUENCY, corner, environment, lo_harmonics, measure  # noqa: E402
+from model.bench import LO_FREQUENCY, corner, environment, lo_harmonics, measure, transistor_gain  # noqa: E402
+from model.blocks import Blocks, scale_degeneration  # noqa: E402
 from model.equations import (  # noqa: E402
-    available_dbm, degeneration, gain_of, intercept_amplitude, transconductance,
+    available_dbm, degeneration, gain_of, intercept_amplitude, pair_conductances, transconductance,
 )
 from model.parameters import ModelError, Parameter, Parameters  # noqa: E402
 
 RS_SCALES = (0.128, 0.436, 1.0, 1.59, 2.154, 2.718)   # XRS length over the drawn 3.9 um
 LO_SWINGS = (0.2, 0.3, 0.4, 0.5, 0.6)                   # V a side, EMF amplitude
 BAND      = [402e6 + index * 0.5e6 for index in range(7)]
+RS_SLIP   = 3.0                                         # RS length of the slipped copy over the drawn
 
 
 def replaced(parameters, **values):
@@ -47,13 +49,12 @@ def against_degeneration(blocks, core, parameters):
 
 def against_lo(blocks, core, lo, parameters):
     """Model gain for each LO amplitude, the switching efficiency from its own run."""
-    gm = parameters.value("rf_gm", "S")
-    rs = parameters.value("rs", "ohm")
+    gm, gmb, gds = pair_conductances(parameters)
+    drive = transconductance(gm, parameters.value("rs", "ohm"), gmb, gds)
     points = []
     for swing in LO_SWINGS:
-        conversion = blocks.commutation(core, lo_harmonics(lo, 2 * swing), LO_FREQUENCY,
-                                        name=f"commutation_{swing:g}")
-        switching = conversion / ((2 / math.pi) * transconductance(gm, rs))
+        switching = blocks.commutation(core, drive, lo_harmonics(lo, 2 * swing), LO_FREQUENCY,
+                                       name=f"commutation_{swing:g}")
         gain = gain_of(replaced(parameters, switching=min(switching, 1.0)))["model_gain_db"]
         points.append({"swing_v": swing, "switching_db": 20 * math.log10(switching), "gain_db": gain})
     return points
@@ -68,6 +69,34 @@ def across_band(blocks, parameters):
             for frequency, transfer in zip(BAND, transfers)]
 
 
+def gain_record(parameters, transistor):
+    gain = gain_of(parameters)
+    return {"rs_ohm":             parameters.value("rs", "ohm"),
+            "degeneration":       gain["degeneration"],
+            "transconductor_ms":  gain["transconductor_ms"],
+            "switching_db":       gain["switching_db"],
+            "model_gain_db":      gain["model_gain_db"],
+            "transistor_gain_db": transistor,
+            "gain_error_db":      gain["model_gain_db"] - transistor}
+
+
+def with_rs_slip(blocks, vdd, temperature, parameters):
+    """Model and transistors on the drawn design and on a copy with RS RS_SLIP times longer.
+
+    Only the length of the degeneration resistor changes in the copy of the
+    corner's netlist, so its wiring stays as extracted.
+    """
+    folder = blocks.folder / "rs_slip"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "netlist.spice"
+    netlist.write_text(scale_degeneration(blocks.netlist.read_text(), RS_SLIP))
+    slipped = Blocks(folder, blocks.header, netlist)
+    _, _, slipped_parameters = measure(slipped, vdd, temperature)
+    return {"scale":   RS_SLIP,
+            "design":  gain_record(parameters, transistor_gain(blocks)),
+            "slipped": gain_record(slipped_parameters, transistor_gain(slipped))}
+
+
 def main():
     try:
         blocks, vdd, temperature = corner()
@@ -79,6 +108,7 @@ def main():
             "degeneration": against_degeneration(blocks, core, parameters),
             "lo_amplitude": against_lo(blocks, core, lo, parameters),
             "band":         across_band(blocks, parameters),
+            "rs_slip":      with_rs_slip(blocks, vdd, temperature, parameters),
         }
     except ModelError as error:
         print(f"records: {error}", file=sys.stderr)
@@ -89,6 +119,10 @@ def main():
     print(f"model_iip3_dbm = {design['iip3_dbm']:.6g}")
     print(f"model_gain_db = {design['gain_db']:.6g}")
     print(f"band_spread_db = {max(p['gain_db'] for p in records['band']) - min(p['gain_db'] for p in records['band']):.6g}")
+    for name, point in (("design", records["rs_slip"]["design"]), ("slip", records["rs_slip"]["slipped"])):
+        print(f"{name}_model_gain_db = {point['model_gain_db']:.6g}")
+        print(f"{name}_transistor_gain_db = {point['transistor_gain_db']:.6g}")
+        print(f"{name}_gain_error_db = {point['gain_error_db']:.6g}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # report.py: model against the transistors at tt, and the model records
 # ------------------------------------------------------------------------------
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sweeps.runs import ROOT, Job, circuit_commit, rst_table, run_pool, wrap  # noqa: E402
+
+WORKERS = 2                         # signoff sim runs at a time
 
 BUILD   = ROOT / "build" / "model_report"
 RECORD  = ROOT / "doc" / "model.rst"
@@ -72,7 +75,10 @@ def plot(records, model, iip3):
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 2.8), dpi=90)
     axes[0].plot(axis, [point["gain_db"] for point in points], marker="o", markersize=3, label="model")
-    axes[0].plot([design["degeneration"]], [model["transistor_gain_db"]], "s", label="transistors")
+    slipped = records["rs_slip"]["slipped"]
+    axes[0].plot([design["degeneration"], slipped["degeneration"]],
+                 [model["transistor_gain_db"], slipped["transistor_gain_db"]], "s", label="transistors")
+    axes[0].plot([slipped["degeneration"]], [slipped["model_gain_db"]], "o", color="C0", markersize=3)
     axes[0].set_ylabel("Conversion gain (dB)")
     axes[1].plot(axis, [point["iip3_dbm"] for point in points], marker="o", markersize=3,
                  label="model, transconductor")
@@ -120,6 +126,14 @@ def write_record(records, model, noise, offset, iip3, commit):
     lo_rows = [[f"{point['swing_v']:g}", f"{point['switching_db']:.2f}", f"{point['gain_db']:.2f}"]
                for point in records["lo_amplitude"]]
     band_rows = [[f"{point['rf_mhz']:g}", f"{point['gain_db']:.3f}"] for point in records["band"]]
+    slip = records["rs_slip"]
+    slip_rows = [[label, f"{point['rs_ohm']:.0f}", f"{point['degeneration']:.2f}", f"{point['transconductor_ms']:.3f}",
+                  f"{point['switching_db']:.2f}", f"{point['model_gain_db']:.2f}", f"{point['transistor_gain_db']:.2f}",
+                  f"{point['gain_error_db']:+.2f}"]
+                 for label, point in (("as drawn", slip["design"]), (f"RS x {slip['scale']:g}", slip["slipped"]))]
+    moved = {key: slip["slipped"][key] - slip["design"][key]
+             for key in ("model_gain_db", "transistor_gain_db", "switching_db")}
+    moved["gm_db"] = 20 * math.log10(slip["slipped"]["transconductor_ms"] / slip["design"]["transconductor_ms"])
 
     text = [
         ".. " + "-" * 76,
@@ -130,8 +144,8 @@ def write_record(records, model, noise, offset, iip3, commit):
         "403 MHz Gilbert Mixer: Model",
         "=" * 35,
         "",
-        wrap("The model (model/equations.py) gives the conversion gain as G = (2/pi) RL / (1/gm + RS/2) "
-             "times the quad's switching efficiency, the follower gain and the RF coupling transfer, the "
+        wrap("The model (model/equations.py) gives the conversion gain as G = (2/pi) RL Gm times the "
+             "quad's switching efficiency, the follower gain and the RF coupling transfer, the "
              "output offset from the load pair and the follower pair with its sinks, and the output noise "
              "from the parts that the noise bench lists. Its parameters come from short block runs at the "
              "corner (model/decks), on the extracted core and the other blocks' netlists."),
@@ -151,6 +165,13 @@ def write_record(records, model, noise, offset, iip3, commit):
         wrap("The model takes the quad as two copies of its drain_p pair, and its IIP3 is that of the "
              "transconductor alone, so the quad's and the followers' distortion are left out. The offset "
              f"bench gives a sample sigma of {offset_sigma:.2f} mV over its 40 samples."),
+        "",
+        wrap("The quad's switching efficiency comes from a commutation run in which a bench current at "
+             "the model's Gm drives the drains of the drain_p pair and its mirror image, with the extracted "
+             "wiring and the transconductor in place at its bias. gm, gmb, gds and RS therefore reach the "
+             "gain only through Gm = 1 / (1/gm + (1 + (gmb + gds)/gm) RS/2). The body of the RF pair is on "
+             "vss and its drain is held by the quad, so a source that moves with the signal drives gmb and "
+             "gds against gm."),
         "",
         "The noise parts at the output, in nV/rtHz, are these.",
         "",
@@ -174,7 +195,20 @@ def write_record(records, model, noise, offset, iip3, commit):
         ".. figure:: model_degeneration.png",
         "",
         "   Model gain and transconductor IIP3 against D at tt, with the transistor",
-        "   figures at the design point.",
+        "   figures at the design point and, for the gain, with RS three times longer.",
+        "",
+        wrap(f"The same runs were repeated on a copy of the corner's netlist in which only the length of "
+             f"the degeneration resistor is {slip['scale']:g} times the drawn one, through the model and "
+             "through the mix bench. The table gives both points."),
+        "",
+        rst_table(["Netlist", "RS (ohm)", "D", "Gm (mS)", "Switching (dB)", "Model (dB)", "Transistors (dB)",
+                   "Model less transistors"], slip_rows),
+        "",
+        wrap(f"With RS {slip['scale']:g} times longer the transistor gain moves by "
+             f"{moved['transistor_gain_db']:+.2f} dB and the model gain by {moved['model_gain_db']:+.2f} dB. Of "
+             f"the model's change, {moved['gm_db']:+.2f} dB comes through Gm and {moved['switching_db']:+.2f} dB "
+             "through the switching efficiency, whose drain nodes are loaded by the RF pair's output "
+             "resistance, which rises with RS."),
         "",
         wrap("Gain against the LO amplitude (EMF amplitude a side) takes the switching efficiency from "
              "a commutation run at each amplitude."),
@@ -193,7 +227,7 @@ def write_record(records, model, noise, offset, iip3, commit):
 def main():
     commit = circuit_commit()
     jobs = [Job(bench, CORNER, config, BUILD / bench) for bench, config in JOBS]
-    outcomes = {job.bench: outcome for job, outcome in zip(jobs, run_pool(jobs))}
+    outcomes = {job.bench: outcome for job, outcome in zip(jobs, run_pool(jobs, workers=WORKERS))}
     try:
         model = figures_of(outcomes["model"])
         noise = figures_of(outcomes["noise"])

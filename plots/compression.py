@@ -13,6 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from mixmeas import (IIP3_COLUMNS, MIX_COLUMNS, MeasurementError, available_power_dbm,  # noqa: E402
                      decibels, intercepts, measure_level, read_wave, tone)
+from mixmeas.iip2 import IIP2_COLUMNS, WINDOW, measure_products, second_order_intercept  # noqa: E402
+from mixmeas.iip2 import third_order_intercepts  # noqa: E402
 from mixmeas.mix import IF_FREQUENCY, RF_FREQUENCY  # noqa: E402
 from plots.common import copy_tree, netlist_label, replace_once, save_png  # noqa: E402
 from sweeps.runs import ROOT, Job, circuit_commit, rst_table, run_pool, wrap  # noqa: E402
@@ -27,6 +29,7 @@ COMPRESSION       = 1.0                             # dB
 LEVEL_TOLERANCE   = 0.05                            # dB, input read back against the level set
 INTERCEPT_AGREE   = 0.01                            # dB, sweep intercept against the printed one
 SMALL_SIGNAL_MAX  = -30.0                           # dBm, highest gain reference accepted
+WORKERS           = 2                               # signoff sim runs at a time
 BUILD   = ROOT / "build" / "plots" / "compression"
 RECORD  = ROOT / "doc" / "compression.rst"
 PLOT    = ROOT / "doc" / "compression.png"
@@ -36,6 +39,10 @@ STIMULUS  = "benches/stimulus.spice"
 ONE_TONE  = r"^\.subckt rf_source\b.*\bamplitude=(\S+)"
 TWO_TONE  = r"^\.subckt rf_two_tone\b.*\bamplitude=(\S+)"
 HIGH_TONE = r"^alterparam rf_two_tone amplitude = (\S+)$"
+PAIR_RUNS = ("iip2_low.dat", "iip2_high.dat")
+PAIR_LOWS = (-48, -34)                              # dBm a tone, lower level of each iip2 run
+LOWER_TONE     = r"^\* Lower level[^\n]*\n(?:\*[^\n]*\n)*alterparam rf_two_tone amplitude = (\S+)$"
+REFERENCE_TONE = r"^\* Reference level[^\n]*\nalterparam rf_two_tone amplitude = (\S+)$"
 
 
 # ------------------------------------------------------------------------------
@@ -95,6 +102,13 @@ def tone_tree(low):
     return folder
 
 
+def pair_tree(low):
+    folder = copy_tree(BUILD / f"iip2_{low:g}dBm")
+    replace_once(folder / "benches/iip2.sp", LOWER_TONE, amplitude_text(low))
+    replace_once(folder / "benches/iip2.sp", REFERENCE_TONE, amplitude_text(low + TONE_STEP))
+    return folder
+
+
 def job_in(folder, bench):
     return Job(bench, CORNER, CONFIG, folder / "runs" / f"{bench}_{CORNER}", folder)
 
@@ -129,6 +143,15 @@ class ToneRun:
     refusal:  str | None = None
 
 
+@dataclass
+class PairRun:
+    low:      float
+    levels:   list = field(default_factory=list)
+    iip2_dbm: float | None = None
+    slopes:   dict = field(default_factory=dict)
+    refusal:  str | None = None
+
+
 def gain_point(level, job, outcome):
     if outcome.failed:
         raise MeasurementError(outcome.failure)
@@ -154,6 +177,21 @@ def tone_run(low, job, outcome):
     return run
 
 
+def pair_run(low, job, outcome):
+    """Both levels of one iip2 run, kept even where its post refused the figures."""
+    run = PairRun(low)
+    for name, requested in zip(PAIR_RUNS, (low, low + TONE_STEP)):
+        products = measure_products(read_wave(data_folder(job) / name, IIP2_COLUMNS, period=WINDOW))
+        check_level(products.pin_dbm, requested)
+        run.levels.append(products)
+    if outcome.failed:
+        run.refusal = outcome.failure
+    else:
+        run.iip2_dbm = outcome.least("iip2_dbm")
+        run.slopes = {name: outcome.least(name) for name in ("im2_slope", "im3_slope_lower", "im3_slope_upper")}
+    return run
+
+
 def intercept(runs):
     """IIP3 of the lowest run that its post accepted, with the level and side it came from."""
     accepted = [run for run in runs if run.iip3_dbm is not None]
@@ -172,7 +210,7 @@ def intercept(runs):
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
-def plot(points, runs, summary, label, commit):
+def plot(points, runs, pairs, summary, label, commit):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
 
     # output levels
@@ -183,7 +221,12 @@ def plot(points, runs, summary, label, commit):
               "s", markersize=3, label="IF, two tones (each)")
     for side, marker in (("lower", "v"), ("upper", "^")):
         left.plot([level.pin_dbm for level in levels], [level.im3_db[side] for level in levels],
-                  marker, markersize=3, label=f"IM3, {side}")
+                  marker, markersize=3, label=f"IM3, {side} (1 MHz spacing)")
+    separated = [level for run in pairs for level in run.levels]
+    left.plot([level.pin_dbm for level in separated], [level.im3_db["lower"] for level in separated],
+              "1", markersize=6, label="IM3, lower (1.5 MHz spacing)")
+    left.plot([level.pin_dbm for level in separated], [level.im2_db for level in separated],
+              "d", markersize=3, label="IM2 (1.5 MHz spacing)")
 
     if "iip3" in summary:
         reference, side, iip3 = summary["reference"], summary["side"], summary["iip3"]
@@ -220,8 +263,8 @@ def plot(points, runs, summary, label, commit):
 
     figure.suptitle(f"403 MHz to 2 MHz at tt, {label}, commit {commit}", fontsize=8)
     figure.tight_layout()
-    save_png(figure, PLOT, f"Generated by plots/compression.py from signoff sim runs of the mix and iip3 "
-                           f"benches at tt ({label}, commit {commit})")
+    save_png(figure, PLOT, f"Generated by plots/compression.py from signoff sim runs of the mix, iip3 and "
+                           f"iip2 benches at tt ({label}, commit {commit})")
     plt.close(figure)
 
 
@@ -232,7 +275,25 @@ def shown(value, digits=2, missing="failed"):
     return missing if value is None else f"{value:.{digits}f}"
 
 
-def write_record(points, runs, summary, failures, missed, commands, label, commit):
+def lower_product(spaced, separated):
+    """The lower intercept of both tone pairs at their lowest common input, and IM2 there."""
+    common = sorted({round(level.pin_dbm) for level in spaced} & {round(level.pin_dbm) for level in separated})
+    if not common:
+        return "The two tone pairs share no input level."
+    level_in = common[0]
+    one = next(level for level in spaced if round(level.pin_dbm) == level_in)
+    two = next(level for level in separated if round(level.pin_dbm) == level_in)
+    below = two.im3_db["lower"] - two.im2_db
+    text = (f"At {level_in} dBm a tone the lower product gives an intercept of "
+            f"{intercepts(one)['lower']:.2f} dBm on the 1 MHz bin of the 403 and 404 MHz pair, and "
+            f"{third_order_intercepts(two)['lower']:.2f} dBm on the 0.5 MHz bin of the 403 and 404.5 MHz pair. "
+            f"IM2 at f2 - f1 reads {two.im2_db:.1f} dBV there, {below:.1f} dB under the 0.5 MHz product")
+    if two.im2_db - two.floor_db < 20:
+        text += f", within {two.im2_db - two.floor_db:.1f} dB of the floor, so it is an upper bound"
+    return text + "."
+
+
+def write_record(points, runs, pairs, summary, failures, missed, commands, label, commit):
     gain_rows = [[f"{point.level:g}", f"{point.pin_dbm:.2f}", f"{point.gain_db:.2f}", f"{point.out_dbv:.2f}",
                   f"{point.purity_db:.1f}"] for point in points]
 
@@ -251,6 +312,29 @@ def write_record(points, runs, summary, failures, missed, commands, label, commi
                  f"4 MHz one at {first.pin_dbm:.0f} dBm a tone and "
                  f"{last.im3_db['lower'] - last.im3_db['upper']:.1f} dB above it at {last.pin_dbm:.0f} dBm.")
 
+    pair_rows = []
+    for run in pairs:
+        for level in run.levels:
+            third = third_order_intercepts(level)
+            pair_rows.append([f"{run.low:g}", f"{level.pin_dbm:.2f}", f"{level.fundamental_db:.2f}",
+                              f"{level.im2_db:.2f}", f"{level.im3_db['lower']:.2f}", f"{level.im3_db['upper']:.2f}",
+                              f"{level.floor_db:.1f}", f"{second_order_intercept(level):.2f}",
+                              f"{third['lower']:.2f}", f"{third['upper']:.2f}"])
+    pair_posts = [[f"{run.low:g}", "accepted" if run.iip2_dbm is not None else "refused",
+                   *[shown(value, missing="not printed") for value in
+                     (run.iip2_dbm, *(run.slopes.get(name) for name in ("im2_slope", "im3_slope_lower",
+                                                                         "im3_slope_upper")))]]
+                  for run in pairs]
+    separated = sorted((level for run in pairs for level in run.levels), key=lambda level: level.pin_dbm)
+    pair_sides = ""
+    if len(separated) >= 2:
+        first, last = separated[0], separated[-1]
+        pair_sides = (f"In these runs the 0.5 MHz product lies "
+                      f"{first.im3_db['lower'] - first.im3_db['upper']:+.1f} dB from the 5 MHz one at "
+                      f"{first.pin_dbm:.0f} dBm a tone and {last.im3_db['lower'] - last.im3_db['upper']:+.1f} dB "
+                      f"from it at {last.pin_dbm:.0f} dBm.")
+        pair_sides += " " + lower_product(levels, separated)
+
     reference = f"{summary['reference_gain']:.2f} dB" if "reference_gain" in summary else "no point"
     figures = [["Gain at the lowest level", reference,
                 f"mix at {min(point.level for point in points):g} dBm" if points else "no mix run"]]
@@ -265,6 +349,13 @@ def write_record(points, runs, summary, failures, missed, commands, label, commi
                         f"iip3 at {summary['iip3_run'].low:g} dBm a tone, {summary['side']} IM3"])
     else:
         figures.append(["IIP3", "not found", summary.get("iip3_error", "no iip3 run")])
+    accepted = [run for run in pairs if run.iip2_dbm is not None]
+    if accepted:
+        run = min(accepted, key=lambda item: item.low)
+        figures.append(["IIP2", f"{run.iip2_dbm:.2f} dBm",
+                        f"iip2 at {run.low + TONE_STEP:g} dBm a tone, slopes from {run.low:g} dBm"])
+    else:
+        figures.append(["IIP2", "not found", "no iip2 run was accepted by its post"])
 
     text = [
         ".. " + "-" * 76,
@@ -286,20 +377,23 @@ def write_record(points, runs, summary, failures, missed, commands, label, commi
              "the cells, benches, measurement package, signoff folder and drawn core under "
              "build/plots/compression. In the copy the default amplitude of rf_source (mix bench) or of "
              f"rf_two_tone and the alterparam line of benches/iip3.sp (iip3 bench, {TONE_STEP:g} dB between "
-             "its two levels) is changed. The input of each point is read back from the source EMF in the "
-             f"run's data and must lie within {LEVEL_TOLERANCE:g} dB of the level set."),
+             "its two levels), or both alterparam lines of benches/iip2.sp (iip2 bench, "
+             f"{TONE_STEP:g} dB between its lower and its reference level) are changed. The input of each "
+             "point is read back from the source EMF in the run's data and must lie within "
+             f"{LEVEL_TOLERANCE:g} dB of the level set."),
         "",
         "1. Summary",
         "==========",
         "",
-        "The table gives the compression point and the intercept from this sweep.",
+        "The table gives the compression point and the intercepts from this sweep.",
         "",
         rst_table(["Figure", "Value", "From"], figures),
         "",
         wrap("The compression point is where the gain first lies 1 dB under that of the lowest level. "
              "Between the two runs either side of it, voltage gain is taken as a straight line in input "
              "power, as it is for a third-order characteristic. "
-             "IIP3 is the figure that benches/iip3_post.py printed for the lowest two-tone run it accepted. "
+             "IIP3 is the figure that benches/iip3_post.py printed for the lowest two-tone run it accepted, "
+             "and IIP2 the figure that benches/iip2_post.py printed for the lowest run it accepted. "
              "The dashed lines in the plot pass through that run's low level with slopes of 1 and 3."),
         "",
         ".. figure:: compression.png",
@@ -332,6 +426,24 @@ def write_record(points, runs, summary, failures, missed, commands, label, commi
         if post_rows else "No iip3 run finished.",
         "",
         *[wrap(sides), ""] * bool(sides),
+        wrap("The 403 and 404.5 MHz runs of benches/iip2.sp put each product on a bin of its own: the IF "
+             "tones at 2 and 3.5 MHz, IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz, over a 2 us window. The floor "
+             "is the largest bin from 22 to 30 MHz, where no product of order 6 or less falls. The "
+             "intercepts are those of each level, IIP2 as the input plus the IF over IM2."),
+        "",
+        rst_table(["Run (dBm)", "Input (dBm)", "IF (dBV)", "IM2 1.5 MHz (dBV)", "IM3 0.5 MHz (dBV)",
+                   "IM3 5 MHz (dBV)", "Floor (dBV)", "IIP2 (dBm)", "IIP3 0.5 MHz (dBm)", "IIP3 5 MHz (dBm)"],
+                  pair_rows)
+        if pair_rows else "No iip2 run gave a point.",
+        "",
+        wrap("The post of each run (benches/iip2_post.py) checks the IM2 slope against 2, both IM3 slopes "
+             "against 3 and the floor against the smallest product before it prints its figures."),
+        "",
+        rst_table(["Run (dBm)", "Post", "IIP2 (dBm)", "Slope 1.5 MHz (dB/dB)", "Slope 0.5 MHz (dB/dB)",
+                   "Slope 5 MHz (dB/dB)"], pair_posts)
+        if pair_posts else "No iip2 run finished.",
+        "",
+        *[wrap(pair_sides), ""] * bool(pair_sides),
         "4. Runs",
         "=======",
         "",
@@ -363,12 +475,13 @@ def main():
     commit = circuit_commit()
     BUILD.mkdir(parents=True, exist_ok=True)
     tone_jobs = [(low, job_in(tone_tree(low), "iip3")) for low in TONE_LOWS]
+    pair_jobs = [(low, job_in(pair_tree(low), "iip2")) for low in PAIR_LOWS]
     mix_jobs = [(level, job_in(mix_tree(level), "mix")) for level in MIX_LEVELS]
-    jobs = tone_jobs + mix_jobs
-    outcomes = run_pool([job for _, job in jobs])
+    jobs = tone_jobs + pair_jobs + mix_jobs
+    outcomes = run_pool([job for _, job in jobs], workers=WORKERS)
     commands = [f"(in {job.cwd.relative_to(ROOT)}) {' '.join(job.command())}" for _, job in jobs]
 
-    failures, missed, points, runs = [], [], [], []
+    failures, missed, points, runs, pairs = [], [], [], [], []
     for (level, job), outcome in zip(jobs, outcomes):
         name = f"{job.bench} at {level:g} dBm"
         if outcome.missed:
@@ -376,6 +489,11 @@ def main():
         try:
             if job.bench == "mix":
                 points.append(gain_point(level, job, outcome))
+            elif job.bench == "iip2":
+                pair = pair_run(level, job, outcome)
+                pairs.append(pair)
+                if pair.refusal:
+                    failures.append(f"{name}: {pair.refusal} (its levels are kept, its figures are not)")
             else:
                 run = tone_run(level, job, outcome)
                 runs.append(run)
@@ -403,8 +521,8 @@ def main():
         failures.append(f"IIP3: {error}")
 
     label = netlist_label(outcomes)
-    plot(points, runs, summary, label, commit)
-    write_record(points, runs, summary, failures, missed, commands, label, commit)
+    plot(points, runs, pairs, summary, label, commit)
+    write_record(points, runs, pairs, summary, failures, missed, commands, label, commit)
     print(f"{RECORD.relative_to(ROOT)} and {PLOT.relative_to(ROOT)} written, {len(failures)} failures")
     return 1 if failures else 0
 

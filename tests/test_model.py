@@ -25,6 +25,8 @@ from model.parameters import ModelError, Parameter, Parameters, parse_printed
 def design(**changes):
     values = {
         "rf_gm":             (1e-3, "S"),
+        "rf_gmb":            (0.0, "S"),
+        "rf_gds":            (0.0, "S"),
         "rs":                (1000.0, "ohm"),
         "rl":                (6000.0, "ohm"),
         "switching":         (1.0, "1"),
@@ -54,6 +56,35 @@ def test_degeneration_and_transconductance():
     # 1 / (1/gm + RS/2) = 1 / (1000 + 500)
     assert transconductance(1e-3, 1000) == pytest.approx(1 / 1500)
     assert transconductance(1e-3, 2000) < transconductance(1e-3, 1000)
+
+
+def test_body_and_output_conductance_add_to_the_degeneration():
+    # 1 / (1/gm + (1 + (gmb + gds)/gm) RS/2) = 1 / (1000 + 1.3 x 500)
+    assert transconductance(1e-3, 1000, 2e-4, 1e-4) == pytest.approx(1 / 1650)
+    assert transconductance(1e-3, 1000, 2e-4, 0.0) == pytest.approx(1 / 1600)
+    assert transconductance(1e-3, 1000, 0.0, 1e-4) == pytest.approx(1 / 1550)
+    figures = gain_of(design(rf_gmb=(2e-4, "S"), rf_gds=(1e-4, "S")))
+    assert figures["transconductor_ms"] == pytest.approx(1e3 / 1650)
+    assert figures["model_gain_db"] == pytest.approx(20 * math.log10(2 / math.pi * 6000 / 1650), abs=1e-9)
+    assert figures["degeneration"] == pytest.approx(1.5)
+
+
+def test_gain_moves_with_rs_and_gm_through_the_equation():
+    # RS three times longer: 1500 ohm against 3500 ohm in 1/Gm
+    plain = gain_of(design())["model_gain_db"]
+    assert gain_of(design(rs=(3000.0, "ohm")))["model_gain_db"] - plain == pytest.approx(
+        20 * math.log10(1500 / 2500), abs=1e-9)
+    assert gain_of(design(rf_gm=(2e-3, "S")))["model_gain_db"] - plain == pytest.approx(
+        20 * math.log10(1500 / 1000), abs=1e-9)
+
+
+def test_negative_conductance_is_refused():
+    with pytest.raises(ModelError, match="cannot be negative"):
+        gain_of(design(rf_gmb=(-1e-5, "S")))
+    with pytest.raises(ModelError, match="cannot be negative"):
+        noise_of(design(rf_gds=(-1e-5, "S")), 1.0)
+    with pytest.raises(ModelError, match="rf_gds is missing"):
+        gain_of(Parameters(item for item in design() if item.name != "rf_gds"))
 
 
 def test_conversion_gain_known_answer():
@@ -119,6 +150,17 @@ def test_noise_parts_known_answers():
     assert figures["model_sinks_nv_rthz"] == pytest.approx(math.sqrt(2 * kt4 * 1e-3) / (1e-3 + 2e-4) * 1e9)
 
 
+def test_source_noise_scaled_by_body_and_output_conductance():
+    # (gm + gmb + gds)/gm = 1.3, so RS and tail noise at the gates rise by 1.69 in power
+    plain = noise_of(design(), 8 / math.pi)
+    loaded = noise_of(design(rf_gmb=(2e-4, "S"), rf_gds=(1e-4, "S")), 8 / math.pi)
+    through = 1500 / 1650
+    assert loaded["model_degeneration_nv_rthz"] == pytest.approx(plain["model_degeneration_nv_rthz"] * 1.3 * through)
+    assert loaded["model_tails_nv_rthz"] == pytest.approx(plain["model_tails_nv_rthz"] * 1.3 * through)
+    assert loaded["model_rf_pair_nv_rthz"] == pytest.approx(plain["model_rf_pair_nv_rthz"] * through)
+    assert loaded["model_loads_nv_rthz"] == pytest.approx(plain["model_loads_nv_rthz"])
+
+
 def test_offset_known_answer():
     # load: 80 uA x 6 kohm x 1 % = 4.8 mV; with 3 mV of buffer, 5.66 mV sigma
     assert offset_of(design())["model_offset_3sigma_mv"] == pytest.approx(3 * math.hypot(4.8, 3.0))
@@ -181,6 +223,38 @@ def test_core_sides_by_net():
     assert [device.name for device in side(devices, "quad", "drain_p")] == ["x4", "x5"]
     with pytest.raises(ModelError, match="no quad device on drain_n"):
         side(devices, "quad", "drain_n")
+
+
+def test_switching_efficiency_known_answer():
+    from model.blocks import switching_efficiency
+    assert switching_efficiency(2 / math.pi * 1e-6, 1e-6) == pytest.approx(1.0)
+    assert switching_efficiency(1 / math.pi * 1e-6, 1e-6) == pytest.approx(0.5)
+    with pytest.raises(ModelError, match="no drive"):
+        switching_efficiency(1e-6, 0.0)
+
+
+def test_rs_scaled_in_the_core_alone():
+    from model.blocks import scale_degeneration
+    from test_netlist import EXTRACTED
+    other = ".subckt other a b\nX7 a b vss sky130_fd_pr__res_high_po_2p85 l=3.9\n.ends\n"
+    scaled = scale_degeneration(EXTRACTED + other, 3.0)
+    assert "X7 src_p src_n vss sky130_fd_pr__res_high_po_2p85 l=11.7" in scaled
+    assert "X7 a b vss sky130_fd_pr__res_high_po_2p85 l=3.9" in scaled
+    assert scaled.count("l=0.15") == EXTRACTED.count("l=0.15")
+
+
+def test_schematic_rs_scaled():
+    from model.blocks import ROOT, scale_degeneration
+    scaled = scale_degeneration((ROOT / "cells" / "mixer_core.spice").read_text(), 3.0)
+    line = next(line for line in scaled.splitlines() if line.startswith("XRS"))
+    assert line.split()[-1] == "l=11.7"
+
+
+def test_rs_without_a_length_is_refused():
+    from model.blocks import scale_degeneration
+    from test_netlist import EXTRACTED
+    with pytest.raises(ModelError, match="no single l="):
+        scale_degeneration(EXTRACTED.replace(" l=3.9", ""), 3.0)
 
 
 # ------------------------------------------------------------------------------
