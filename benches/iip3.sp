@@ -28,6 +28,8 @@ wrdata iip3_low.dat out emf
 * 6 dB up: -24 dBm a tone
 alterparam rf_two_tone amplitude = 28.218m
 reset
+* reset returns reltol to its default, so it is set again
+option reltol=1e-5
 tran 50p 1.5u 0.5u 5p
 linearize
 let out = v(out_p) - v(out_n)

@@ -30,6 +30,8 @@ wrdata iq_iip3_low.dat out_i out_q emf
 * 6 dB up: -24 dBm a tone
 alterparam rf_two_tone amplitude = 28.218m
 reset
+* reset returns reltol to its default, so it is set again
+option reltol=1e-5
 tran 50p 1.5u 0.5u 5p
 linearize
 let out_i = v(out_i_p) - v(out_i_n)
