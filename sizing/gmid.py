@@ -41,6 +41,7 @@ class Device:
 # Geometry is per finger (um). Vsb and extra Vds values are in volts.
 DEVICES = (
     Device("nfet_01v8", w=0.75, l=0.15, vsb=(0.0, 0.25, 0.45), extra_vds=(),           use="RF pair, quad and gate replicas"),
+    Device("nfet_01v8", w=1.5,  l=0.5,  vsb=(0.0, 0.25, 0.45), extra_vds=(),           use="I/Q quad"),
     Device("nfet_01v8", w=6.0,  l=1.0,  vsb=(0.0,),            extra_vds=(0.15, 0.25), use="tail, sink and reference"),
     Device("nfet_01v8", w=5.0,  l=0.5,  vsb=(0.0,),            extra_vds=(),           use="deep-n-well follower"),
     Device("pfet_01v8", w=8.0,  l=1.0,  vsb=(0.0,),            extra_vds=(),           use="replica feed mirror"),
