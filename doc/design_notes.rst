@@ -147,7 +147,7 @@ cells/mixer_core.spice. Once signoff/mixer.toml gave mixer_core its layout
 key, every bench simulated the extraction of the drawn core, and a patch of
 the schematic alone would have left the simulated tails untouched. This was
 found by reading, before the fault was run against the drawn core. The patch
-now also turns the two B fingers of the outermost tail group on each side of
+now also turns the B pair nearest the outer end of each tail island of
 layout/mixer_core.py into dummies, and the fault rebuilds the layout before
 its runs. On a patched copy the tails bench at tt reads -26.3 % on the slipped
 tail against -5.5 % on the other (`signoff sim` of the tails bench at tt,
@@ -169,3 +169,104 @@ part of the signal away. The model's switching efficiency now comes from that
 transient (model/decks/commutation.sp), and the model reads 0.34 to 0.42 dB
 high at the four corners (`signoff sim` of the model bench at each corner,
 commit 0df8bfd). These runs were made on scratch decks under build/.
+
+10. Shorts and imbalance met while shielding the core's tracks
+==============================================================
+
+The core was redrawn so that every p/n track pair lies between two vss
+shields and every stub of a role crosses all the tracks of that role. Each
+step was checked with DRC, LVS and extraction of signoff/mixer_core.toml on
+draft copies, and these failures were met on the way.
+
+- One drain pair shared by the RF and quad rows put stubs of both rows at the
+  same x, so drain_p and drain_n shorted through a via. Each row now has its
+  own drain pair, joined by jumpers at the row ends.
+- The quad's height was stacked without its shield tracks, so a drain track
+  overlapped a shield and shorted drain_p to vss. The stacking now counts
+  every track.
+- The wider RF row lay more than 15 um from the guard ring (latch-up rule
+  LU.2). p-tap strips tied to the shields now sit beside it, with the source
+  jumper outside them, where an end vss bar had first shorted src_p.
+- The IF nets differed by 1 % in capacitance, because the IF stubs had open
+  sides of unequal length. A vss stub now runs above every gate bar.
+- In the I/Q core the first quad order balanced the couplings but not the
+  totals (lo_q 7.4 % apart), and unequal I and Q stub lengths coupled 0.45 fF
+  from the drains into lo_q. The order I1 Q1 I2 Q2 I4 Q3 Q4 I3, mirrored,
+  was found by a search with the totals as a constraint, and every stub and
+  track of a role has the same length.
+
+The symmetry command bench (layout/check_symmetry.py) now holds the result in
+both configurations of kind analog. The old layout fails all four of its rows
+(19.2 % pair imbalance, 9.2 % junction imbalance, 2.96 fF of net LO-to-IF
+coupling).
+
+11. I/Q offset from the extracted quad's finger mismatch
+========================================================
+
+The first I/Q core kept the single quad's device, ten fingers of 0.75/0.15,
+for each of its eight quad devices. On the schematic the I/Q offset came to
+30.1 and -32.6 mV (mean less and plus 3 sigma of 40 samples at tt), already at
+the 30 mV row, and on the extracted core to -60.2 and 66.6 mV. In each held
+state an I and a Q device share a side's current at equal gate voltage, so
+their threshold difference splits it, and the average over the four held
+states keeps (I_side/8) (gm/ID) (dVth(Q2) + dVth(Q3) - dVth(Q1) - dVth(Q4)) of
+the I channel's differential current. Into 12 kohm that is about 23 mV sigma.
+
+The extraction holds each finger as its own device, and the PDK's mismatch
+draw scales with 1/sqrt(w l mult) of each instance. A scratch deck at 45 uA
+gave a gate voltage sigma of 4.2 mV for one nf=10 device of 0.75/0.15 and
+7.3 mV for ten single-finger devices of the same size, so the schematic with
+nf understates the mismatch that the extracted core sees by nearly 2. The
+architecture's estimate of 24 mV came from nf devices and inherits that error.
+
+Four quad fingers were tried on scratch copies of the cell with one instance
+a finger, at tt with 40 samples (`signoff sim` of iq_offset). The table gives
+the worse channel's 3 sigma end.
+
+=============================  ==================  ===================
+Quad finger (10 a device)      Schematic (mV)      Extracted core (mV)
+=============================  ==================  ===================
+0.75/0.15                      55.0                66.6
+0.75/0.30                      34.8                not drawn
+1.5/0.30                       24.5                25.8
+1.5/0.50                       16.5                20.4
+=============================  ==================  ===================
+
+For a given current the split error goes as (gm/ID) sigma(Vth), which falls
+with length in strong inversion, so the longest finger gains most. The I/Q
+quad now has ten fingers of 1.5/0.5 a device. Its gate area is about 4.4 times
+the single quad's, and its own LO coupling (iq_lo_coupling, 2 pF) keeps the
+swing at the gates (note 13). With the I quad at its crossing and the Q quad
+held, the held Q device carries the side current at lo_bias plus 0.4 V, so
+the RF pair keeps a larger margin than in the single mixer (iq_rf_headroom).
+
+12. Quad flicker in the I/Q channels
+====================================
+
+In the single mixer a quad device carries either all or none of a side's
+current outside the LO edges, so its flicker reaches the IF only through the
+edges. In the I/Q pair an I and a Q device always share a side's current, so
+each device's flicker changes the split at baseband whenever it conducts. A
+1 MHz, 1 mV tone on one I gate reached the I output at 0.545 of its held level
+while mixing, and a tone on a Q gate at 0.027 (scratch decks at tt). The
+noise bench therefore counts each channel's own quad flicker from the held
+.noise at 0.5 and the other quad's at 0, prints the plain held estimate beside
+it, and may read about 0.4 dB low (0.545 squared against 0.5 squared).
+
+The quad flicker then dominates the I/Q noise figure. With 0.75/0.15 fingers
+the estimate was 25.9 dB on the extracted core, with 1.5/0.3 fingers 23.9 dB
+on the schematic and with 1.5/0.5 fingers 23.3 dB on the schematic, against
+the 20 dB stretch row. Without the quads the same estimate is about 19.8 dB,
+so no quad size within the LO drive reaches the row. It is listed as missed in
+signoff/pending with its best figure.
+
+13. LO coupling of the I/Q quads
+================================
+
+The I/Q pair first reused lo_coupling (1 pF). With 1.5/0.5 quad fingers the
+LO fundamental at the quad gates of the extracted core fell to 909 mV against
+991 mV in the single mixer, because each phase drives four times the gate
+area. iq_lo_coupling has 2 pF capacitors and the same 20 kohm bias resistors
+(R_b (C_c + C_gate) about 42 ns), and brings the swing back to 957 mV at tt
+(`signoff sim` of iq_mix at tt, extracted I/Q core). The gain moved by only
+0.03 dB, so the quad is well switched at either swing.
