@@ -54,7 +54,7 @@ plot-layout: layout
 sweep-degeneration: $(STAMP)
 	$(PYTHON) -m sweeps.degeneration
 
-# shortest benches at the crossings (extracted core): doc/crossings.rst
+# shortest benches of the mixer and the I/Q pair at the crossings (extracted cores): doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m sweeps.crossings
 

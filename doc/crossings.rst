@@ -10,21 +10,26 @@ The crossings cover what the three locked corners leave out, each at the lowest
 supply. They pair ss and ff with -20 C and 85 C, with resistors and capacitors
 both low and both high, and the skewed sf and fs corners with both temperatures
 and nominal passives. The shortest bench of each block runs at every crossing
-and, for comparison, at the corners of signoff/mixer.toml: the three locked
-ones and those of the project's own, which CI holds every row at. The mix bench
-covers the signal path, the tails bench the bias block and the tail sinks, the
-headroom bench the RF pair's saturation margin at the LO crossing, and
-benches/oppoint.sp the operating points of the RF pair and the replica feeds.
+and, for comparison, at the corners of signoff/mixer.toml (the three locked
+ones and those of the project's own) and of signoff/mixer_iq.toml, which CI
+holds every row at. For the single mixer, the mix bench covers the signal path,
+the tails bench the bias block and the tail sinks, the headroom bench the RF
+pair's saturation margin at the LO crossing, and benches/oppoint.sp the
+operating points of the RF pair and the replica feeds. For the I/Q pair, the
+iq_mix bench covers both channels, the image rejection, the LO swing at each
+quad's gates and the settling of sink_bias, and the iq_headroom bench the RF
+pair's saturation margin at each quad's crossing.
 
 The figures come from the runs of ``make crossings`` on the circuit of commit
-2659395, with the extracted core for mixer_core. The oppoint bench reads
-devices by name, so it always runs on the schematic. Each run's log is under
+805517a with uncommitted changes, with the extracted core for mixer_core and
+the extracted core for mixer_iq_core. The oppoint bench reads devices by name,
+so it always runs on the schematic. Each run's log is under
 build/sweeps/crossings.
 
 1. Corners
 ==========
 
-The corners are these (supply in V, temperature in C).
+The corners of the single mixer are these (supply in V, temperature in C).
 
 ============  ========  =======  ======  ===========  ==================
 Corner        Kind      Process  Supply  Temperature  Passives
@@ -46,37 +51,42 @@ fs_cold       crossing  fs       1.62    -20          nominal
 fs_hot        crossing  fs       1.62    85           nominal
 ============  ========  =======  ======  ===========  ==================
 
+The I/Q pair runs at the same corners, with tt, slow_cold, fast_hot and
+ss_hot_low held by signoff/mixer_iq.toml as corners of its own.
+
 2. Signal path, tails and headroom
 ==================================
 
-The table gives each figure at each corner. A figure marked miss failed a row
-of signoff/mixer.toml or its limits. One marked close lies within 1 dB of the
-gain row (2 dB) or within 20 mV of the rf_headroom row (50 mV). Where a bench
-prints a figure twice, its range is given.
+The table gives each figure of the single mixer at each corner. A figure marked
+miss failed a row of signoff/mixer.toml or its limits. One marked close lies
+within 1 dB of the gain row (2 dB), within 20 mV of the rf_headroom row (50 mV)
+or within 10 dB of the lo_leakage row (-80 dBV). Where a bench prints a figure
+twice, its range is given.
 
-============  ==========  ============  ============  ==============  ================
-Corner        if_gain_db  if_purity_db  gate_mean_mv  tail_error_pct  rf_sat_margin_mv
-============  ==========  ============  ============  ==============  ================
-tt            7.009       85.49         -0.009883     -5.491          174.5
-slow_cold     8.073       82.68         -0.01137      -8.142          121.7
-fast_hot      5.837       86.88         -0.008031     -3.22           232.5
-ss_hot_low    5.374       88.93         -0.009557     -4.983          165.8
-ss_cold_low   6.357       82.96         -0.01049      -8.131          127.7
-ss_cold_high  8.073       82.68         -0.01137      -8.142          121.7
-ss_hot_high   6.989       93.41         -0.01089      -4.993          158.5
-ff_cold_low   6.516       83.44         -0.00902      -6.113          166.4
-ff_cold_high  8.111       82.25         -0.01007      -6.135          159.3
-ff_hot_low    5.608       87.28         -0.007996     -3.448          204.9
-ff_hot_high   7.108       88.61         -0.009539     -3.467          195
-sf_cold       7.493       83.9          -0.01056      -4.94           160.7
-sf_hot        6.545       87.89         -0.01052      -2.459          200.1
-fs_cold       7.223       80.61         -0.01103      -9.424          125.7
-fs_hot        6.337       87.4          -0.01129      -6              160.2
-============  ==========  ============  ============  ==============  ================
+============  ==========  ============  ============  ==============  ==============  ==============  ================
+Corner        if_gain_db  if_purity_db  gate_mean_mv  lo_leakage_dbv  load_ripple_mv  tail_error_pct  rf_sat_margin_mv
+============  ==========  ============  ============  ==============  ==============  ==============  ================
+tt            6.908       90.87         -0.007056     -119.2          7.082           -5.491          174.5
+slow_cold     7.969       85.76         -0.007162     -120.8          6.41            -8.142          121.7
+fast_hot      5.74        94.56         -0.007087     -117.8          7.938           -3.22           232.5
+ss_hot_low    5.276       98.89         -0.006678     -118.8          7.795           -4.983          165.8
+ss_cold_low   6.29        93.17         -0.006888     -117.4          8.072           -8.131          127.7
+ss_cold_high  7.969       85.76         -0.007162     -120.8          6.41            -8.142          121.7
+ss_hot_high   6.824       87.46         -0.007        -121.9          6.128           -4.993          158.5
+ff_cold_low   6.434       92.74         -0.006837     -116.6          8.111           -6.113          166.4
+ff_cold_high  7.979       82.63         -0.006651     -119.7          6.543           -6.135          159.3
+ff_hot_low    5.494       96.91         -0.006822     -117.9          7.813           -3.448          204.9
+ff_hot_high   6.922       88.41         -0.006905     -120.9          6.245           -3.467          195
+sf_cold       7.397       90.51         -0.006365     -117.8          7.091           -4.94           160.7
+sf_hot        6.406       97.01         -0.006771     -119.1          6.806           -2.459          200.1
+fs_cold       7.134       85.15         -0.007461     -119.6          7.154           -9.424          125.7
+fs_hot        6.212       93.36         -0.007068     -120.8          6.935           -6              160.2
+============  ==========  ============  ============  ==============  ==============  ==============  ================
 
-The lowest conversion gain is 5.37 dB, at ss_hot_low, against the row's 2 dB.
+The lowest conversion gain is 5.28 dB, at ss_hot_low, against the row's 2 dB.
 The lowest RF pair saturation margin is 121.7 mV, at slow_cold, against the
-row's 50 mV.
+row's 50 mV. The highest LO leakage is -116.6 dBV, at ff_cold_low, against the
+row's -80 dBV.
 
 3. RF pair and tails
 ====================
@@ -111,32 +121,97 @@ The table lists the margins of the PMOS feeds of the rf_bias and lo_bias
 replicas, the lo_bias feed current, both gate biases, the IF and output levels
 and the follower sink margin.
 
-============  =================  =================  ==========  ==========  ==========  =====  ======  ==============
-Corner        feed_rf_margin_mv  feed_lo_margin_mv  feed_lo_ua  rf_bias_mv  lo_bias_mv  if_mv  out_mv  sink_margin_mv
-============  =================  =================  ==========  ==========  ==========  =====  ======  ==============
-tt            617.2              373.8              4.904       1050        1293        1295   644     556.6
-slow_cold     432.4              230.7              4.635       1069        1271        1066   370.5   294.9
-fast_hot      795.7              504.6              5.127       1035        1326        1528   925.6   824.3
-ss_hot_low    370.8              82.03              4.714       1101        1390        1169   533.3   430.5
-ss_cold_low   432.4              230.7              4.635       1069        1271        1205   507.3   431.6
-ss_cold_high  432.4              230.7              4.635       1069        1271        1066   370.5   294.9
-ss_hot_high   370.8              82.03              4.714       1101        1390        1018   384.6   281.8
-ff_cold_low   510.2              312                4.763       992.1       1190        1207   544.6   470
-ff_cold_high  510.2              312                4.763       992.1       1190        1070   408.9   334.3
-ff_hot_low    449.7              169.3              4.863       1023        1303        1169   568.9   467.6
-ff_hot_high   449.7              169.3              4.863       1023        1303        1018   420.5   319.2
-sf_cold       517.5              312.4              4.759       983.6       1189        1140   490.1   415
-sf_hot        457.4              166.2              4.858       1014        1305        1096   507.9   406.1
-fs_cold       422.7              229.4              4.638       1080        1273        1129   420.5   345.3
-fs_hot        362.2              85.25              4.719       1111        1388        1086   440.4   338.1
-============  =================  =================  ==========  ==========  ==========  =====  ======  ==============
+============  =================  =================  ==========  ==========  ==========  =====  ======  ==============  =======
+Corner        feed_rf_margin_mv  feed_lo_margin_mv  feed_lo_ua  rf_bias_mv  lo_bias_mv  if_mv  out_mv  sink_margin_mv  iref_mv
+============  =================  =================  ==========  ==========  ==========  =====  ======  ==============  =======
+tt            617.2              373.8              4.904       1050        1293        1295   644     556.6           644
+slow_cold     432.4              230.7              4.635       1069        1271        1066   370.5   294.9           686.9
+fast_hot      795.7              504.6              5.127       1035        1326        1528   925.6   824.3           597.4
+ss_hot_low    370.8              82.03              4.714       1101        1390        1169   533.3   430.5           629.7
+ss_cold_low   432.4              230.7              4.635       1069        1271        1205   507.3   431.6           686.9
+ss_cold_high  432.4              230.7              4.635       1069        1271        1066   370.5   294.9           686.9
+ss_hot_high   370.8              82.03              4.714       1101        1390        1018   384.6   281.8           629.7
+ff_cold_low   510.2              312                4.763       992.1       1190        1207   544.6   470             654.9
+ff_cold_high  510.2              312                4.763       992.1       1190        1070   408.9   334.3           654.9
+ff_hot_low    449.7              169.3              4.863       1023        1303        1169   568.9   467.6           597.4
+ff_hot_high   449.7              169.3              4.863       1023        1303        1018   420.5   319.2           597.4
+sf_cold       517.5              312.4              4.759       983.6       1189        1140   490.1   415             643.1
+sf_hot        457.4              166.2              4.858       1014        1305        1096   507.9   406.1           585.5
+fs_cold       422.7              229.4              4.638       1080        1273        1129   420.5   345.3           698.7
+fs_hot        362.2              85.25              4.719       1111        1388        1086   440.4   338.1           641.6
+============  =================  =================  ==========  ==========  ==========  =====  ======  ==============  =======
 
-5. Misses and close cases
+5. I/Q pair
+===========
+
+5.1 Channels, image rejection and headroom
+------------------------------------------
+
+The table gives the I/Q pair's figures at each corner. The gain is the range
+over both channels, the image rejection is taken after an ideal quadrature
+combiner without mismatch, and the RF pair margin is the range over both sides
+at both quads' crossings. A figure marked miss failed a row of
+signoff/mixer_iq.toml. One marked close lies within 1 dB of the iq_gain row (2
+dB) or within 20 mV of the iq_rf_headroom row (50 mV).
+
+============  ==============  ======  ==============  ===============  ================
+Corner        if_gain_db      irr_db  gain_error_pct  phase_error_deg  rf_sat_margin_mv
+============  ==============  ======  ==============  ===============  ================
+tt            7.591 to 7.596  69.88   -0.06408        -0.001597        405.4
+slow_cold     8.472 to 8.476  72.21   -0.04813        -0.005353        280.5
+fast_hot      6.409 to 6.417  66.93   -0.08969        0.004369         472.9
+ss_hot_low    5.454 to 5.458  72.22   -0.0485         -0.003974        338.6
+ss_cold_low   6.948 to 6.957  65.39   -0.107          0.006301         428.9
+ss_cold_high  8.472 to 8.476  72.21   -0.04813        -0.005353        280.5
+ss_hot_high   3.761 to 3.791  54.67   0.3475          -0.07298         271.7
+ff_cold_low   7.343 to 7.352  65.64   -0.1044         0.001572         418.4
+ff_cold_high  8.856 to 8.861  71.28   -0.05434        -0.002857        269.2
+ff_hot_low    6.025 to 6.03   70.42   -0.06013        -0.001922        342
+ff_hot_high   5.351 to 5.376  56.11   0.2843          -0.07526         271.8
+sf_cold       8.158 to 8.165  67.85   -0.08091        0.001791         321.9
+sf_hot        6.261 to 6.265  69.99   0.04568         -0.02516         280
+fs_cold       7.877 to 7.883  68.25   -0.07732        -8.538e-05       373.8
+fs_hot        6.108 to 6.11   73.36   0.02365         -0.02056         308.2
+============  ==============  ======  ==============  ===============  ================
+
+The lowest channel gain is 3.76 dB, at ss_hot_high, against the iq_gain row's 2
+dB. A channel lies under the 4 dB target at ss_hot_high. The lowest image
+rejection is 54.7 dB, at ss_hot_high, against the row's 40 dB. The lowest RF
+pair saturation margin is 269.2 mV, at ff_cold_high, against the row's 50 mV.
+
+5.2 Channels and LO drive
+-------------------------
+
+The table lists the gain of each channel, the IF purity and quad gate mean over
+both channels, the LO fundamental at each quad's gates (differential, peak) and
+the drift of sink_bias over the measured window.
+
+============  =========  =========  ==============  ======================  ============  ============  =====================
+Corner        gain_i_db  gain_q_db  if_purity_db    gate_mean_mv            gate_i_lo_mv  gate_q_lo_mv  sink_bias_settling_mv
+============  =========  =========  ==============  ======================  ============  ============  =====================
+tt            7.596      7.591      89.08 to 92.52  -0.005131 to -0.00461   957.7         957.4         0.01637
+slow_cold     8.476      8.472      86.22 to 86.37  -0.005017 to -0.004017  963.7         963.5         0.02195
+fast_hot      6.417      6.409      88.58 to 88.61  -0.005999 to -0.005294  950.3         950           0.012
+ss_hot_low    5.458      5.454      77.71 to 78.41  -0.006475 to -0.006007  950.4         950.1         0.006605
+ss_cold_low   6.957      6.948      94.67 to 95.05  -0.005275 to -0.005042  951.4         951.1         0.0077
+ss_cold_high  8.476      8.472      86.22 to 86.37  -0.005017 to -0.004017  963.7         963.5         0.02195
+ss_hot_high   3.761      3.791      53.27 to 53.41  -0.006301 to -0.00606   962.4         962.1         0.01688
+ff_cold_low   7.352      7.343      87.98 to 88.39  -0.005904 to -0.005084  951           950.7         0.01494
+ff_cold_high  8.861      8.856      83.57 to 84.43  -0.005775 to -0.004325  963.4         963.1         0.03756
+ff_hot_low    6.03       6.025      82.18 to 84.09  -0.006209 to -0.006162  950.1         949.8         0.01264
+ff_hot_high   5.351      5.376      54.29 to 54.38  -0.006243 to -0.005779  962.3         962           0.02885
+sf_cold       8.165      8.158      89.36 to 89.82  -0.005932 to -0.005188  957.9         957.6         0.01788
+sf_hot        6.261      6.265      66.28 to 66.63  -0.006445 to -0.006309  956.9         956.6         0.01527
+fs_cold       7.883      7.877      83.84 to 89.44  -0.004929 to -0.004498  958           957.7         0.02281
+fs_hot        6.108      6.11       68.17 to 68.63  -0.006331 to -0.005991  957           956.8         0.01673
+============  =========  =========  ==============  ======================  ============  ============  =====================
+
+6. Misses and close cases
 =========================
 
 No figure missed a row or came close to one.
 
-6. Failed runs
+7. Failed runs
 ==============
 
-Every one of the 60 runs printed its figures.
+Every one of the 90 runs printed its figures.

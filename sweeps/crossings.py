@@ -3,39 +3,66 @@
 # ------------------------------------------------------------------------------
 import sys
 import tomllib
+from dataclasses import dataclass
 
 from sweeps.runs import ROOT, Job, circuit_commit, config_rows, rst_table, run_pool, wrap
 
-CONFIG  = "sweeps/crossings.toml"
-BENCHES = ("mix", "tails", "headroom", "oppoint")
 BUILD   = ROOT / "build" / "sweeps" / "crossings"
 RECORD  = ROOT / "doc" / "crossings.rst"
 COMMAND = "make crossings"
 
-# Margins above a row's least value that mark a figure as close
+
+@dataclass(frozen=True)
+class Part:
+    config:    str
+    benches:   tuple
+    core:      str
+    schematic: tuple = ()
+
+
+# The oppoint bench's @m probes need device names, so it runs on the schematic
+PARTS = {
+    "mixer": Part("sweeps/crossings.toml", ("mix", "tails", "headroom", "oppoint"), "mixer_core", ("oppoint",)),
+    "iq":    Part("sweeps/crossings_iq.toml", ("iq_mix", "iq_headroom"), "mixer_iq_core"),
+}
+
+# Transients go first, so that the short runs fill the pool's tail
+FIRST = ("iq_mix", "mix")
+
+# Margins inside a row's limit that mark a figure as close
 CLOSE = {
     "conversion_gain": 1.0,                        # dB
     "rf_headroom":     20.0,                       # mV
+    "lo_leakage":      10.0,                       # dB
+    "iq_gain":         1.0,                        # dB
+    "iq_rf_headroom":  20.0,                       # mV
 }
+GAIN_TARGET = 4.0                                  # dB, each channel
 
 # Figure columns of each table, by bench
 TABLES = {
-    "signal": [("mix", "if_gain_db"), ("mix", "if_purity_db"), ("mix", "gate_mean_mv"),
-               ("tails", "tail_error_pct"), ("headroom", "rf_sat_margin_mv")],
-    "pair":   [("oppoint", "rf_gm_ms"), ("oppoint", "rf_gmid"), ("oppoint", "degeneration"),
-               ("oppoint", "rs_ohm"), ("oppoint", "tail_drain_mv"), ("oppoint", "tail_margin_mv")],
-    "feeds":  [("oppoint", "feed_rf_margin_mv"), ("oppoint", "feed_lo_margin_mv"), ("oppoint", "feed_lo_ua"),
-               ("oppoint", "rf_bias_mv"), ("oppoint", "lo_bias_mv"), ("oppoint", "if_mv"),
-               ("oppoint", "out_mv"), ("oppoint", "sink_margin_mv")],
+    "signal":   [("mix", "if_gain_db"), ("mix", "if_purity_db"), ("mix", "gate_mean_mv"),
+                 ("mix", "lo_leakage_dbv"), ("mix", "load_ripple_mv"),
+                 ("tails", "tail_error_pct"), ("headroom", "rf_sat_margin_mv")],
+    "pair":     [("oppoint", "rf_gm_ms"), ("oppoint", "rf_gmid"), ("oppoint", "degeneration"),
+                 ("oppoint", "rs_ohm"), ("oppoint", "tail_drain_mv"), ("oppoint", "tail_margin_mv")],
+    "feeds":    [("oppoint", "feed_rf_margin_mv"), ("oppoint", "feed_lo_margin_mv"), ("oppoint", "feed_lo_ua"),
+                 ("oppoint", "rf_bias_mv"), ("oppoint", "lo_bias_mv"), ("oppoint", "if_mv"),
+                 ("oppoint", "out_mv"), ("oppoint", "sink_margin_mv")],
+    "iq":       [("iq_mix", "if_gain_db"), ("iq_mix", "irr_db"), ("iq_mix", "gain_error_pct"),
+                 ("iq_mix", "phase_error_deg"), ("iq_headroom", "rf_sat_margin_mv")],
+    "iq_drive": [("iq_mix", "gain_i_db"), ("iq_mix", "gain_q_db"), ("iq_mix", "if_purity_db"),
+                 ("iq_mix", "gate_mean_mv"), ("iq_mix", "gate_i_lo_mv"), ("iq_mix", "gate_q_lo_mv"),
+                 ("iq_mix", "sink_bias_settling_mv")],
 }
 
 
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-def corners():
+def corners(config=PARTS["mixer"].config):
     """Included corners (locked, or the project's own) first, then this file's crossings."""
-    settings = tomllib.loads((ROOT / CONFIG).read_text())
+    settings = tomllib.loads((ROOT / config).read_text())
     included, pending = [], [settings.get("include", [])]
     while pending:
         include = pending.pop()
@@ -49,6 +76,18 @@ def corners():
     return included, [dict(corner, kind="crossing") for corner in settings.get("corner", [])]
 
 
+def settings_only(corner_list):
+    return [{key: value for key, value in corner.items() if key != "kind"} for corner in corner_list]
+
+
+def same_crossings(first, second):
+    """Stop when two configurations list different crossings, so that each part runs at the same ones."""
+    if settings_only(first) != settings_only(second):
+        names = [[corner.get("name", "?") for corner in crossing] for crossing in (first, second)]
+        raise SystemExit(f"the crossings differ between {PARTS['mixer'].config} ({', '.join(names[0])}) "
+                         f"and {PARTS['iq'].config} ({', '.join(names[1])})")
+
+
 def passives(corner):
     if "res" not in corner and "cap" not in corner:
         return "nominal"
@@ -58,10 +97,13 @@ def passives(corner):
 # ------------------------------------------------------------------------------
 # Marks
 # ------------------------------------------------------------------------------
-def rows_by_figure():
+def rows_by_figure(configs=None):
     found = {}
-    for name, row in config_rows(CONFIG).items():
-        found.setdefault(row["figure"], []).append((name, row))
+    for config in configs or [part.config for part in PARTS.values()]:
+        for name, row in config_rows(config).items():
+            entry = (name, row)
+            if entry not in found.setdefault(row["figure"], []):
+                found[row["figure"]].append(entry)
     return found
 
 
@@ -71,7 +113,11 @@ def mark(outcome, name, rows):
     if any(row_name in outcome.missed for row_name, _ in watched):
         return "miss"
     for row_name, row in watched:
-        if row_name in CLOSE and "min" in row and outcome.least(name) < row["min"] + CLOSE[row_name]:
+        if row_name not in CLOSE:
+            continue
+        if "min" in row and outcome.least(name) < row["min"] + CLOSE[row_name]:
+            return "close"
+        if "max" in row and outcome.greatest(name) > row["max"] - CLOSE[row_name]:
             return "close"
     return ""
 
@@ -103,8 +149,9 @@ def columns(results):
     return tables
 
 
-def netlist_words(results):
-    said = {outcome.netlist for outcome in results.values() if outcome.bench != "oppoint" and not outcome.failed}
+def netlist_words(results, part):
+    said = {outcome.netlist for outcome in results.values()
+            if outcome.bench in part.benches and outcome.bench not in part.schematic and not outcome.failed}
     said.discard(None)
     if said == {"schematic"}:
         return "the schematic"
@@ -115,24 +162,86 @@ def netlist_words(results):
     return "netlists that signoff did not name"
 
 
-def worst(results, names, bench, name):
-    found = [(results[(bench, corner)].least(name), corner) for corner in names
-             if not results[(bench, corner)].failed and name in results[(bench, corner)].figures]
-    return min(found) if found else None
+def worst(results, names, bench, name, highest=False):
+    """Lowest least value and its corner, or the highest greatest value, over the runs that printed it."""
+    found = [(results[(bench, corner)].greatest(name) if highest else results[(bench, corner)].least(name), corner)
+             for corner in names
+             if (bench, corner) in results and not results[(bench, corner)].failed
+             and name in results[(bench, corner)].figures]
+    if not found:
+        return None
+    return max(found) if highest else min(found)
 
 
-def write_record(results, included, crossing, commit):
+def limit(rows, figure, row_name, key):
+    return next(row for name, row in rows[figure] if name == row_name)[key]
+
+
+def listed(words):
+    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 1 else words)
+
+
+def corner_table(corner_list):
+    return rst_table(["Corner", "Kind", "Process", "Supply", "Temperature", "Passives"],
+                     [[corner["name"], corner["kind"], corner["process"], f"{corner['vdd']:g}",
+                       f"{corner['temp']:g}", passives(corner)] for corner in corner_list])
+
+
+def mixer_summary(results, names, rows):
+    gain = worst(results, names, "mix", "if_gain_db")
+    margin = worst(results, names, "headroom", "rf_sat_margin_mv")
+    leakage = worst(results, names, "mix", "lo_leakage_dbv", highest=True)
+    said = []
+    if gain:
+        said.append(f"The lowest conversion gain is {gain[0]:.2f} dB, at {gain[1]}, against the row's "
+                    f"{limit(rows, 'mix.if_gain_db', 'conversion_gain', 'min'):g} dB.")
+    if margin:
+        said.append(f"The lowest RF pair saturation margin is {margin[0]:.1f} mV, at {margin[1]}, against the "
+                    f"row's {limit(rows, 'headroom.rf_sat_margin_mv', 'rf_headroom', 'min'):g} mV.")
+    if leakage:
+        said.append(f"The highest LO leakage is {leakage[0]:.1f} dBV, at {leakage[1]}, against the row's "
+                    f"{limit(rows, 'mix.lo_leakage_dbv', 'lo_leakage', 'max'):g} dBV.")
+    return said
+
+
+def iq_summary(results, names, rows):
+    gain = worst(results, names, "iq_mix", "if_gain_db")
+    rejection = worst(results, names, "iq_mix", "irr_db")
+    margin = worst(results, names, "iq_headroom", "rf_sat_margin_mv")
+    said = []
+    if gain:
+        under = [corner for corner in names if ("iq_mix", corner) in results
+                 and not results[("iq_mix", corner)].failed
+                 and "if_gain_db" in results[("iq_mix", corner)].figures
+                 and results[("iq_mix", corner)].least("if_gain_db") < GAIN_TARGET]
+        target = (f"A channel lies under the {GAIN_TARGET:g} dB target at {', '.join(under)}." if under
+                  else f"Both channels meet the {GAIN_TARGET:g} dB target at every corner.")
+        said.append(f"The lowest channel gain is {gain[0]:.2f} dB, at {gain[1]}, against the iq_gain row's "
+                    f"{limit(rows, 'iq_mix.if_gain_db', 'iq_gain', 'min'):g} dB. {target}")
+    if rejection:
+        said.append(f"The lowest image rejection is {rejection[0]:.1f} dB, at {rejection[1]}, against the row's "
+                    f"{limit(rows, 'iq_mix.irr_db', 'iq_image_rejection', 'min'):g} dB.")
+    if margin:
+        said.append(f"The lowest RF pair saturation margin is {margin[0]:.1f} mV, at {margin[1]}, against the "
+                    f"row's {limit(rows, 'iq_headroom.rf_sat_margin_mv', 'iq_rf_headroom', 'min'):g} mV.")
+    return said
+
+
+def write_record(results, corner_sets, commit):
     rows = rows_by_figure()
     tables = columns(results)
-    names = [corner["name"] for corner in included + crossing]
+    names = {key: [corner["name"] for corner in included + crossing]
+             for key, (included, crossing) in corner_sets.items()}
+    mixer_corners = sum(corner_sets["mixer"], [])
+    iq_corners = sum(corner_sets["iq"], [])
 
-    def table(key):
+    def table(key, part):
         headers = ["Corner"] + [name for _, name in tables[key]]
         return rst_table(headers, [[corner] + [shown(results[(bench, corner)], name, rows)
-                                               for bench, name in tables[key]] for corner in names])
+                                               for bench, name in tables[key]] for corner in names[part]])
 
-    corner_rows = [[corner["name"], corner["kind"], corner["process"],
-                    f"{corner['vdd']:g}", f"{corner['temp']:g}", passives(corner)] for corner in included + crossing]
+    def paragraph(text):
+        return [wrap(text), ""] if text else []
 
     marked = []
     for (bench, corner), outcome in results.items():
@@ -146,17 +255,12 @@ def write_record(results, included, crossing, commit):
     failures = [f"- {bench} at {corner}: {outcome.failure}" for (bench, corner), outcome in results.items()
                 if outcome.failed]
 
-    gain = worst(results, names, "mix", "if_gain_db")
-    margin = worst(results, names, "headroom", "rf_sat_margin_mv")
-    gain_row = next(row for name, row in rows["mix.if_gain_db"] if name == "conversion_gain")["min"]
-    headroom_row = next(row for name, row in rows["headroom.rf_sat_margin_mv"] if name == "rf_headroom")["min"]
-    summary = []
-    if gain:
-        summary.append(f"The lowest conversion gain is {gain[0]:.2f} dB, at {gain[1]}, against the row's "
-                       f"{gain_row:g} dB.")
-    if margin:
-        summary.append(f"The lowest RF pair saturation margin is {margin[0]:.1f} mV, at {margin[1]}, "
-                       f"against the row's {headroom_row:g} mV.")
+    if settings_only(iq_corners) == settings_only(mixer_corners):
+        own = [corner["name"] for corner in corner_sets["iq"][0]]
+        iq_corner_words = [wrap(f"The I/Q pair runs at the same corners, with {listed(own)} held by "
+                                "signoff/mixer_iq.toml as corners of its own."), ""]
+    else:
+        iq_corner_words = ["The I/Q pair runs at these corners.", "", corner_table(iq_corners), ""]
 
     text = [
         ".. " + "-" * 76,
@@ -171,40 +275,50 @@ def write_record(results, included, crossing, commit):
              "They pair ss and ff with -20 C and 85 C, with resistors and capacitors both low and "
              "both high, and the skewed sf and fs corners with both temperatures and nominal passives. "
              "The shortest bench of each block runs at every crossing and, for comparison, at the corners "
-             "of signoff/mixer.toml: the three locked ones and those of the project's own, which CI holds "
-             "every row at. The mix bench covers the signal path, the tails bench the bias block "
-             "and the tail sinks, the headroom bench the RF pair's saturation margin at the LO crossing, "
-             "and benches/oppoint.sp the operating points of the RF pair and the replica feeds."),
+             "of signoff/mixer.toml (the three locked ones and those of the project's own) and of "
+             "signoff/mixer_iq.toml, which CI holds every row at. For the single mixer, the mix bench covers the "
+             "signal path, the tails bench the bias block and the tail sinks, the headroom bench the RF "
+             "pair's saturation margin at the LO crossing, and benches/oppoint.sp the operating points of "
+             "the RF pair and the replica feeds. For the I/Q pair, the iq_mix bench covers both channels, "
+             "the image rejection, the LO swing at each quad's gates and the settling of sink_bias, and "
+             "the iq_headroom bench the RF pair's saturation margin at each quad's crossing."),
         "",
         wrap(f"The figures come from the runs of ``{COMMAND}`` on the circuit of commit {commit}, with "
-             f"{netlist_words(results)} for mixer_core. The oppoint bench reads devices by name, so it "
-             "always runs on the schematic. Each run's log is under build/sweeps/crossings."),
+             f"{netlist_words(results, PARTS['mixer'])} for mixer_core and "
+             f"{netlist_words(results, PARTS['iq'])} for mixer_iq_core. The oppoint bench reads devices "
+             "by name, so it always runs on the schematic. Each run's log is under build/sweeps/crossings."),
         "",
         "1. Corners",
         "==========",
         "",
-        "The corners are these (supply in V, temperature in C).",
+        "The corners of the single mixer are these (supply in V, temperature in C).",
         "",
-        rst_table(["Corner", "Kind", "Process", "Supply", "Temperature", "Passives"], corner_rows),
+        corner_table(mixer_corners),
         "",
+        *iq_corner_words,
         "2. Signal path, tails and headroom",
         "==================================",
         "",
-        wrap("The table gives each figure at each corner. A figure marked miss failed a row of "
-             f"signoff/mixer.toml or its limits. One marked close lies within {CLOSE['conversion_gain']:g} dB "
-             f"of the gain row ({gain_row:g} dB) or within {CLOSE['rf_headroom']:g} mV of the rf_headroom "
-             f"row ({headroom_row:g} mV). Where a bench prints a figure twice, its range is given."),
+        wrap("The table gives each figure of the single mixer at each corner. A figure marked miss failed "
+             "a row of signoff/mixer.toml or its limits. One marked close lies within "
+             f"{CLOSE['conversion_gain']:g} dB of the gain row "
+             f"({limit(rows, 'mix.if_gain_db', 'conversion_gain', 'min'):g} dB), within "
+             f"{CLOSE['rf_headroom']:g} mV of the rf_headroom row "
+             f"({limit(rows, 'headroom.rf_sat_margin_mv', 'rf_headroom', 'min'):g} mV) or within "
+             f"{CLOSE['lo_leakage']:g} dB of the lo_leakage row "
+             f"({limit(rows, 'mix.lo_leakage_dbv', 'lo_leakage', 'max'):g} dBV). Where a bench prints a "
+             "figure twice, its range is given."),
         "",
-        table("signal"),
+        table("signal", "mixer"),
         "",
-        *[wrap(" ".join(summary)), ""] * bool(summary),
+        *paragraph(" ".join(mixer_summary(results, names["mixer"], rows))),
         "3. RF pair and tails",
         "====================",
         "",
         wrap("The RF pair's operating point and the tail drain at each corner are these, with both quad "
              "gates at lo_bias."),
         "",
-        table("pair"),
+        table("pair", "mixer"),
         "",
         "4. Replica feeds",
         "================",
@@ -213,9 +327,36 @@ def write_record(results, included, crossing, commit):
              "lo_bias feed current, both gate biases, the IF and output levels and the follower sink "
              "margin."),
         "",
-        table("feeds"),
+        table("feeds", "mixer"),
         "",
-        "5. Misses and close cases",
+        "5. I/Q pair",
+        "===========",
+        "",
+        "5.1 Channels, image rejection and headroom",
+        "------------------------------------------",
+        "",
+        wrap("The table gives the I/Q pair's figures at each corner. The gain is the range over both "
+             "channels, the image rejection is taken after an ideal quadrature combiner without mismatch, "
+             "and the RF pair margin is the range over both sides at both quads' crossings. A figure marked "
+             "miss failed a row of signoff/mixer_iq.toml. One marked close lies within "
+             f"{CLOSE['iq_gain']:g} dB of the iq_gain row "
+             f"({limit(rows, 'iq_mix.if_gain_db', 'iq_gain', 'min'):g} dB) or within "
+             f"{CLOSE['iq_rf_headroom']:g} mV of the iq_rf_headroom row "
+             f"({limit(rows, 'iq_headroom.rf_sat_margin_mv', 'iq_rf_headroom', 'min'):g} mV)."),
+        "",
+        table("iq", "iq"),
+        "",
+        *paragraph(" ".join(iq_summary(results, names["iq"], rows))),
+        "5.2 Channels and LO drive",
+        "-------------------------",
+        "",
+        wrap("The table lists the gain of each channel, the IF purity and quad gate mean over both "
+             "channels, the LO fundamental at each quad's gates (differential, peak) and the drift of "
+             "sink_bias over the measured window."),
+        "",
+        table("iq_drive", "iq"),
+        "",
+        "6. Misses and close cases",
         "=========================",
         "",
     ]
@@ -223,7 +364,7 @@ def write_record(results, included, crossing, commit):
         text += ["These figures missed a row or came close to one.", "", *marked, ""]
     else:
         text += ["No figure missed a row or came close to one.", ""]
-    text += ["6. Failed runs", "==============", ""]
+    text += ["7. Failed runs", "==============", ""]
     if failures:
         text += [f"{len(failures)} of the {len(results)} runs gave no figure, for these reasons.", "", *failures, ""]
     else:
@@ -234,16 +375,25 @@ def write_record(results, included, crossing, commit):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+def jobs_of(corner_sets):
+    jobs = []
+    for key, part in PARTS.items():
+        included, crossing = corner_sets[key]
+        jobs += [Job(bench, corner["name"], part.config, BUILD / f"{bench}_{corner['name']}",
+                     schematic=bench in part.schematic, core=part.core)
+                 for bench in part.benches for corner in included + crossing]
+    return sorted(jobs, key=lambda job: job.bench not in FIRST)
+
+
 def main():
-    included, crossing = corners()
+    corner_sets = {key: corners(part.config) for key, part in PARTS.items()}
+    same_crossings(corner_sets["mixer"][1], corner_sets["iq"][1])
     commit = circuit_commit()
-    names = [corner["name"] for corner in included + crossing]
-    jobs = [Job(bench, corner, CONFIG, BUILD / f"{bench}_{corner}", schematic=bench == "oppoint")
-            for bench in BENCHES for corner in names]
+    jobs = jobs_of(corner_sets)
     outcomes = run_pool(jobs)
     results = {(job.bench, job.corner): outcome for job, outcome in zip(jobs, outcomes)}
 
-    write_record(results, included, crossing, commit)
+    write_record(results, corner_sets, commit)
     failed = sum(outcome.failed for outcome in outcomes)
     print(f"{RECORD.relative_to(ROOT)} written, {failed} of {len(outcomes)} runs failed")
     return 1 if failed else 0

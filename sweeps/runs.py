@@ -72,8 +72,8 @@ class Outcome:
         return self.values(name)[1]
 
 
-def netlist_of(output):
-    """Whether signoff simulated mixer_core from its schematic, or None if it did not say."""
+def netlist_of(output, core="mixer_core"):
+    """Whether signoff simulated the core from its schematic, or None if it did not say."""
     for line in output.splitlines():
         if not line.startswith("Not a sign-off. "):
             continue
@@ -81,20 +81,20 @@ def netlist_of(output):
         if not said.startswith("Schematic of "):
             return "extracted core"
         names = said.removeprefix("Schematic of ")
-        if re.search(r"\bmixer_core\b", names):
+        if re.search(rf"\b{re.escape(core)}\b", names):
             return "schematic"
         return None if re.search(r" and \d+ more$", names) else "extracted core"
     return None
 
 
-def read_outcome(output, bench, corner, status):
+def read_outcome(output, bench, corner, status, core="mixer_core"):
     """One run's figures, or its failure with the reason signoff gave."""
     lines = output.splitlines()
     prefix = f"{bench} {corner}: "
     printed = [line.removeprefix(prefix) for line in lines if line.startswith(prefix)]
     missed = [match.group(1) for match in map(ROW.fullmatch, lines)
               if match and match.group(2).startswith("missed")]
-    outcome = Outcome(bench, corner, missed=missed, netlist=netlist_of(output))
+    outcome = Outcome(bench, corner, missed=missed, netlist=netlist_of(output, core))
 
     if len(printed) != 1:
         last = next((line for line in reversed(lines) if line.strip()), "")
@@ -125,6 +125,7 @@ class Job:
     out:       Path
     cwd:       Path = ROOT
     schematic: bool = False
+    core:      str  = "mixer_core"
 
     def command(self):
         words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
@@ -152,7 +153,7 @@ def run_one(job):
 
     output = done.stdout + done.stderr
     log.write_text(f"$ {' '.join(job.command())}\n{output}status {done.returncode}\n")
-    return read_outcome(output, job.bench, job.corner, done.returncode)
+    return read_outcome(output, job.bench, job.corner, done.returncode, job.core)
 
 
 def run_pool(jobs, workers=WORKERS):

@@ -141,6 +141,33 @@ def test_crossing_mark(bench, name, value, missed, flag):
     assert crossings.mark(outcome, name, crossings.rows_by_figure()) == flag
 
 
+@pytest.mark.parametrize("bench, name, value, missed, flag", [
+    ("mix", "lo_leakage_dbv", -95.0, [], ""),
+    ("mix", "lo_leakage_dbv", -85.0, [], "close"),
+    ("mix", "lo_leakage_dbv", -75.0, ["lo_leakage"], "miss"),
+    ("mix", "load_ripple_mv", 40.0, [], ""),
+    ("iq_mix", "if_gain_db", 5.1, [], ""),
+    ("iq_mix", "if_gain_db", 2.6, [], "close"),
+    ("iq_mix", "if_gain_db", 1.4, ["iq_gain"], "miss"),
+    ("iq_mix", "irr_db", 52.0, [], ""),
+    ("iq_mix", "irr_db", 35.0, ["iq_image_rejection"], "miss"),
+    ("iq_headroom", "rf_sat_margin_mv", 120.0, [], ""),
+    ("iq_headroom", "rf_sat_margin_mv", 62.0, [], "close"),
+    ("iq_headroom", "rf_sat_margin_mv", 41.0, ["iq_rf_headroom"], "miss"),
+])
+def test_new_crossing_marks(bench, name, value, missed, flag):
+    outcome = Outcome(bench, "ff_hot_low", figures={name: (value, value)}, missed=missed)
+    assert crossings.mark(outcome, name, crossings.rows_by_figure()) == flag
+
+
+def test_close_uses_the_end_of_a_range_nearest_the_limit():
+    rows = crossings.rows_by_figure()
+    gain = Outcome("iq_mix", "tt", figures={"if_gain_db": (2.5, 6.0)})
+    leakage = Outcome("mix", "tt", figures={"lo_leakage_dbv": (-120.0, -88.0)})
+    assert crossings.mark(gain, "if_gain_db", rows) == "close"
+    assert crossings.mark(leakage, "lo_leakage_dbv", rows) == "close"
+
+
 def test_failed_crossing_is_not_a_number():
     outcome = Outcome("mix", "ss_hot_low", failure="ngspice: Error")
     assert crossings.shown(outcome, "if_gain_db", crossings.rows_by_figure()) == "failed"
@@ -195,3 +222,142 @@ def test_point_with_failed_run_is_not_judged():
     assert not point["complete"]
     assert not point["meets"]
     assert "gain" not in point
+
+
+# ------------------------------------------------------------------------------
+# Crossing worsts, corners and jobs
+# ------------------------------------------------------------------------------
+def worst_results():
+    mix = {"tt": (7.0, -98.0), "ss_cold": (5.4, -91.0)}
+    results = {("mix", corner): Outcome("mix", corner, figures={"if_gain_db": (gain, gain),
+                                                                 "lo_leakage_dbv": (leakage, leakage)})
+               for corner, (gain, leakage) in mix.items()}
+    results[("mix", "ff_hot")] = Outcome("mix", "ff_hot", failure="ngspice: Error")
+    results[("iq_mix", "tt")] = Outcome("iq_mix", "tt", figures={"if_gain_db": (4.2, 4.6)})
+    results[("iq_mix", "ss_cold")] = Outcome("iq_mix", "ss_cold", figures={"if_gain_db": (3.1, 3.9)})
+    return results
+
+
+@pytest.mark.parametrize("names", [["tt", "ss_cold", "ff_hot"], ["ff_hot", "ss_cold", "tt"]])
+def test_worst_in_both_orders(names):
+    results = worst_results()
+    assert crossings.worst(results, names, "mix", "if_gain_db") == (5.4, "ss_cold")
+    assert crossings.worst(results, names, "mix", "lo_leakage_dbv", highest=True) == (-91.0, "ss_cold")
+    assert crossings.worst(results, names, "iq_mix", "if_gain_db") == (3.1, "ss_cold")
+
+
+def test_worst_skips_failed_and_missing_runs():
+    results = worst_results()
+    assert crossings.worst(results, ["ff_hot"], "mix", "if_gain_db") is None
+    assert crossings.worst(results, ["tt", "ff_hot"], "mix", "if_purity_db") is None
+    assert crossings.worst(results, ["ff_hot"], "iq_mix", "if_gain_db") is None
+
+
+def test_committed_crossings_agree():
+    mixer = crossings.corners(crossings.PARTS["mixer"].config)
+    iq = crossings.corners(crossings.PARTS["iq"].config)
+    crossings.same_crossings(mixer[1], iq[1])
+    assert len(mixer[1]) == 11
+    assert crossings.settings_only(mixer[0]) == crossings.settings_only(iq[0])
+
+
+@pytest.mark.parametrize("change", ["drop", "temperature", "order"])
+def test_differing_crossings_stop(change):
+    first = crossings.corners(crossings.PARTS["mixer"].config)[1]
+    second = [dict(corner) for corner in first]
+    if change == "drop":
+        second.pop()
+    elif change == "temperature":
+        second[0]["temp"] = 27
+    else:
+        second.reverse()
+    with pytest.raises(SystemExit):
+        crossings.same_crossings(first, second)
+
+
+def test_jobs_cover_both_parts():
+    corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
+    jobs = crossings.jobs_of(corner_sets)
+    assert len(jobs) == 4 * 15 + 2 * 15
+    assert len({(job.bench, job.corner) for job in jobs}) == len(jobs)
+    assert {job.bench for job in jobs[:30]} == {"mix", "iq_mix"}
+    iq = [job for job in jobs if job.bench.startswith("iq_")]
+    assert {(job.config, job.core) for job in iq} == {("sweeps/crossings_iq.toml", "mixer_iq_core")}
+    assert {job.bench for job in jobs if job.schematic} == {"oppoint"}
+
+
+@pytest.mark.parametrize("line, netlist", [
+    ("Not a sign-off. Schematic of bias_gen, rf_coupling, iq_loads, if_follower; runs in x", "extracted core"),
+    ("Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_iq_core, iq_loads, if_follower; runs in x",
+     "schematic"),
+    ("Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_core, iq_loads, if_follower; runs in x",
+     "extracted core"),
+])
+def test_iq_netlist_said(line, netlist):
+    assert netlist_of(line, "mixer_iq_core") == netlist
+
+
+def test_iq_run_keeps_channel_range():
+    output = ("iq_mix tt: if_gain_db=4.61..4.72, irr_db=51.3, gain_i_db=4.61, gain_q_db=4.72\n"
+              "row iq_gain, met on the schematic: 4.61 dB (at least 2) at tt\n"
+              "Not a sign-off. Schematic of bias_gen, rf_coupling, iq_loads, if_follower; runs in x\n")
+    outcome = read_outcome(output, "iq_mix", "tt", 0, "mixer_iq_core")
+    assert outcome.values("if_gain_db") == (4.61, 4.72)
+    assert outcome.netlist == "extracted core"
+
+
+# ------------------------------------------------------------------------------
+# Crossing record
+# ------------------------------------------------------------------------------
+def record_results(corner_names, value):
+    results = {}
+    for key, part in crossings.PARTS.items():
+        for bench in part.benches:
+            names = {name for table in crossings.TABLES.values() for column_bench, name in table
+                     if column_bench == bench}
+            for corner in corner_names:
+                results[(bench, corner)] = Outcome(bench, corner, figures={name: value(bench, name, corner)
+                                                                           for name in names},
+                                                   netlist="extracted core")
+    return results
+
+
+def test_record_marks_and_summaries(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.rst")
+    corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
+    corner_names = [corner["name"] for corner in sum(corner_sets["mixer"], [])]
+
+    def value(bench, name, corner):
+        if (bench, name, corner) == ("iq_mix", "if_gain_db", "fs_hot"):
+            return (2.7, 3.3)
+        if (bench, name, corner) == ("mix", "lo_leakage_dbv", "sf_cold"):
+            return (-86.0, -86.0)
+        if name == "lo_leakage_dbv":
+            return (-105.0, -105.0)
+        return (100.0, 100.0)
+
+    results = record_results(corner_names, value)
+    results[("iq_headroom", "tt")] = Outcome("iq_headroom", "tt", failure="ngspice: Error: timestep too small")
+    crossings.write_record(results, corner_sets, "abc1234")
+    text = (tmp_path / "crossings.rst").read_text()
+    prose = " ".join(text.split())
+
+    assert "- fs_hot: iq_mix.if_gain_db = 2.7 to 3.3 (close)" in text
+    assert "- sf_cold: mix.lo_leakage_dbv = -86 (close)" in text
+    assert "The lowest channel gain is 2.70 dB, at fs_hot" in prose
+    assert "A channel lies under the 4 dB target at fs_hot." in prose
+    assert "The highest LO leakage is -86.0 dBV, at sf_cold" in prose
+    assert "- iq_headroom at tt: ngspice: Error: timestep too small" in text
+    assert "1 of the 90 runs gave no figure" in prose
+    assert "the extracted core for mixer_core and the extracted core for mixer_iq_core" in prose
+
+
+def test_record_needs_every_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.rst")
+    corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
+    corner_names = [corner["name"] for corner in sum(corner_sets["mixer"], [])]
+    results = record_results(corner_names, lambda bench, name, corner: (100.0, 100.0))
+    del results[("iq_mix", "sf_hot")]
+    with pytest.raises(KeyError):
+        crossings.write_record(results, corner_sets, "abc1234")
+    assert not (tmp_path / "crossings.rst").exists()
