@@ -5,18 +5,18 @@
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
 
-* I quad at its crossing, both gates at lo_bias, while the Q quad is held on
+* I quad at its crossing, both gates at quad_bias, while the Q quad is held on
 * one side. The held Q device then takes most of the side current, so the RF
 * drains sit lowest.
-Vgip  gate_i_p lo_bias 0
-Vgin  gate_i_n lo_bias 0
-Vgqp  gate_q_p lo_bias 0.4
-Vgqn  gate_q_n lo_bias -0.4
+Vgip  gate_i_p quad_bias 0
+Vgin  gate_i_n quad_bias 0
+Vgqp  gate_q_p quad_bias 0.4
+Vgqn  gate_q_n quad_bias -0.4
 
 Rrfp  rf_p 0 50
 Rrfn  rf_n 0 50
 
-Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n lo_bias
+Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +     out_i_p out_i_n out_q_p out_q_n mixer_iq_path
 
 Xnxi  out_i_p out_i_n next_stage

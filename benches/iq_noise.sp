@@ -10,10 +10,10 @@ Iref  vdd iref 10u
 * ------------------------------------------------------------------------------
 * Quads held in quadrature: the lo_p devices of both quads on, so each side
 * current splits between one I and one Q device as it does while mixing
-Vgip  gate_i_p lo_bias 0.4
-Vgin  gate_i_n lo_bias -0.4
-Vgqp  gate_q_p lo_bias 0.4
-Vgqn  gate_q_n lo_bias -0.4
+Vgip  gate_i_p quad_bias 0.4
+Vgin  gate_i_n quad_bias -0.4
+Vgqp  gate_q_p quad_bias 0.4
+Vgqn  gate_q_n quad_bias -0.4
 
 * The source resistors sit at 290 K, the reference temperature of the noise
 * figure, whatever the corner's temperature.
@@ -22,7 +22,7 @@ Vsrcn src_n 0 dc 0 ac 0.5 180
 Rrfp  src_p rf_p 50 temp=16.85
 Rrfn  src_n rf_n 50 temp=16.85
 
-Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n lo_bias
+Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +     out_i_p out_i_n out_q_p out_q_n mixer_iq_path
 
 Xnxi  out_i_p out_i_n next_stage

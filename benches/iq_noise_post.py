@@ -62,7 +62,7 @@ def back_end(name):
         "followers":      (f"xdut.xfol{name}[pn].xmf.*",),
         "sinks":          (f"xdut.xfol{name}[pn].xms.*",),
         "back_bias":      ("xdut.xbias.xrs.*",),
-        "quads":          ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*"),
+        "quads":          ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xqbias.*"),
         "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
         "other_channel":  (f"xdut.xload.xrl{other}*", f"xdut.xfol{other}[pn].*"),
     }

@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 * The benches that hold the quads drive the gate pins of mixer_iq_path directly.
 
-.subckt mixer_iq_path vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n lo_bias
+.subckt mixer_iq_path vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 + out_i_p out_i_n out_q_p out_q_n
 Xbias  vdd iref tail_bias sink_bias rf_bias lo_bias vss             bias_gen
 Xrfin  rf_p rf_n rfg_p rfg_n rf_bias vss                            rf_coupling
+Xqbias lo_bias rf_bias quad_bias vss                                iq_gate_bias
 Xcore  rfg_p rfg_n gate_i_p gate_i_n gate_q_p gate_q_n
 +      if_i_p if_i_n if_q_p if_q_n tail_bias vss                    mixer_iq_core
 Xload  vdd if_i_p if_i_n if_q_p if_q_n vss                          iq_loads
@@ -18,8 +19,8 @@ Xfolqn vdd if_q_n out_q_n sink_bias vss                             if_follower
 
 .subckt mixer_iq vdd vss iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
 + out_i_p out_i_n out_q_p out_q_n
-Xpath  vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n lo_bias
+Xpath  vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +      out_i_p out_i_n out_q_p out_q_n                              mixer_iq_path
-Xloi   lo_i_p lo_i_n gate_i_p gate_i_n lo_bias vss                  iq_lo_coupling
-Xloq   lo_q_p lo_q_n gate_q_p gate_q_n lo_bias vss                  iq_lo_coupling
+Xloi   lo_i_p lo_i_n gate_i_p gate_i_n quad_bias vss                iq_lo_coupling
+Xloq   lo_q_p lo_q_n gate_q_p gate_q_n quad_bias vss                iq_lo_coupling
 .ends mixer_iq
