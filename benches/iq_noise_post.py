@@ -12,13 +12,21 @@ from mixmeas.errors import MeasurementError  # noqa: E402
 from mixmeas.iq import CHANNELS, IQ_COLUMNS, channel, report_pairs  # noqa: E402
 from mixmeas.iqnetlist import read_iq_core_devices  # noqa: E402
 from mixmeas.mix import check_gate, if_gain_db  # noqa: E402
-from mixmeas.noise import flicker_density, group_devices, noise_figure_dsb, refer_sidebands, referral_factor  # noqa: E402
+from mixmeas.noise import (  # noqa: E402
+    ISOLATED,
+    flicker_density,
+    held_parts,
+    noise_figure_dsb,
+    refer_sidebands,
+    referral_factor,
+    thermal_ratio,
+    with_core,
+)
 from mixmeas.rawfile import read_noise_run  # noqa: E402
 from mixmeas.wavefile import read_wave  # noqa: E402
 
 IF_FREQUENCY       = 2e6                    # Hz
 SIDEBANDS          = (403e6, 399e6)         # Hz
-ISOLATION          = 1e-9                   # of the run's total
 THERMAL_RATIO_BAND = (0.95, 1.05)
 OTHER              = {"i": "q", "q": "i"}
 
@@ -70,15 +78,6 @@ def back_end(name):
 
 # Outside the mixer's noise
 NEXT_STAGE = {"next_stage": ("xnxi.*", "xnxq.*")}
-RESISTOR_CHECK = {
-    "kit_resistor":   ("xrln.*",),
-    "ideal_resistor": ("rideal",),
-    "resistor_copy":  ("xrl.*",),
-}
-ISOLATED = {
-    "mixing_path":    ("xmix.*",),
-    "resistor_check": sum(RESISTOR_CHECK.values(), ()),
-}
 
 
 def quad_patterns(roles, name):
@@ -86,39 +85,8 @@ def quad_patterns(roles, name):
     return tuple(f"{CORE}.{element}.*" for element in roles[f"quad_{name}"])
 
 
-def with_core(groups, roles):
-    """Groups with the core's devices added by role."""
-    return {name: patterns + tuple(f"{CORE}.{element}.*"
-                                   for role in CORE_ROLES.get(name, ()) for element in roles[role])
-            for name, patterns in groups.items()}
-
-
-# ------------------------------------------------------------------------------
-# Steps
-# ------------------------------------------------------------------------------
-def held_parts(run, groups):
-    parts = group_devices(run.devices, groups)
-    for name in ISOLATED:
-        if parts[name] > ISOLATION * run.total:
-            raise MeasurementError(f"{run.path}: {name} adds {parts[name]:.3e} V^2/Hz to the held output")
-    return parts
-
-
-def thermal_ratio(run, groups):
-    """Kit resistor density over that of an ideal resistor of the same value."""
-    groups = {name: patterns for name, patterns in groups.items() if name != "resistor_check"}
-    parts = group_devices(run.devices, {**groups, **RESISTOR_CHECK})
-    kit, ideal = parts.pop("kit_resistor"), parts.pop("ideal_resistor")
-    rest = sum(parts.values())
-    if rest > ISOLATION * run.total:
-        raise MeasurementError(f"{run.path}: the rest of the circuit adds {rest:.3e} V^2/Hz to the resistor check")
-    if ideal <= 0:
-        raise MeasurementError(f"{run.path}: the ideal resistor makes no noise")
-    return kit / ideal
-
-
 def channel_figures(folder, name, roles, wave):
-    front_end, back = with_core(FRONT_END, roles), with_core(back_end(name), roles)
+    front_end, back = with_core(FRONT_END, roles, CORE_ROLES), with_core(back_end(name), roles, CORE_ROLES)
     groups = {**front_end, **back, **NEXT_STAGE, **ISOLATED}
 
     output = read_noise_run(folder / f"noise_{name}_if.raw", IF_FREQUENCY)

@@ -10,10 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mixmeas import (  # noqa: E402
     MIX_COLUMNS,
-    MeasurementError,
     check_gate,
     flicker_density,
-    group_devices,
     if_gain_db,
     noise_figure_dsb,
     read_core_devices,
@@ -23,10 +21,10 @@ from mixmeas import (  # noqa: E402
     referral_factor,
     report,
 )
+from mixmeas.noise import ISOLATED, held_parts, thermal_ratio, with_core  # noqa: E402
 
 IF_FREQUENCY       = 2e6                    # Hz
 SIDEBANDS          = (403e6, 399e6)         # Hz
-ISOLATION          = 1e-9                   # of the run's total
 THERMAL_RATIO_BAND = (0.95, 1.05)
 
 # ------------------------------------------------------------------------------
@@ -34,7 +32,6 @@ THERMAL_RATIO_BAND = (0.95, 1.05)
 # ------------------------------------------------------------------------------
 # The core's own devices join these groups by role, read from the run's
 # netlist, because an extracted core numbers its devices.
-CORE = "xdut.xcore"
 CORE_ROLES = {
     "rf_pair":      ("rf_pair",),
     "degeneration": ("degeneration",),
@@ -65,51 +62,11 @@ BACK_END = {
 
 # Outside the mixer's noise
 NEXT_STAGE = {"next_stage": ("xnext.*",)}
-RESISTOR_CHECK = {
-    "kit_resistor":   ("xrln.*",),
-    "ideal_resistor": ("rideal",),
-    "resistor_copy":  ("xrl.*",),
-}
-ISOLATED = {
-    "mixing_path":    ("xmix.*",),
-    "resistor_check": sum(RESISTOR_CHECK.values(), ()),
-}
-
-
-def with_core(groups, roles):
-    """Groups with the core's devices added by role."""
-    return {name: patterns + tuple(f"{CORE}.{element}.*"
-                                   for role in CORE_ROLES.get(name, ()) for element in roles[role])
-            for name, patterns in groups.items()}
-
-
-# ------------------------------------------------------------------------------
-# Steps
-# ------------------------------------------------------------------------------
-def held_parts(run, groups):
-    parts = group_devices(run.devices, groups)
-    for name in ISOLATED:
-        if parts[name] > ISOLATION * run.total:
-            raise MeasurementError(f"{run.path}: {name} adds {parts[name]:.3e} V^2/Hz to the held output")
-    return parts
-
-
-def thermal_ratio(run, groups):
-    """Kit resistor density over that of an ideal resistor of the same value."""
-    groups = {name: patterns for name, patterns in groups.items() if name != "resistor_check"}
-    parts = group_devices(run.devices, {**groups, **RESISTOR_CHECK})
-    kit, ideal = parts.pop("kit_resistor"), parts.pop("ideal_resistor")
-    rest = sum(parts.values())
-    if rest > ISOLATION * run.total:
-        raise MeasurementError(f"{run.path}: the rest of the circuit adds {rest:.3e} V^2/Hz to the resistor check")
-    if ideal <= 0:
-        raise MeasurementError(f"{run.path}: the ideal resistor makes no noise")
-    return kit / ideal
 
 
 def figures(folder):
     roles = read_core_devices(folder / "cells.spice")
-    front_end, back_end = with_core(FRONT_END, roles), with_core(BACK_END, roles)
+    front_end, back_end = with_core(FRONT_END, roles, CORE_ROLES), with_core(BACK_END, roles, CORE_ROLES)
     groups = {**front_end, **back_end, **NEXT_STAGE, **ISOLATED}
 
     output = read_noise_run(folder / "noise_if.raw", IF_FREQUENCY)

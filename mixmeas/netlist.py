@@ -41,7 +41,7 @@ def subcircuit_lines(text, name=CORE_CELL):
     return lines
 
 
-def device_role(fields):
+def device_role(fields, gate_roles=GATE_ROLES):
     """Role of one kit device instance, or None for a parasitic capacitor."""
     element = fields[0]
     if element.startswith("c"):
@@ -51,8 +51,8 @@ def device_role(fields):
         drain, gate, source, body = fields[1:5]
         if {drain, gate, source, body} == {GROUND}:
             return "dummies"
-        if gate in GATE_ROLES:
-            return GATE_ROLES[gate]
+        if gate in gate_roles:
+            return gate_roles[gate]
         raise MeasurementError(f"{element}: gate on {gate}, which no core device role uses")
     if element.startswith("x") and "__res_" in model:
         if set(fields[1:3]) == DEGENERATION_ENDS:
@@ -61,20 +61,20 @@ def device_role(fields):
     raise MeasurementError(f"{element}: no core device role for '{' '.join(fields)}'")
 
 
-def core_devices(text, name=CORE_CELL):
-    """Element names of the core's devices by role: schematic or extracted netlist alike."""
-    roles = {role: [] for role in ROLES}
+def core_devices(text, name=CORE_CELL, gate_roles=GATE_ROLES, roles=ROLES):
+    """Element names of a core's devices by role: schematic or extracted netlist alike."""
+    found = {role: [] for role in roles}
     for line in subcircuit_lines(text, name):
         fields = line.split()
-        role = device_role(fields)
+        role = device_role(fields, gate_roles)
         if role:
-            roles[role].append(fields[0])
-    missing = [role for role in ROLES if role != "dummies" and not roles[role]]
+            found[role].append(fields[0])
+    missing = [role for role in roles if role != "dummies" and not found[role]]
     if missing:
         raise MeasurementError(f"no {', '.join(missing)} device in {name}")
-    return roles
+    return found
 
 
-def read_core_devices(path, name=CORE_CELL):
+def read_core_devices(path, name=CORE_CELL, gate_roles=GATE_ROLES, roles=ROLES):
     """core_devices of a netlist file."""
-    return core_devices("\n".join(read_lines(path, MeasurementError)), name)
+    return core_devices("\n".join(read_lines(path, MeasurementError)), name, gate_roles, roles)

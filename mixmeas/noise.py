@@ -139,3 +139,50 @@ def flicker_density(run, patterns):
     if lacking:
         raise MeasurementError(f"{run.path}: no flicker generator for {', '.join(lacking)}")
     return float(sum(run.generators[device][FLICKER_GENERATOR] for device in chosen))
+
+
+# ------------------------------------------------------------------------------
+# Held runs of the noise benches
+# ------------------------------------------------------------------------------
+ISOLATION = 1e-9            # of the run's total
+
+# Each noise bench holds these apart from the mixer it measures: its mixing
+# path (xmix) and the kit and ideal resistor that check the poly noise
+RESISTOR_CHECK = {
+    "kit_resistor":   ("xrln.*",),
+    "ideal_resistor": ("rideal",),
+    "resistor_copy":  ("xrl.*",),
+}
+ISOLATED = {
+    "mixing_path":    ("xmix.*",),
+    "resistor_check": sum(RESISTOR_CHECK.values(), ()),
+}
+
+
+def with_core(groups, roles, core_roles, core="xdut.xcore"):
+    """Groups with the core's devices added by role."""
+    return {name: patterns + tuple(f"{core}.{element}.*"
+                                   for role in core_roles.get(name, ()) for element in roles[role])
+            for name, patterns in groups.items()}
+
+
+def held_parts(run, groups):
+    """Grouped parts of a held run, refused if an isolated part reaches its output."""
+    parts = group_devices(run.devices, groups)
+    for name in ISOLATED:
+        if parts[name] > ISOLATION * run.total:
+            raise MeasurementError(f"{run.path}: {name} adds {parts[name]:.3e} V^2/Hz to the held output")
+    return parts
+
+
+def thermal_ratio(run, groups):
+    """Kit resistor density over that of an ideal resistor of the same value."""
+    groups = {name: patterns for name, patterns in groups.items() if name != "resistor_check"}
+    parts = group_devices(run.devices, {**groups, **RESISTOR_CHECK})
+    kit, ideal = parts.pop("kit_resistor"), parts.pop("ideal_resistor")
+    rest = sum(parts.values())
+    if rest > ISOLATION * run.total:
+        raise MeasurementError(f"{run.path}: the rest of the circuit adds {rest:.3e} V^2/Hz to the resistor check")
+    if ideal <= 0:
+        raise MeasurementError(f"{run.path}: the ideal resistor makes no noise")
+    return kit / ideal
