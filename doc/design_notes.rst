@@ -270,3 +270,61 @@ area. iq_lo_coupling has 2 pF capacitors and the same 20 kohm bias resistors
 (R_b (C_c + C_gate) about 42 ns), and brings the swing back to 957 mV at tt
 (`signoff sim` of iq_mix at tt, extracted I/Q core). The gain moved by only
 0.03 dB, so the quad is well switched at either swing.
+
+14. Held quad devices in triode at a hot crossing
+=================================================
+
+The first crossing record of the I/Q pair (``make crossings``, commit 805517a
+with the sweep's own changes) gave 3.76 dB of channel gain, 53 dB of purity
+and 54.7 dB of image rejection at ss, 85 C, 1.62 V, resistors high, against
+5.45 dB at ss_hot_low, while the mixer at the same crossing gave 6.82 dB. A
+scratch operating point with both quads held put the IF nodes at 1025 mV and
+the RF drains at 891 mV, so the held quad devices had 134 mV of Vds. In the
+mixer a conducting quad device carries the whole side current, and in triode
+it still passes it. In the pair an I and a Q device split the side current,
+so once they leave saturation their Vds, and with it the IF swing, steers the
+split. A held device's margin is the IF level less its gate level plus its
+threshold, whatever its width, so the gate level had to come down.
+
+The quads now take their gate bias from iq_gate_bias, a poly divider two
+thirds of the way from lo_bias down to rf_bias (about 0.4 uA), decoupled by
+1 pF. quad_bias sits 160 mV under the old lo_bias at tt. At ss, 85 C, 1.62 V,
+resistors high the gain came back to 7.07 dB with 77.9 dB of image rejection,
+and the RF pair's margin at a quad's crossing fell from 280 to 220 mV at
+slow_cold (`signoff sim` of iq_mix and iq_headroom on a scratch copy,
+extracted I/Q core). The held benches drive the gates from quad_bias, which
+mixer_iq_path brings out in place of lo_bias.
+
+15. reltol lost after reset
+===========================
+
+The iip3 and iq_iip3 benches set ``option reltol=1e-5`` once and then ran
+their second level after ``reset``. A small deck showed that reset returns
+reltol to its default of 1e-3, so the -24 dBm level ran at the loose
+tolerance. Both benches now set the option again after reset, as the iip2
+bench does. At tt the mixer's IIP3 moved from -4.58 to -4.57 dBm.
+
+16. Transconductance of the model
+=================================
+
+With the switching efficiency taken from a quad driven at Gm =
+1/(1/gm + RS/2), the model read 0.77 to 0.93 dB above the transistors at the
+four corners, inside the 1 dB row by 0.07 dB. A held-quad AC run at tt gave
+Gm = 0.831 mS against 0.884 mS from that form. The RF pair's body is on vss
+and its drain is held by the quad, so body effect and output conductance add
+to the degeneration. Gm = 1/(1/gm + (1 + (gmb + gds)/gm) RS/2), with gmb and
+gds from the held core, gives 0.836 mS, and the model now reads 0.43 to
+0.52 dB high. A 1 mV drive in the commutation run moved the switching factor
+by up to 0.08 dB for a 6 % change of drive, so it now drives 10 mV, about the
+gate level of the mix bench at -40 dBm.
+
+17. Bias settling in the IIP2 window
+====================================
+
+The first iip2 bench took its 2 us window after 0.5 us. After the LO starts,
+lo_bias and rf_bias drift by about 2 mV and settle over about 1 us, and that
+drift put the IF tones' skirts into the IM2 bin at -116 dBV against about
+-139 dBV once settled. Its IM2 slope read 1.07 and the bench refused it. The
+window now starts at 1.5 us. Between -30 and -24 dBm IM2 rose 2.99 dB per dB,
+because higher even orders reach its bin, so the figure is taken between -34
+and -30 dBm.
