@@ -302,7 +302,7 @@ The iip3 and iq_iip3 benches set ``option reltol=1e-5`` once and then ran
 their second level after ``reset``. A small deck showed that reset returns
 reltol to its default of 1e-3, so the -24 dBm level ran at the loose
 tolerance. Both benches now set the option again after reset, as the iip2
-bench does. At tt the mixer's IIP3 moved from -4.58 to -4.57 dBm.
+bench does. No run compares the two on the same circuit.
 
 16. Transconductance of the model
 =================================
