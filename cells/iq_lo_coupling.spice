@@ -4,7 +4,7 @@
 .subckt iq_lo_coupling in_p in_n out_p out_n bias vss
 
 * Coupling capacitors
-* Each phase drives two quad devices of 1.5/0.5 fingers, about four times the
+* Each phase drives two quad devices of 1.5/0.5 fingers, nearly seven times the
 * gate area of the single mixer's, so 2 pF keeps the swing that 1 pF keeps there
 XCP   out_p in_p sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCN   out_n in_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -234,7 +234,7 @@ Quad finger (10 a device)      Schematic (mV)      Extracted core (mV)
 
 For a given current the split error goes as (gm/ID) sigma(Vth), which falls
 with length in strong inversion, so the longest finger gains most. The I/Q
-quad now has ten fingers of 1.5/0.5 a device. Its gate area is about 4.4 times
+quad now has ten fingers of 1.5/0.5 a device. Its gate area is about 6.7 times
 the single quad's, and its own LO coupling (iq_lo_coupling, 2 pF) keeps the
 swing at the gates (note 13). With the I quad at its crossing and the Q quad
 held, the held Q device carries the side current at lo_bias plus 0.4 V, so
@@ -265,7 +265,7 @@ signoff/pending with its best figure.
 
 The I/Q pair first reused lo_coupling (1 pF). With 1.5/0.5 quad fingers the
 LO fundamental at the quad gates of the extracted core fell to 909 mV against
-991 mV in the single mixer, because each phase drives four times the gate
+991 mV in the single mixer, because each phase drives nearly seven times the gate
 area. iq_lo_coupling has 2 pF capacitors and the same 20 kohm bias resistors
 (R_b (C_c + C_gate) about 42 ns), and brings the swing back to 957 mV at tt
 (`signoff sim` of iq_mix at tt, extracted I/Q core). The gain moved by only
