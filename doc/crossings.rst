@@ -21,10 +21,9 @@ quad's gates and the settling of sink_bias, and the iq_headroom bench the RF
 pair's saturation margin at each quad's crossing.
 
 The figures come from the runs of ``make crossings`` on the circuit of commit
-805517a with uncommitted changes, with the extracted core for mixer_core and
-the extracted core for mixer_iq_core. The oppoint bench reads devices by name,
-so it always runs on the schematic. Each run's log is under
-build/sweeps/crossings.
+783375a, with the extracted core for mixer_core and the extracted core for
+mixer_iq_core. The oppoint bench reads devices by name, so it always runs on
+the schematic. Each run's log is under build/sweeps/crossings.
 
 1. Corners
 ==========
@@ -157,27 +156,27 @@ dB) or within 20 mV of the iq_rf_headroom row (50 mV).
 ============  ==============  ======  ==============  ===============  ================
 Corner        if_gain_db      irr_db  gain_error_pct  phase_error_deg  rf_sat_margin_mv
 ============  ==============  ======  ==============  ===============  ================
-tt            7.591 to 7.596  69.88   -0.06408        -0.001597        405.4
-slow_cold     8.472 to 8.476  72.21   -0.04813        -0.005353        280.5
-fast_hot      6.409 to 6.417  66.93   -0.08969        0.004369         472.9
-ss_hot_low    5.454 to 5.458  72.22   -0.0485         -0.003974        338.6
-ss_cold_low   6.948 to 6.957  65.39   -0.107          0.006301         428.9
-ss_cold_high  8.472 to 8.476  72.21   -0.04813        -0.005353        280.5
-ss_hot_high   3.761 to 3.791  54.67   0.3475          -0.07298         271.7
-ff_cold_low   7.343 to 7.352  65.64   -0.1044         0.001572         418.4
-ff_cold_high  8.856 to 8.861  71.28   -0.05434        -0.002857        269.2
-ff_hot_low    6.025 to 6.03   70.42   -0.06013        -0.001922        342
-ff_hot_high   5.351 to 5.376  56.11   0.2843          -0.07526         271.8
-sf_cold       8.158 to 8.165  67.85   -0.08091        0.001791         321.9
-sf_hot        6.261 to 6.265  69.99   0.04568         -0.02516         280
-fs_cold       7.877 to 7.883  68.25   -0.07732        -8.538e-05       373.8
-fs_hot        6.108 to 6.11   73.36   0.02365         -0.02056         308.2
+tt            7.582 to 7.588  68.87   -0.07202        0.0007441        305.3
+slow_cold     8.602 to 8.608  69.78   -0.06484        0.0004996        219.7
+fast_hot      6.309 to 6.316  66.72   -0.09163        0.005762         301.4
+ss_hot_low    5.673 to 5.679  68.28   -0.07681        0.003653         241.9
+ss_cold_low   6.987 to 6.995  66.14   -0.09856        0.0008679        320.4
+ss_cold_high  8.602 to 8.608  69.78   -0.06484        0.0004996        219.7
+ss_hot_high   7.072 to 7.074  77.9    -0.02414        -0.004665        129.1
+ff_cold_low   7.26 to 7.269   65.33   -0.108          0.004217         314.2
+ff_cold_high  8.861 to 8.866  69.74   -0.06516        0.000346         211.7
+ff_hot_low    6.104 to 6.111  67.73   -0.08189        0.00362          254.1
+ff_hot_high   7.524 to 7.528  74.26   -0.03871        -0.000352        138
+sf_cold       8.192 to 8.2    67.08   -0.08805        0.005019         271.2
+sf_hot        6.923 to 6.928  70.56   -0.05914        0.002557         155
+fs_cold       7.9 to 7.907    67.91   -0.08039        -1.248e-06       318.1
+fs_hot        6.652 to 6.658  70.29   -0.061          0.002432         193.1
 ============  ==============  ======  ==============  ===============  ================
 
-The lowest channel gain is 3.76 dB, at ss_hot_high, against the iq_gain row's 2
-dB. A channel lies under the 4 dB target at ss_hot_high. The lowest image
-rejection is 54.7 dB, at ss_hot_high, against the row's 40 dB. The lowest RF
-pair saturation margin is 269.2 mV, at ff_cold_high, against the row's 50 mV.
+The lowest channel gain is 5.67 dB, at ss_hot_low, against the iq_gain row's 2
+dB. Both channels meet the 4 dB target at every corner. The lowest image
+rejection is 65.3 dB, at ff_cold_low, against the row's 40 dB. The lowest RF
+pair saturation margin is 129.1 mV, at ss_hot_high, against the row's 50 mV.
 
 5.2 Channels and LO drive
 -------------------------
@@ -189,21 +188,21 @@ the drift of sink_bias over the measured window.
 ============  =========  =========  ==============  ======================  ============  ============  =====================
 Corner        gain_i_db  gain_q_db  if_purity_db    gate_mean_mv            gate_i_lo_mv  gate_q_lo_mv  sink_bias_settling_mv
 ============  =========  =========  ==============  ======================  ============  ============  =====================
-tt            7.596      7.591      89.08 to 92.52  -0.005131 to -0.00461   957.7         957.4         0.01637
-slow_cold     8.476      8.472      86.22 to 86.37  -0.005017 to -0.004017  963.7         963.5         0.02195
-fast_hot      6.417      6.409      88.58 to 88.61  -0.005999 to -0.005294  950.3         950           0.012
-ss_hot_low    5.458      5.454      77.71 to 78.41  -0.006475 to -0.006007  950.4         950.1         0.006605
-ss_cold_low   6.957      6.948      94.67 to 95.05  -0.005275 to -0.005042  951.4         951.1         0.0077
-ss_cold_high  8.476      8.472      86.22 to 86.37  -0.005017 to -0.004017  963.7         963.5         0.02195
-ss_hot_high   3.761      3.791      53.27 to 53.41  -0.006301 to -0.00606   962.4         962.1         0.01688
-ff_cold_low   7.352      7.343      87.98 to 88.39  -0.005904 to -0.005084  951           950.7         0.01494
-ff_cold_high  8.861      8.856      83.57 to 84.43  -0.005775 to -0.004325  963.4         963.1         0.03756
-ff_hot_low    6.03       6.025      82.18 to 84.09  -0.006209 to -0.006162  950.1         949.8         0.01264
-ff_hot_high   5.351      5.376      54.29 to 54.38  -0.006243 to -0.005779  962.3         962           0.02885
-sf_cold       8.165      8.158      89.36 to 89.82  -0.005932 to -0.005188  957.9         957.6         0.01788
-sf_hot        6.261      6.265      66.28 to 66.63  -0.006445 to -0.006309  956.9         956.6         0.01527
-fs_cold       7.883      7.877      83.84 to 89.44  -0.004929 to -0.004498  958           957.7         0.02281
-fs_hot        6.108      6.11       68.17 to 68.63  -0.006331 to -0.005991  957           956.8         0.01673
+tt            7.588      7.582      86.47 to 87.83  -0.005158 to -0.004575  957.4         957.1         0.01926
+slow_cold     8.608      8.602      84.31 to 85.97  -0.005392 to -0.004669  963.5         963.2         0.02442
+fast_hot      6.316      6.309      87.42 to 87.53  -0.00594 to -0.005829   949.8         949.5         0.0152
+ss_hot_low    5.679      5.673      93.21 to 96.99  -0.00625 to -0.005982   950.1         949.8         0.008544
+ss_cold_low   6.995      6.987      91.04 to 98.18  -0.005476 to -0.005119  951.1         950.8         0.00901
+ss_cold_high  8.608      8.602      84.31 to 85.97  -0.005392 to -0.004669  963.5         963.2         0.02442
+ss_hot_high   7.074      7.072      82.31 to 83.69  -0.006429 to -0.005861  962.6         962.4         0.02061
+ff_cold_low   7.269      7.26       87.11 to 87.61  -0.004996 to -0.004896  950.6         950.3         0.01788
+ff_cold_high  8.866      8.861      79.08 to 79.56  -0.005899 to -0.00547   963.1         962.9         0.04399
+ff_hot_low    6.111      6.104      89 to 93.75     -0.006203 to -0.005845  949.7         949.4         0.01596
+ff_hot_high   7.528      7.524      84.81 to 84.86  -0.006198 to -0.006048  962.3         962.1         0.03542
+sf_cold       8.2        8.192      84.65 to 85.71  -0.006132 to -0.005254  957.6         957.3         0.02146
+sf_hot        6.928      6.923      88.5 to 90.76   -0.006192 to -0.006136  956.7         956.4         0.01995
+fs_cold       7.907      7.9        83.06 to 85.83  -0.005166 to -0.004435  957.7         957.5         0.02517
+fs_hot        6.658      6.652      89.8 to 90.85   -0.006373 to -0.006067  956.8         956.6         0.01956
 ============  =========  =========  ==============  ======================  ============  ============  =====================
 
 6. Misses and close cases
