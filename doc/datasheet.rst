@@ -11,15 +11,17 @@
 
 The mixer converts the 402 to 405 MHz band of an implant and wearable
 receiver to a 2 MHz IF. RF at 403 MHz and LO at 401 MHz are the design
-point. It is built in SKY130 from one 1.8 V rail and draws 285 uA at tt.
+point. It is built in SKY130 from one 1.8 V rail and draws 285 uA at tt. An
+I/Q pair that shares the mixer's transconductor is described in section 10.
 
 The transconductor is an NMOS pair of 16 fingers a side. Each source has its
 own tail of 18 unit fingers (90 uA nominal), and one res_high_po resistor
 (RS, 587 ohm at tt) joins the two sources. No DC flows in RS, so the
 degeneration costs no headroom. An NMOS quad, driven through kit MIM
 capacitors from the LO, commutates the pair's current into two 6 kohm
-res_high_po loads. Two deep n-well NMOS followers with body tied to source
-drive the 10 kohm differential, 1 pF a side load. A mirror bias block copies
+res_high_po loads, each filtered by a 1 pF MIM capacitor to vdd (a 26 MHz
+pole). Two deep n-well NMOS followers with body tied to source drive the
+10 kohm differential, 1 pF a side load. A mirror bias block copies
 the 10 uA reference into the tails and follower sinks, and sets the RF and LO
 gate biases from replicas fed by PMOS mirrors.
 
@@ -77,42 +79,53 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
-otherwise, each figure comes from the sign-off run ``signoff run
-signoff/mixer.toml`` in .ci/run on a clean clone of commit 5275adf,
-with mixer_core simulated from the extraction of its layout and the other
-blocks from their netlists (source "extracted core").
+otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in a run
+of ``make check`` on the working tree at commit 71a2e80, whose single-mixer
+cells, layout script, benches and measurement code are those of commit
+783375a, with mixer_core simulated from the extraction of its layout and the
+other blocks from their netlists (source "extracted core").
 
-The table lists every figure of the specification, with its least, typical
-(tt) and greatest value over the corners.
+The table lists every figure of the specification and of the project's own
+rows, with its least, typical (tt) and greatest value over the corners.
 
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 Figure                    Least       Typical     Greatest    Limit       Source            Run
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
-Conversion gain (dB)      5.37        7.01        8.07        >= 2        extracted core    mix bench, sign-off run
-IF purity (dB)            82.7        85.5        88.9        >= 30       extracted core    mix bench, sign-off run
-IIP3 (dBm)                -6.31       -5.72       -5.42       >= -12      extracted core    iip3 bench, sign-off run
+Conversion gain (dB)      5.28        6.91        7.97        >= 2        extracted core    mix bench, sign-off run
+IF purity (dB)            85.8        90.9        98.9        >= 30       extracted core    mix bench, sign-off run
+IIP3 (dBm)                -5.26       -4.57       -4.28       >= -12      extracted core    iip3 bench, sign-off run
+IIP2 (dBm)                            +86.8                   >= +50      extracted core    iip2 bench, sign-off run
+LO at the output (dBV)    -120.8      -119.2      -117.8      <= -80      extracted core    mix bench, sign-off run
 Supply current (uA)                   285                     <= 600      extracted core    current bench, sign-off run
 Power (mW)                            0.513                   <= 0.55     extracted core    current bench, sign-off run
 Tail error (%)            -8.1        -5.5        -3.2        +/- 15      extracted core    tails bench, sign-off run
-Offset (mV)               -8.75                   8.26        +/- 30      extracted core    offset bench, 40 samples
-Model gain error (dB)     0.34        0.42        0.42        +/- 1       model             model bench, sign-off run
-DSB noise figure (dB)                 19.6                    <= 20       extracted core    noise bench, estimate
+Offset (mV)               -11.21                  11.19       +/- 30      extracted core    offset bench, 40 samples
+Model gain error (dB)     0.43        0.52        0.52        +/- 1       model             model bench, sign-off run
+DSB noise figure (dB)                 19.7                    <= 20       extracted core    noise bench, estimate
 RF pair margin (mV)       122         175         233         >= 50       extracted core    headroom bench, sign-off run
-Core gain (dB)            8.22        9.23        10.15       >= 6.5      extracted core    core bench, mixer_core.toml
+Core gain (dB)            8.12        9.12        10.04       >= 6.5      extracted core    core bench, mixer_core.toml
 Input 1 dB compression                -14.8 dBm                           extracted core    make plot-compression
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 
-The offset, noise figure, supply current and power rows are held at tt
-alone. The RF pair margin is a row of the project's own (Vds over Vdsat with
-both quad gates at lo_bias). The core gain row belongs to the drawn core's
-own sign-off, signoff/mixer_core.toml, at tt, slow_cold and fast_hot. The
-compression point comes from the sweep recorded in doc/compression.rst.
-That sweep also shows the intercept moving with level: the lower IM3 product
-(1 MHz) rises with a slope of 2.7 to 2.9 dB/dB below -24 dBm, so the run at
--40 dBm a tone gives -6.76 dBm against the -5.72 dBm of the bench's -30 and
--24 dBm, and the run at -48 dBm is refused by the bench's slope check. The
-cause, possibly a second-order product at f2 - f1 landing on 1 MHz, has not
-been checked.
+The offset, noise figure, supply current, power and IIP2 rows are held at tt
+alone. The RF pair margin (Vds over Vdsat with both quad gates at lo_bias),
+IIP2 and the LO at the output (differential 401 MHz at -40 dBm RF) are rows
+of the project's own. The core gain row belongs to the drawn core's own
+sign-off, signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same
+run. The compression point comes from the sweep recorded in
+doc/compression.rst (commit d9e3e15 with the model and IIP2 work not yet
+committed, extracted core).
+
+The iip2 bench puts its tones at 403 and 404.5 MHz over a 2 us window after
+1.5 us of settling, so that IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz lie on
+bins of their own. In the compression sweep the lower and upper IM3 products
+agree within 0.1 dB from -48 to -30 dBm a tone, and the intercept is
+-4.48 dBm at -48 dBm and -4.54 dBm at -30 dBm. IM2 lies 53 dB under the lower
+IM3 product at -48 dBm. The lower IM3 product therefore carries no
+second-order product in this circuit, and the intercept does not fall with
+level. The iip3 bench's 403 and 404 MHz tones read -5.65 dBm at -48 dBm,
+because its 1 us window starts while the bias nodes still settle after the LO
+starts, which matters only at that level.
 
 .. figure:: corners.png
 
@@ -167,38 +180,45 @@ Flicker of the transconductor at 2 MHz, which the quad moves to the LO's
 harmonics, is printed apart and left out. The kit's poly resistors are noisy
 in .noise (the bench checks this).
 
-At tt the bench gives 38.3 nV/rtHz at the output and 19.6 dB DSB. The RF pair
-gives 26.2, RS 13.9, the tails 12.7, the loads 11.0, the followers 11.1, the
-sinks 8.7, and the held quad with the lo_bias replica that feeds its gates
-9.2 nV/rtHz. The model gives 19.4 dB, with
-the quad left out (doc/model.rst).
+At tt the bench gives 38.1 nV/rtHz at the output and 19.7 dB DSB (sign-off
+run of section 4). The RF pair gives 26.0, RS 13.8, the tails 12.6, the loads
+11.0, the followers 11.1, the sinks 8.7, and the held quad with the lo_bias
+replica that feeds its gates 9.1 nV/rtHz. The model gives 19.4 dB, with the
+quad left out (doc/model.rst).
 
 7. Model
 ========
 
 The model (model/equations.py) gives the conversion gain as
-G = (2/pi) RL / (1/gm + RS/2) times the quad's switching efficiency, the
-follower gain and the RF coupling transfer. Every parameter comes from a
-short block run at the corner, on the extracted core: gm and the side current
-from the held core, RS and RL alone, the follower gain at 2 MHz, the RF and LO
-coupling transfers, and the switching efficiency from a transient of the
-transconductor with the drain_p switching pair and its mirror image. The
-model bench runs these and one transistor transient of the whole circuit, and
-the model_agreement row holds the difference within 1 dB. In the sign-off run
-the model reads 0.34 to 0.42 dB high over the four corners. The switching
-efficiency comes to about -1 dB, most of it from the common-mode bounce of
-the quad's sources at twice the LO.
+G = (2/pi) RL Gm times the quad's switching efficiency, the follower gain and
+the RF coupling transfer, with Gm = 1/(1/gm + (1 + (gmb + gds)/gm) RS/2). The
+RF pair's body sits on vss and its drain is held by the quad, so body effect
+and output conductance add to the degeneration. A held-quad AC run at tt gave
+Gm = 0.831 mS, against 0.836 mS from this form and 0.884 mS from
+1/(1/gm + RS/2). Every parameter comes from a short block run at the corner,
+on the extracted core: gm, gmb, gds and the side current from the held core,
+RS and RL alone, the follower gain at 2 MHz, and the RF and LO coupling
+transfers. The switching efficiency comes from a transient of the drawn
+transconductor and quad in which a bench current at the model's Gm drives the
+drain nodes in anti-phase, with the drain_p switching pair and its mirror
+image. gm, RS and the drain loss are therefore predicted by the equation and
+not absorbed into the switching factor. The model bench runs these and one
+transistor transient of the whole circuit, and the model_agreement row holds
+the difference within 1 dB. In the sign-off run the model reads 0.43 to
+0.52 dB high over the four corners.
 
-At tt (``make model-report``, doc/model.rst) the model gives 7.43 dB against
-7.01 dB, a noise figure of 19.4 dB against 19.6 dB, and an offset of 8.4 mV
-against 8.5 mV (3 sigma). Its IIP3 of -3.6 dBm is that of the transconductor
-alone, 2.1 dB above the transistors' -5.7 dBm, because the quad's and the
-followers' distortion are left out.
+A copy of the netlist with RS three times longer (``make model-report``,
+doc/model.rst) moves the transistor gain by -2.83 dB and the model gain by
+-3.12 dB, of which -3.25 dB comes through Gm. At tt the model gives 7.43 dB
+against 6.91 dB and a noise figure of 19.4 dB against 19.7 dB. Its IIP3 of
+-3.6 dBm is that of the transconductor alone, because the quad's and the
+followers' distortion are left out. Its offset (7.9 mV at 3 sigma) leaves out
+the residue of the held average, and the transistors give 11.2 mV.
 
 The planted fault tests/faults/quad_swap.patch uncrosses the quad's outputs
-on the drain_n side. The transistor gain collapses to -50 dB while the model,
-which takes the quad as two copies of the drain_p pair, stays near 7.2 dB, so
-model_agreement fails.
+on the drain_n side. The transistor gain collapses while the model, which
+takes the quad as two copies of the drain_p pair, stays near 7.2 dB, so
+model_agreement fails by 44.9 to 76.3 dB over the corners.
 
 8. Offset
 =========
@@ -206,34 +226,168 @@ model_agreement fails.
 The offset row averages the differential output over the two held quad
 states, so tail, RF pair and quad mismatch cancel to first order. Load,
 follower and sink mismatch remain. Over 40 fixed-seed mismatch samples at tt
-the sign-off run gives a mean of -0.25 mV and a sample sigma of 2.84 mV, so
-the row's two ends, the mean less and plus 3 sigma, are -8.75 and 8.26 mV
-against 30 mV. The model's block draws
-give 6.2e-3 sigma of dR/R for a load pair and 1.25 mV sigma for a follower
-pair with its sinks, hence 8.4 mV at 3 sigma against the transistors' 8.5 mV.
+the sign-off run gives a mean of -0.01 mV and a sample sigma of 3.73 mV, so
+the row's two ends, the mean less and plus 3 sigma, are -11.21 and 11.19 mV
+against 30 mV. The model's block draws give 5.7e-3 sigma of dR/R for a load
+pair and 1.29 mV sigma for a follower pair with its sinks, hence 7.9 mV at
+3 sigma. The extracted core holds each finger as its own device, whose
+mismatch draw is larger than that of the schematic's multi-finger device
+(doc/design_notes.rst, note 11), so the second-order residue of the held
+average is larger than the model's first-order terms.
 
 9. Layout
 =========
 
-The core (mixer_core) is drawn by layout/mixer_core.py from Magic's device
-generators. The RF pair is an ABBA common-centroid row, the quad a
-common-centroid row of mirrored halves (12344321), and the tails 36 unit
-fingers interdigitated ABBA with a dummy at each end. RS sits centred
-between the two source tracks, and a p-tap guard ring surrounds the core.
-It covers 1825 um2 with 163 fF of extracted wiring capacitance, and passes
-DRC, LVS and extraction in signoff/mixer_core.toml. The planted dropped via
-in one tail finger (tests/faults/tail_contact.patch) fails LVS. The other
-blocks are not drawn.
+The cores mixer_core and mixer_iq_core are drawn by layout/mixer_core.py from
+Magic's device generators, the cell being the script's argument. Every p/n
+track pair lies between vss shield tracks, and every stub of a role crosses
+all the tracks of that role, so the two nets of a pair see the same
+neighbours at the same distance. The RF pair is an ABBA row and the quad a
+common-centroid row of mirrored halves (12344321, and for the I/Q core
+I1 Q1 I2 Q2 I4 Q3 Q4 I3 and its mirror), with vss bars at the row ends and
+centre. The tails are 36 unit fingers in two mirrored islands with dummies,
+each tail owning one unshared drain in each island. RS sits centred between
+the two source tracks, and a p-tap guard ring surrounds the core.
+
+The symmetry command (layout/check_symmetry.py) reads the extracted netlist
+and holds each p/n pair's wiring capacitance within 2 % and its junction areas
+within 1 %, and the net differential coupling into a pair from any pair of
+another role within 0.1 fF. The table gives both cores' figures
+(``signoff run`` of their configurations, same runs as sections 4 and 10).
+
+===================================  ===========  =============
+Figure                               mixer_core   mixer_iq_core
+===================================  ===========  =============
+area (um2)                           2453         5030
+worst pair imbalance (%)             0.52         0.41
+junction imbalance (%)               0            0
+net LO-to-IF coupling (fF)           0.001        0.005
+worst cross-role coupling (fF)       0.010        0.017
+===================================  ===========  =============
+
+The first drawn core put lo_p beside if_n, with 2.96 fF of net LO-to-IF
+coupling and 19 % between its IF nets. The LO then reached the output at
+-51.9 dBV, against -119.2 dBV now. The planted dropped via in one tail finger
+(tests/faults/tail_contact.patch) fails LVS. The other blocks are not drawn.
 
 .. figure:: mixer_core.png
 
    The drawn core: quad (top), RF pair, RS and tails (bottom).
 
-10. Open items
+.. figure:: mixer_iq_core.png
+
+   The drawn I/Q core: I and Q quads (top), RF pair, RS and tails (bottom).
+
+10. I/Q pair
+============
+
+The I/Q pair (subcircuit mixer_iq of cells/mixer_iq.spice) converts the RF
+into two IF outputs in quadrature, so that a polyphase stage after it can
+reject the image at 399 MHz. One RF pair, RS and pair of split tails, as in
+the mixer, feed two quads that sit on the RF pair's drains, and the RF
+coupling, bias block and follower cells are the mixer's.
+The I quad is driven by the LO and the Q quad by the LO a quarter period
+later, each from its own 0.8 V peak-to-peak a side, 50 ohm source. Between LO
+edges one I and one Q device conduct on each side at the same gate voltage,
+so each carries half the side current. Each channel's loads are two units of
+the mixer's 6 kohm load in series (iq_loads), which restores the per-channel
+gain and keeps the mixer's load drop. Each quad device has ten fingers of
+1.5/0.5, and each quad its own 2 pF LO coupling (iq_lo_coupling). The quad
+gates are biased two thirds of the way from lo_bias down to rf_bias
+(iq_gate_bias), because a held quad device has its gate 0.4 V above that bias
+and must stay in saturation while it shares a side current.
+
+The pins are these. The DC levels come from an operating-point deck with both
+quads held in quadrature, run with ``signoff sim`` on a scratch copy of commit
+783375a with the extracted I/Q core, at tt and over the four corners.
+
+================  =========  ===========================  ===========================================
+Pin               Direction  DC level, tt (range)         Function
+================  =========  ===========================  ===========================================
+vdd               supply     1.8 V (1.62 to 1.98 V)       supply
+vss               ground     0 V                          ground, substrate and guard ring
+iref              input      644 mV (597 to 687 mV)       10 uA reference current into the pin
+rf_p, rf_n        input      set by the source            RF, coupled by MIM capacitors
+lo_i_p, lo_i_n    input      set by the source            LO of the I quad, coupled by MIM capacitors
+lo_q_p, lo_q_n    input      set by the source            LO of the Q quad, a quarter period after I
+out_i_p, out_i_n  output     641 mV (377 to 916 mV)       I channel, into 10 kohm differential, 1 pF a side
+out_q_p, out_q_n  output     641 mV (377 to 916 mV)       Q channel, as I
+================  =========  ===========================  ===========================================
+
+Each figure below comes from ``signoff run signoff/mixer_iq.toml`` and
+``signoff run signoff/mixer_iq_core.toml`` on the working tree at commit
+783375a, with mixer_iq_core simulated from the extraction of its layout and
+the other blocks from their netlists. The corners are those of section 3. The
+table gives each figure with its least, typical (tt) and greatest value.
+
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+Figure                        Least       Typical     Greatest    Limit       Source            Run
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+Channel gain (dB)             5.67        7.58        8.61        >= 2        extracted core    iq_mix bench, sign-off run
+Image rejection (dB)          66.7        68.9        69.8        >= 40       extracted core    iq_mix bench, sign-off run
+Image rejection, 40 (dB)      40.5                    73.8        >= 30       extracted core    iq_mismatch bench, 40 samples
+IIP3 (dBm)                    -6.11       -5.33       -4.97       >= -12      extracted core    iq_iip3 bench, sign-off run
+Supply current (uA)                       375                     <= 390      extracted core    iq_current bench, sign-off run
+Power (mW)                                0.676                               extracted core    iq_current bench, sign-off run
+Offset, I (mV)                -16.93                  19.45       +/- 30      extracted core    iq_offset bench, 40 samples
+Offset, Q (mV)                -16.36                  15.13       +/- 30      extracted core    iq_offset bench, 40 samples
+RF pair margin (mV)           220         305         305         >= 50       extracted core    iq_headroom bench, sign-off run
+DSB noise figure (dB)                     23.8                    <= 20       extracted core    iq_noise bench, estimate
+Core gain (dB)                8.75        9.74        10.39       >= 6.5      extracted core    iq_core bench, mixer_iq_core.toml
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+
+Every row is of the project's own. The channel gain, IIP3 and image rejection
+rows are held at every corner, the mismatch and offset rows at tt with 40
+fixed-seed samples, and the supply current and noise figure at tt. The RF
+pair margin is taken with one quad at its crossing and the other held, where
+the held device carries most of the side current. The channel gain meets the project's 4 dB target at every corner, the worst
+mismatch sample keeps 10.5 dB over its 30 dB row, and the power stays under
+the 0.70 mW target. The supply current includes the 10 uA reference, and the
+two rejection rows and the offset rows take both channels. The crossings of
+doc/crossings.rst give at least 5.67 dB of channel gain and 65.3 dB of image
+rejection.
+
+The image rejection is that of an ideal quadrature combiner after the pair.
+One transient with RF at 403 MHz gives the I and Q output phasors at 2 MHz,
+their amplitude ratio e and the departure p of their phase difference from
+the expected quadrature, and IRR = (1 + e^2 + 2 e cos p) / (1 + e^2 - 2 e cos p).
+A delay of the LO advances the IF phase when the RF lies above the LO, so for
+the wanted tone the Q output leads the I output by 90 degrees. That sign is
+fixed in mixmeas/iq.py, so a Q channel of the wrong sign reads as negative
+rejection. The planted fault tests/faults/q_swap.patch crosses the Q quad's
+LO inputs at the top level, leaves both channels' gain as it was, and fails
+iq_image_rejection at every corner (-66.7 to -69.8 dB). Without mismatch a quarter
+period maps the I quad onto the Q quad, so only the layout limits the nominal
+rejection. The mismatch row runs the transient on a 1 us window (0.5 us of
+settling and one IF period) for each of 40 samples.
+
+The offset is averaged over the four held states of the two quads. Tail and
+RF pair mismatch cancel as in the mixer, but the I/Q split does not. In each
+state an I and a Q device share a side current at equal gate voltage, and the
+average keeps (I_side/8) (gm/ID) (dVth(Q2) + dVth(Q3) - dVth(Q1) - dVth(Q4))
+of the I channel's differential current, with the I quad's devices numbered
+as in cells/mixer_iq_core.spice. The Q quad's terms cancel in the I channel,
+and the I quad's in the Q channel. Into the 12 kohm loads this term dominates
+the pair's offset. It falls with (gm/ID) sigma(Vth), so the quad fingers are
+long: 0.75/0.15 fingers gave 66.6 mV at 3 sigma on the extracted core and
+1.5/0.5 fingers 19.45 mV (doc/design_notes.rst, note 11).
+
+The noise figure is estimated as the mixer's, with both quads held in
+quadrature. In the pair an I and a Q device always share a side current, so
+each device's flicker changes the split at baseband while it conducts. The
+bench counts a channel's own quad flicker from the held .noise at half its
+level and the other quad's at none, from injections into one gate while
+mixing (0.545 and 0.027 of the held level at tt). The quad flicker then
+dominates, and the estimate misses the 20 dB stretch row. Without the quads
+it would be about 19.8 dB.
+
+11. Open items
 ==============
 
-The I/Q pair that shares the transconductor is not designed. Every row of the
-specification is met in the sign-off run, which ends SIGNOFF PASS for
-signoff/mixer.toml and signoff/mixer_core.toml. The noise model leaves out the held
-quad and its lo_bias replica (9.2 nV/rtHz of 38.3 at tt), and the model's IIP3 leaves out the quad
-and the followers. signoff/pending lists what is open.
+Every row of the specification is met in the sign-off run, which ends SIGNOFF
+PASS for signoff/mixer.toml and signoff/mixer_core.toml. The I/Q pair's noise
+figure misses its 20 dB stretch row (section 10). The power-down and
+high-gain modes are not built, and only the two cores are drawn. The noise
+model leaves out the held quad and its lo_bias replica (9.1 nV/rtHz of 38.1 at
+tt), and the model's IIP3 leaves out the quad and the followers.
+signoff/pending lists what is open.

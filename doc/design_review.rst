@@ -122,30 +122,31 @@ without it.
 4. Runs
 =======
 
-The figures come from `signoff run signoff/mixer.toml` in .ci/run on a clean
-clone of commit 5275adf, with mixer_core simulated from the extraction of its
-layout and the other blocks from their netlists. The table gives the figures
-that bear on the findings at each corner.
+The figures come from ``signoff run signoff/mixer.toml`` in a run of ``make
+check`` on the working tree at commit 71a2e80, whose single-mixer cells,
+layout script, benches and measurement code are those of commit 783375a,
+with mixer_core simulated from the extraction of its layout and the other
+blocks from their netlists. The table gives the figures that bear on the
+findings at each corner.
 
 =================================  ==========  ==========  ==========  ==========
 Figure                             tt          slow_cold   fast_hot    ss_hot_low
 =================================  ==========  ==========  ==========  ==========
-conversion gain (dB)               7.01        8.07        5.84        5.37
-IIP3 (dBm)                         -5.72       -6.31       -5.49       -5.42
-IF purity (dB)                     85.5        82.7        86.9        88.9
+conversion gain (dB)               6.91        7.97        5.74        5.28
+IIP3 (dBm)                         -4.57       -5.26       -4.34       -4.28
+IF purity (dB)                     90.9        85.8        94.6        98.9
 RF saturation margin (mV)          174.5       121.7       232.5       165.8
 tail error, worse tail (%)         -5.5        -8.1        -3.2        -5.0
+LO at the output (dBV)             -119.2      -120.8      -117.8      -118.8
+model less transistors (dB)        0.52        0.49        0.51        0.43
 =================================  ==========  ==========  ==========  ==========
 
 The planted tail slip reads -28.4 % on the slipped tail at slow_cold and
-fails the tail_current row at every corner. The iip3 bench at tt gives IM3
-slopes of 2.90 and 3.02 dB/dB and a floor margin of 77.5 dB in the 16 to 20
-MHz band. The offset row reads -8.75 and 8.26 mV at tt, the mean of 40
-samples less and plus 3 sigma (7.34 mV at its worse end on the schematic core
-before it was drawn, `signoff sim` of the offset bench at tt on commit
-cb73ca3). The model row reads 0.34 to 0.42 dB, and the planted quad fault
-fails it by 27.6 to 57.5 dB. Both configurations end SIGNOFF PASS. The noise bench at tt gives 19.6 dB DSB, within the
-20 dB stretch row, and 19.4 dB on the schematic core (commit cb73ca3).
+fails the tail_current row at every corner. The offset row reads -11.21 and
+11.19 mV at tt, the mean of 40 samples less and plus 3 sigma. The planted
+quad fault fails the model row by 44.9 to 76.3 dB. IIP2 is +86.8 dBm at tt.
+The noise bench at tt gives 19.7 dB DSB, within the 20 dB stretch row. Both
+configurations of the single mixer end SIGNOFF PASS.
 
 The operating points below come from the oppoint bench, `signoff sim
 sweeps/crossings.toml oppoint --corner C --schematic` on commit 38f73f8. The
@@ -167,3 +168,77 @@ lo_bias (mV)                       1293        1271        1326        1390
 IF DC level (mV)                   1295        1066        1528        1169
 output DC level (mV)               644         371         926         533
 =================================  ==========  ==========  ==========  ==========
+
+5. Findings on the drawn core
+=============================
+
+The first landing of the drawn core was read and simulated at tt, ss_hot_low
+and one hot crossing, on the extracted and the schematic core. Every row
+reproduced and held, and four faults that no row saw were found. The table
+gives each with its fix and the run or row that now covers it.
+
+=====  ======================================  =========  ==========================================  ==========================================
+Item   Failing case                            Severity   Fix                                         Covered by
+=====  ======================================  =========  ==========================================  ==========================================
+DC-1   lo_p ran beside if_n, so 2.96 fF of     serious    Every p/n track pair between vss shields,   Row lo_leakage (at most -80 dBV, every
+       net LO coupling reached the IF nets,               every stub of a role across all its         corner): -117.8 dBV at worst. The
+       whose totals differed by 19 %. The LO              tracks, both tails with the same end        symmetry rows of signoff/mixer_core.toml
+       reached the output at -51.9 dBV.                   columns (layout/mixer_core.py).             and signoff/mixer_iq_core.toml, which the
+                                                                                                      first layout fails on all four.
+DC-2   The lower IM3 product of the 403 and    serious    The iip2 bench, with tones at 403 and       Row iip2 (at least +50 dBm, tt): +86.8
+       404 MHz tones fell on f2 - f1, so the              404.5 MHz over a 2 us window, prints IIP2   dBm. The compression record
+       lower intercept fell with level and                and both intercepts on bins of their own.   (doc/compression.rst): the lower and
+       IIP2 was about +35 dBm.                                                                        upper IM3 agree within 0.1 dB from -48 to
+                                                                                                      -30 dBm.
+DC-3   The switching factor was back-solved    serious    The commutation run drives the drawn quad   Row model_agreement, 0.43 to 0.52 dB. The
+       from a run of the whole                            from a bench current at the model's Gm,     RS-times-three record of doc/model.rst:
+       transconductor, so gm and RS                       with body effect and output conductance     transistors -2.83 dB, model -3.12 dB, of
+       cancelled out of the model's gain.                 in Gm.                                      which -3.25 dB through Gm.
+DC-4   Nothing filtered LO and RF at the load  moderate   A 1 pF MIM capacitor from each load node    The mix bench prints load_ripple_mv (7.1
+       nodes, which carried about 70 mV                   to vdd in mixer_loads (26 MHz pole), and    mV at tt on the redrawn core), and the
+       peak-to-peak of LO-rate ripple into                0.5 pF at each 12 kohm load of iq_loads.    lo_leakage and iip2 rows.
+       the followers.
+=====  ======================================  =========  ==========================================  ==========================================
+
+6. Findings on revision 4
+=========================
+
+Revision 4 of the plan (I/Q pair, modes, every block drawn) was reviewed
+before it was built. R4-1 and R4-2 concern the power-down and high-gain modes,
+which are not built yet and are listed in signoff/pending. The table gives
+each finding.
+
+=====  ======================================  =========  ==========================================  ==========================================
+Item   Failing case                            Severity   Fix                                         Covered by
+=====  ======================================  =========  ==========================================  ==========================================
+R4-1   Wake-up is charge-limited: about 1.4    serious    The wake-up limit is 3 us at every corner.  Open: the wakeup_time row comes with the
+       us at tt and 1.6 us cold from                                                                  modes (signoff/pending, key modes).
+       discharged lines.
+R4-2   The high-gain step sits at its 1.5 dB   serious    About 100 um of switch, D near 1.05 at tt   Open: the hg_gain and hg_iip3 rows come
+       limit at fast_hot and ss_hot_low.                  with its on-resistance at ss_hot_low.       with the modes (signoff/pending, key
+                                                                                                      modes).
+R4-3   The held average keeps the I/Q split    serious    The held average runs over all four         Rows iq_offset_i and iq_offset_q (40
+       of each side current, about 32 mV at               states. Extraction doubled the estimate,    samples, 3 sigma): 19.45 and -16.36 mV
+       3 sigma with 5-finger devices.                     because each finger draws its own           at their worse ends on the extracted
+                                                          mismatch, so each quad device has ten       core. Design note 11.
+                                                          fingers of 1.5/0.5, and its own 2 pF LO
+                                                          coupling keeps the gate swing.
+R4-4   CI time was not re-budgeted.            moderate   Mismatch transients on a 1 us window,       The CI time recorded at each landing.
+                                                          faults on short benches, CI measured.
+R4-5   The I/Q noise estimate sat at its       moderate   iq_noise_figure stays a 20 dB stretch row.  Row iq_noise_figure: 23.8 dB at tt, missed
+       20 dB stretch row.                                                                             and listed in signoff/pending. The quad
+                                                                                                      flicker that an I and a Q device pass
+                                                                                                      while they share a side current was not
+                                                                                                      in the estimate (design note 12).
+=====  ======================================  =========  ==========================================  ==========================================
+
+One more case was found at the crossings after the pair was built. At ss,
+85 C, 1.62 V, resistors high, the held quad devices kept 134 mV of Vds and the
+channel gain fell to 3.76 dB, under the 4 dB target, with 54.7 dB of image
+rejection. A held I or Q device has its gate 0.4 V above the quad bias and
+shares its side current, so it must stay in saturation, which lo_bias did not
+allow there. The quads are now biased two thirds of the way from lo_bias down
+to rf_bias (iq_gate_bias), which gives 7.07 dB and 77.9 dB there and keeps
+the RF pair 220 mV over Vdsat at worst in CI (row iq_rf_headroom, slow_cold)
+and 129 mV at the crossings. The crossing record
+(doc/crossings.rst) covers it.
