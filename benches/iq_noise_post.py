@@ -17,8 +17,7 @@ from mixmeas.noise import (  # noqa: E402
     flicker_density,
     held_parts,
     noise_figure_dsb,
-    refer_sidebands,
-    referral_factor,
+    refer_front_end,
     thermal_ratio,
     with_core,
 )
@@ -99,13 +98,7 @@ def channel_figures(folder, name, roles, wave):
 
     output_parts = held_parts(output, groups)
     port_parts = {frequency: held_parts(run, groups) for frequency, run in ports.items()}
-    # The loads are noise currents from the IF ports to vdd, where the front-end
-    # current enters, so their own ratio carries a port density at a sideband
-    # to the output at the IF.
-    factors = {frequency: referral_factor(output_parts["loads"], parts["loads"])
-               for frequency, parts in port_parts.items()}
-    front = refer_sidebands({frequency: {part: parts[part] for part in FRONT_END}
-                             for frequency, parts in port_parts.items()}, factors)
+    factors, front = refer_front_end(output_parts, port_parts, FRONT_END)
     rear = {part: output_parts[part] for part in back}
 
     held = {**front, **rear}

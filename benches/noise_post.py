@@ -17,11 +17,9 @@ from mixmeas import (  # noqa: E402
     read_core_devices,
     read_noise_run,
     read_wave,
-    refer_sidebands,
-    referral_factor,
     report,
 )
-from mixmeas.noise import ISOLATED, held_parts, thermal_ratio, with_core  # noqa: E402
+from mixmeas.noise import ISOLATED, held_parts, refer_front_end, thermal_ratio, with_core  # noqa: E402
 
 IF_FREQUENCY       = 2e6                    # Hz
 SIDEBANDS          = (403e6, 399e6)         # Hz
@@ -80,13 +78,7 @@ def figures(folder):
 
     output_parts = held_parts(output, groups)
     port_parts = {frequency: held_parts(run, groups) for frequency, run in ports.items()}
-    # The loads are noise currents from the IF ports to vdd, where the front-end
-    # current enters, so their own ratio carries a port density at a sideband
-    # to the output at the IF.
-    factors = {frequency: referral_factor(output_parts["loads"], parts["loads"])
-               for frequency, parts in port_parts.items()}
-    front = refer_sidebands({frequency: {name: parts[name] for name in FRONT_END}
-                             for frequency, parts in port_parts.items()}, factors)
+    factors, front = refer_front_end(output_parts, port_parts, FRONT_END)
     back = {name: output_parts[name] for name in BACK_END}
 
     parts = {**front, **back}

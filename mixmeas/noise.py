@@ -97,6 +97,19 @@ def refer_sidebands(port_parts, factors):
     }
 
 
+def refer_front_end(output_parts, port_parts, names):
+    """Referral factor of each sideband and the named front-end parts at the IF output.
+
+    The loads are noise currents from the IF ports to vdd, where the front-end
+    current enters, so their own ratio carries a port density at a sideband to
+    the output at the IF.
+    """
+    factors = {frequency: referral_factor(output_parts["loads"], parts["loads"])
+               for frequency, parts in port_parts.items()}
+    front = refer_sidebands({frequency: {name: parts[name] for name in names}
+                             for frequency, parts in port_parts.items()}, factors)
+    return factors, front
+
 # ------------------------------------------------------------------------------
 # Device grouping
 # ------------------------------------------------------------------------------
