@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # iq_noise_post.py: DSB noise figure of each channel from held runs
 # ------------------------------------------------------------------------------
-import math
 import sys
 from pathlib import Path
 
@@ -16,9 +15,11 @@ from mixmeas.noise import (  # noqa: E402
     ISOLATED,
     flicker_density,
     held_parts,
+    nanovolts,
     noise_figure_dsb,
     refer_front_end,
     thermal_ratio,
+    thermal_ratio_note,
     with_core,
 )
 from mixmeas.rawfile import read_noise_run  # noqa: E402
@@ -26,7 +27,6 @@ from mixmeas.wavefile import read_wave  # noqa: E402
 
 IF_FREQUENCY       = 2e6                    # Hz
 SIDEBANDS          = (403e6, 399e6)         # Hz
-THERMAL_RATIO_BAND = (0.95, 1.05)
 OTHER              = {"i": "q", "q": "i"}
 
 # While mixing, the I and Q devices that conduct on a side form a pair that
@@ -152,23 +152,15 @@ def measure(folder):
 
 def notes(pairs):
     values = dict(pairs)
-    low, high = THERMAL_RATIO_BAND
-    ratio = values["resistor_noise_ratio"]
-    if ratio < low:
-        yield (f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, "
-               "so the poly resistors are too quiet and nf_dsb_db is optimistic")
-    elif ratio > high:
-        yield f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, so nf_dsb_db is pessimistic"
+    resistors = thermal_ratio_note(values["resistor_noise_ratio"])
+    if resistors:
+        yield resistors
     for name in CHANNELS:
         alone = values[f"{name}_source_alone_nf_db"]
         if alone < 0:
             yield (f"the source alone gives {alone:.2f} dB in the {name.upper()} channel, where no DSB mixer goes "
                    "below 0 dB, so the transient gain holds a conversion path that the held runs miss and "
                    "nf_dsb_db is optimistic")
-
-
-def nanovolts(density):
-    return math.sqrt(density) * 1e9
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # noise_post.py: DSB noise figure from the held noise runs and gain
 # ------------------------------------------------------------------------------
-import math
 import sys
 from pathlib import Path
 
@@ -19,11 +18,18 @@ from mixmeas import (  # noqa: E402
     read_wave,
     report,
 )
-from mixmeas.noise import ISOLATED, held_parts, refer_front_end, thermal_ratio, with_core  # noqa: E402
+from mixmeas.noise import (  # noqa: E402
+    ISOLATED,
+    held_parts,
+    nanovolts,
+    refer_front_end,
+    thermal_ratio,
+    thermal_ratio_note,
+    with_core,
+)
 
 IF_FREQUENCY       = 2e6                    # Hz
 SIDEBANDS          = (403e6, 399e6)         # Hz
-THERMAL_RATIO_BAND = (0.95, 1.05)
 
 # ------------------------------------------------------------------------------
 # Device groups
@@ -101,21 +107,13 @@ def figures(folder):
 
 
 def notes(values):
-    low, high = THERMAL_RATIO_BAND
-    ratio = values["resistor_noise_ratio"]
-    if ratio < low:
-        yield (f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, "
-               "so the poly resistors are too quiet and nf_dsb_db is optimistic")
-    elif ratio > high:
-        yield f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, so nf_dsb_db is pessimistic"
+    resistors = thermal_ratio_note(values["resistor_noise_ratio"])
+    if resistors:
+        yield resistors
     if values["source_alone_nf_db"] < 0:
         yield (f"the source alone gives {values['source_alone_nf_db']:.2f} dB, where no DSB mixer goes below 0 dB "
                "(a hard-switched quad gives 0.91 dB), so the transient gain holds a conversion path that the "
                "held runs miss and nf_dsb_db is optimistic")
-
-
-def nanovolts(density):
-    return math.sqrt(density) * 1e9
 
 
 if __name__ == "__main__":

@@ -157,7 +157,8 @@ def flicker_density(run, patterns):
 # ------------------------------------------------------------------------------
 # Held runs of the noise benches
 # ------------------------------------------------------------------------------
-ISOLATION = 1e-9            # of the run's total
+ISOLATION          = 1e-9               # of the run's total
+THERMAL_RATIO_BAND = (0.95, 1.05)
 
 # Each noise bench holds these apart from the mixer it measures: its mixing
 # path (xmix) and the kit and ideal resistor that check the poly noise
@@ -199,3 +200,19 @@ def thermal_ratio(run, groups):
     if ideal <= 0:
         raise MeasurementError(f"{run.path}: the ideal resistor makes no noise")
     return kit / ideal
+
+
+def thermal_ratio_note(ratio, band=THERMAL_RATIO_BAND):
+    """What a kit resistor's noise outside the band does to the noise figure, or None."""
+    low, high = band
+    if ratio < low:
+        return (f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, "
+                "so the poly resistors are too quiet and nf_dsb_db is optimistic")
+    if ratio > high:
+        return f"res_high_po makes {ratio:.3f} of its thermal noise in .noise, so nf_dsb_db is pessimistic"
+    return None
+
+
+def nanovolts(density):
+    """Root of a density in V^2/Hz, in nV/rtHz."""
+    return math.sqrt(density) * 1e9
