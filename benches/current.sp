@@ -4,10 +4,11 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 Xlo   lo_p lo_n lo_drive
 Xrf   emf_p emf_n rf_p rf_n rf_source
-Xdut  vdd 0 iref rf_p rf_n lo_p lo_n out_p out_n mixer
+Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
 .control

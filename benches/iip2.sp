@@ -4,6 +4,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * The 1.5 MHz spacing puts IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz, off the
 * IF tones at 2 and 3.5 MHz, so the window is 2 us for 0.5 MHz bins.
@@ -13,7 +14,7 @@ Iref  vdd iref 10u
 * starts at 1.5 us, not 0.5 us as in the other benches.
 Xlo   lo_p lo_n lo_drive
 Xrf   emf_p emf_n rf_p rf_n rf_two_tone freq2=404.5e6
-Xdut  vdd 0 iref rf_p rf_n lo_p lo_n out_p out_n mixer
+Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
 .control

@@ -40,7 +40,10 @@ Iref  vdd tail_bias 10u
 XMR   tail_bias tail_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
 +     ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-Xcore rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n tail_bias 0 mixer_iq_core
+* High-gain switch off
+Vhg   hg 0 0
+
+Xcore rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n tail_bias hg 0 mixer_iq_core
 
 * Next stage
 * The kit load resistors of iq_loads, two 6 kohm units in series a node

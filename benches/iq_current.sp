@@ -4,10 +4,11 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 Xlo   lo_i_p lo_i_n lo_q_p lo_q_n lo_quadrature
 Xrf   emf_p emf_n rf_p rf_n rf_source
-Xdut  vdd 0 iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
+Xdut  vdd 0 iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
 Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 

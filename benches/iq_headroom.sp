@@ -4,6 +4,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * I quad at its crossing, both gates at quad_bias, while the Q quad is held on
 * one side. The held Q device then takes most of the side current, so the RF
@@ -16,7 +17,7 @@ Vgqn  gate_q_n quad_bias -0.4
 Rrfp  rf_p 0 50
 Rrfn  rf_n 0 50
 
-Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
+Xdut  vdd 0 iref en hg rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +     out_i_p out_i_n out_q_p out_q_n mixer_iq_path
 
 Xnxi  out_i_p out_i_n next_stage

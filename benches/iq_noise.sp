@@ -4,6 +4,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * ------------------------------------------------------------------------------
 * Held path
@@ -22,7 +23,7 @@ Vsrcn src_n 0 dc 0 ac 0.5 180
 Rrfp  src_p rf_p 50 temp=16.85
 Rrfn  src_n rf_n 50 temp=16.85
 
-Xdut  vdd 0 iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
+Xdut  vdd 0 iref en hg rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +     out_i_p out_i_n out_q_p out_q_n mixer_iq_path
 
 Xnxi  out_i_p out_i_n next_stage
@@ -35,9 +36,10 @@ Xnxq  out_q_p out_q_n next_stage
 * devices from those of the held path.
 .subckt iq_gain_path vdd emf_p emf_n out_i_p out_i_n out_q_p out_q_n
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 Xlo   lo_i_p lo_i_n lo_q_p lo_q_n lo_quadrature
 Xrf   emf_p emf_n rf_p rf_n rf_source
-Xdut  vdd 0 iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
+Xdut  vdd 0 iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out_q_p out_q_n mixer_iq
 Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 .ends iq_gain_path

@@ -45,7 +45,7 @@ OTHER_QUAD_FLICKER_SHARE = 0.0
 CORE = "xdut.xcore"
 CORE_ROLES = {
     "rf_pair":      ("rf_pair",),
-    "degeneration": ("degeneration",),
+    "degeneration": ("degeneration", "hg_switch"),
     "tails":        ("tails", "dummies"),
     "quads":        ("quad_i", "quad_q"),
 }

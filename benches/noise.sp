@@ -4,6 +4,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * ------------------------------------------------------------------------------
 * Held path
@@ -19,7 +20,7 @@ Vsrcn src_n 0 dc 0 ac 0.5 180
 Rrfp  src_p rf_p 50 temp=16.85
 Rrfn  src_n rf_n 50 temp=16.85
 
-Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
+Xdut  vdd 0 iref en hg rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 
 Xnext out_p out_n next_stage
 
@@ -30,9 +31,10 @@ Xnext out_p out_n next_stage
 * devices from those of the held path.
 .subckt gain_path vdd emf_p emf_n out_p out_n
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 Xlo   lo_p lo_n lo_drive
 Xrf   emf_p emf_n rf_p rf_n rf_source
-Xdut  vdd 0 iref rf_p rf_n lo_p lo_n out_p out_n mixer
+Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 .ends gain_path
 

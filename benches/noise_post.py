@@ -38,7 +38,7 @@ SIDEBANDS          = (403e6, 399e6)         # Hz
 # netlist, because an extracted core numbers its devices.
 CORE_ROLES = {
     "rf_pair":      ("rf_pair",),
-    "degeneration": ("degeneration",),
+    "degeneration": ("degeneration", "hg_switch"),
     "tails":        ("tails", "dummies"),
     "quad":         ("quad",),
 }

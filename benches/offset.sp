@@ -4,6 +4,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 Vgp   gate_p lo_bias 0.4
 Vgn   gate_n lo_bias -0.4
@@ -11,7 +12,7 @@ Vgn   gate_n lo_bias -0.4
 Rrfp  rf_p 0 50
 Rrfn  rf_n 0 50
 
-Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
+Xdut  vdd 0 iref en hg rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 
 Xnext out_p out_n next_stage
 

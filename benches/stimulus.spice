@@ -45,6 +45,18 @@ Rn    emf_n rf_n 50
 .ends rf_two_tone
 
 * ------------------------------------------------------------------------------
+* Mode pins
+* ------------------------------------------------------------------------------
+* Static CMOS levels from a 1 kohm driver: run = 1 drives en to vdd, and
+* high_gain = 1 drives hg to vdd
+.subckt mode_pins en hg run=1 high_gain=0
+Ven   en_src 0 {run * vdd}
+Vhg   hg_src 0 {high_gain * vdd}
+Ren   en_src en 1k
+Rhg   hg_src hg 1k
+.ends mode_pins
+
+* ------------------------------------------------------------------------------
 * Next stage
 * ------------------------------------------------------------------------------
 .subckt next_stage out_p out_n

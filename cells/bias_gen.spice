@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bias_gen.spice  reference mirror and gate-bias replicas
 * ------------------------------------------------------------------------------
-.subckt bias_gen vdd iref tail_bias sink_bias rf_bias lo_bias vss
+.subckt bias_gen vdd iref en tail_bias sink_bias rf_bias lo_bias vss
 
 * Reference diode
 * Two unit fingers of 6/1 take the 10 uA reference, 5 uA a finger as in every sink

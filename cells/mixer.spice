@@ -3,16 +3,16 @@
 * ------------------------------------------------------------------------------
 * The benches that hold the quad drive gate_p and gate_n of mixer_path directly.
 
-.subckt mixer_path vdd vss iref rf_p rf_n gate_p gate_n lo_bias out_p out_n
-Xbias  vdd iref tail_bias sink_bias rf_bias lo_bias vss             bias_gen
+.subckt mixer_path vdd vss iref en hg rf_p rf_n gate_p gate_n lo_bias out_p out_n
+Xbias  vdd iref en tail_bias sink_bias rf_bias lo_bias vss          bias_gen
 Xrfin  rf_p rf_n rfg_p rfg_n rf_bias vss                            rf_coupling
-Xcore  rfg_p rfg_n gate_p gate_n if_p if_n tail_bias vss            mixer_core
+Xcore  rfg_p rfg_n gate_p gate_n if_p if_n tail_bias hg vss         mixer_core
 Xload  vdd if_p if_n vss                                            mixer_loads
 Xfolp  vdd if_p out_p sink_bias vss                                 if_follower
 Xfoln  vdd if_n out_n sink_bias vss                                 if_follower
 .ends mixer_path
 
-.subckt mixer vdd vss iref rf_p rf_n lo_p lo_n out_p out_n
-Xpath  vdd vss iref rf_p rf_n gate_p gate_n lo_bias out_p out_n     mixer_path
+.subckt mixer vdd vss iref en hg rf_p rf_n lo_p lo_n out_p out_n
+Xpath  vdd vss iref en hg rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 Xloin  lo_p lo_n gate_p gate_n lo_bias vss                          lo_coupling
 .ends mixer

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * mixer_core.spice  split-tail degenerated Gilbert core
 * ------------------------------------------------------------------------------
-.subckt mixer_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss
+.subckt mixer_core rf_p rf_n lo_p lo_n if_p if_n tail_bias hg vss
 
 * RF pair
 * 16 fingers of 0.75/0.15 at 90 uA, 5.6 uA a finger, near the replica's 5 uA.
@@ -18,6 +18,12 @@ XM2  drain_n rf_n src_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16
 * from make sweep-degeneration (doc/degeneration.rst), where the gain and IIP3
 * targets keep about 2 dB of margin each.
 XRS  src_p src_n vss sky130_fd_pr__res_high_po w=2.85 l=3.9
+
+* High-gain switch
+* Across RS with hg high, so D falls to about 1.03. Five fingers leave each
+* source net three diffusions, the same load on both sides.
+XSW  src_p hg src_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
++    ad=3.48 as=3.48 pd=14.32 ps=14.32
 
 * Tail sinks
 * 18 unit fingers of 6/1 each, 5 uA a finger, mirrored from the 2-finger

@@ -3,13 +3,13 @@
 * ------------------------------------------------------------------------------
 * The benches that hold the quads drive the gate pins of mixer_iq_path directly.
 
-.subckt mixer_iq_path vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
+.subckt mixer_iq_path vdd vss iref en hg rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 + out_i_p out_i_n out_q_p out_q_n
-Xbias  vdd iref tail_bias sink_bias rf_bias lo_bias vss             bias_gen
+Xbias  vdd iref en tail_bias sink_bias rf_bias lo_bias vss          bias_gen
 Xrfin  rf_p rf_n rfg_p rfg_n rf_bias vss                            rf_coupling
 Xqbias lo_bias rf_bias quad_bias vss                                iq_gate_bias
 Xcore  rfg_p rfg_n gate_i_p gate_i_n gate_q_p gate_q_n
-+      if_i_p if_i_n if_q_p if_q_n tail_bias vss                    mixer_iq_core
++      if_i_p if_i_n if_q_p if_q_n tail_bias hg vss                 mixer_iq_core
 Xload  vdd if_i_p if_i_n if_q_p if_q_n vss                          iq_loads
 Xfolip vdd if_i_p out_i_p sink_bias vss                             if_follower
 Xfolin vdd if_i_n out_i_n sink_bias vss                             if_follower
@@ -17,9 +17,9 @@ Xfolqp vdd if_q_p out_q_p sink_bias vss                             if_follower
 Xfolqn vdd if_q_n out_q_n sink_bias vss                             if_follower
 .ends mixer_iq_path
 
-.subckt mixer_iq vdd vss iref rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
+.subckt mixer_iq vdd vss iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
 + out_i_p out_i_n out_q_p out_q_n
-Xpath  vdd vss iref rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
+Xpath  vdd vss iref en hg rf_p rf_n gate_i_p gate_i_n gate_q_p gate_q_n quad_bias
 +      out_i_p out_i_n out_q_p out_q_n                              mixer_iq_path
 Xloi   lo_i_p lo_i_n gate_i_p gate_i_n quad_bias vss                iq_lo_coupling
 Xloq   lo_q_p lo_q_n gate_q_p gate_q_n quad_bias vss                iq_lo_coupling

@@ -2,7 +2,7 @@
 * mixer_iq_core.spice  shared transconductor with I and Q quads
 * ------------------------------------------------------------------------------
 .subckt mixer_iq_core rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n if_i_p if_i_n if_q_p if_q_n
-+ tail_bias vss
++ tail_bias hg vss
 
 * RF pair
 * As mixer_core: 16 fingers of 0.75/0.15 at 90 uA a side
@@ -14,6 +14,11 @@ XM2  drain_n rf_n src_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16
 * Split-tail degeneration
 * As mixer_core: D = 1.35 at tt
 XRS  src_p src_n vss sky130_fd_pr__res_high_po w=2.85 l=3.9
+
+* High-gain switch
+* As mixer_core
+XSW  src_p hg src_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
++    ad=3.48 as=3.48 pd=14.32 ps=14.32
 
 * Tail sinks
 * As mixer_core: 18 unit fingers of 6/1 a side, 9:1 from the reference

@@ -16,8 +16,9 @@ IQ_GATE_ROLES = {
     "lo_i_n":    "quad_i",
     "lo_q_p":    "quad_q",
     "lo_q_n":    "quad_q",
+    "hg":        "hg_switch",
 }
-IQ_ROLES = ("rf_pair", "degeneration", "tails", "quad_i", "quad_q", "dummies")
+IQ_ROLES = ("rf_pair", "degeneration", "hg_switch", "tails", "quad_i", "quad_q", "dummies")
 
 
 def iq_core_devices(text, name=IQ_CORE_CELL):

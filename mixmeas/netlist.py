@@ -15,10 +15,11 @@ GATE_ROLES = {
     "tail_bias": "tails",
     "lo_p":      "quad",
     "lo_n":      "quad",
+    "hg":        "hg_switch",
 }
 DEGENERATION_ENDS = {"src_p", "src_n"}
 GROUND = "vss"
-ROLES = ("rf_pair", "degeneration", "tails", "quad", "dummies")
+ROLES = ("rf_pair", "degeneration", "hg_switch", "tails", "quad", "dummies")
 
 
 def subcircuit_lines(text, name=CORE_CELL):

@@ -186,7 +186,7 @@ class Blocks:
             body.append(" ".join(device.fields))
             mirror = [device.name + "_mirror"] + [swap.get(net, net) for net in device.fields[1:5]]
             body.append(" ".join(mirror + list(device.fields[5:])))
-        subckt = "\n".join([".subckt model_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss drain_p drain_n",
+        subckt = "\n".join([".subckt model_core rf_p rf_n lo_p lo_n if_p if_n tail_bias hg vss drain_p drain_n",
                             *body, ".ends model_core"])
 
         sources = []

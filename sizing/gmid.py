@@ -47,13 +47,15 @@ DEVICES = (
     Device("pfet_01v8", w=8.0,  l=1.0,  vsb=(0.0,),            extra_vds=(),           use="replica feed mirror"),
 )
 
-# Replica drops, left out of the tables. They run in triode with a gate-bias
-# line on the gate, so their drop at 5 uA sets their length and gm/ID says
-# nothing about it. lo_bias, on the 1/10 device's gate, also lies above the
-# 1.2 V end of the Vgs sweep at tt.
+# Replica drops and switches, left out of the tables. The replica drops run in
+# triode with a gate-bias line on the gate, so their drop at 5 uA sets their
+# length and gm/ID says nothing about it. lo_bias, on the 1/10 device's gate,
+# also lies above the 1.2 V end of the Vgs sweep at tt. A switch is sized by
+# its on-resistance.
 TRIODE = (
     ("nfet_01v8", 1.0, 4.0),
     ("nfet_01v8", 1.0, 10.0),
+    ("nfet_01v8", 4.0, 0.15),
 )
 
 # section: temperature (C)

@@ -24,7 +24,10 @@ Vsn   drain_n feed_n 0
 Vcm   lo_mid 0 @LO_BIAS_V@
 @LO_SOURCES@
 
-Xcore rf_p rf_n lo_p lo_n if_p if_n tail_bias 0 drain_p drain_n model_core
+* High-gain switch off
+Vhg   hg 0 0
+
+Xcore rf_p rf_n lo_p lo_n if_p if_n tail_bias hg 0 drain_p drain_n model_core
 
 .control
 set num_threads=1

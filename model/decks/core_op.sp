@@ -6,6 +6,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * Quad held in one switched state, as the LO holds it between edges
 Vgp   gate_p lo_bias 0.4
@@ -17,7 +18,7 @@ Vrfn  emf_n 0 dc 0 ac 0.5 180
 Rrfp  emf_p rf_p 50
 Rrfn  emf_n rf_n 50
 
-Xdut  vdd 0 iref rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
+Xdut  vdd 0 iref en hg rf_p rf_n gate_p gate_n lo_bias out_p out_n mixer_path
 Xnext out_p out_n next_stage
 
 .control

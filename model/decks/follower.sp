@@ -5,12 +5,13 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * Follower inputs at the held IF level, 1 V differential
 Vinp  in_p 0 dc @IF_V@ ac 0.5
 Vinn  in_n 0 dc @IF_V@ ac 0.5 180
 
-Xbias vdd iref tail_bias sink_bias rf_bias lo_bias 0 bias_gen
+Xbias vdd iref en tail_bias sink_bias rf_bias lo_bias 0 bias_gen
 Xfolp vdd in_p out_p sink_bias 0 if_follower
 Xfoln vdd in_n out_n sink_bias 0 if_follower
 Xnext out_p out_n next_stage

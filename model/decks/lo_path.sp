@@ -6,6 +6,7 @@
 
 Vdd   vdd 0 {vdd}
 Iref  vdd iref 10u
+Xmode en hg mode_pins
 
 * 1 V differential LO EMF from 50 ohm a side
 Vlop  src_p 0 dc 0 ac 0.5
@@ -16,7 +17,7 @@ Rlon  src_n lo_n 50
 Rrfp  rf_p 0 50
 Rrfn  rf_n 0 50
 
-Xdut  vdd 0 iref rf_p rf_n lo_p lo_n out_p out_n mixer
+Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
 .control
