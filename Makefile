@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report plot-compression plot-spectrum plot-corners clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -65,6 +65,11 @@ plot-compression: layout
 # IF output spectrum of one mix run at tt (extracted core): doc/spectrum.png
 plot-spectrum: layout
 	$(PYTHON) -m plots.spectrum
+
+# supply current and output levels after en rises, at tt (extracted core): doc/wakeup.png
+plot-wakeup: layout
+	signoff sim $(CONFIG) wakeup --corner tt --out $(BUILD)/plots/wakeup
+	$(PYTHON) -m plots.wakeup --run $(BUILD)/plots/wakeup
 
 # conversion gain at every corner of the last sign-off run: doc/corners.png
 plot-corners: $(STAMP)

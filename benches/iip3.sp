@@ -2,39 +2,6 @@
 .include cells/mixer.spice
 .include benches/stimulus.spice
 
-Vdd   vdd 0 {vdd}
-Iref  vdd iref 10u
 Xmode en hg mode_pins
-
-Xlo   lo_p lo_n lo_drive
-Xrf   emf_p emf_n rf_p rf_n rf_two_tone
-Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
-Xnext out_p out_n next_stage
-
-.control
-set num_threads=1
-* IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
-option reltol=1e-5
-save v(out_p) v(out_n) v(emf_p) v(emf_n)
-set wr_singlescale
-set wr_vecnames
-
-* -30 dBm a tone, the stimulus default
-tran 50p 1.5u 0.5u 5p
-linearize
-let out = v(out_p) - v(out_n)
-let emf = v(emf_p) - v(emf_n)
-wrdata iip3_low.dat out emf
-
-* 6 dB up: -24 dBm a tone
-alterparam rf_two_tone amplitude = 28.218m
-reset
-* reset returns reltol to its default, so it is set again
-option reltol=1e-5
-tran 50p 1.5u 0.5u 5p
-linearize
-let out = v(out_p) - v(out_n)
-let emf = v(emf_p) - v(emf_n)
-wrdata iip3_high.dat out emf
-.endc
+.include benches/iip3_body.spice
 .end

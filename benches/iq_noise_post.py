@@ -57,7 +57,8 @@ FRONT_END = {
     "rf_pair":        (),
     "degeneration":   (),
     "tails":          (),
-    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*"),
+    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*",
+                       "xdut.xbias.xcr1.*"),
 }
 
 
@@ -69,14 +70,15 @@ def back_end(name):
         "followers":      (f"xdut.xfol{name}[pn].xmf.*",),
         "sinks":          (f"xdut.xfol{name}[pn].xms.*",),
         "back_bias":      ("xdut.xbias.xrs.*",),
-        "quads":          ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xqbias.*"),
+        "quads":          ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xbias.xcr2.*", "xdut.xqbias.*"),
         "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
+        "power_down":     ("xdut.xbias.xin[pn].*", "xdut.xbias.xsw[tsrlf].*"),
         "other_channel":  (f"xdut.xload.xrl{other}*", f"xdut.xfol{other}[pn].*"),
     }
 
 
 # Outside the mixer's noise
-NEXT_STAGE = {"next_stage": ("xnxi.*", "xnxq.*")}
+NEXT_STAGE = {"next_stage": ("xnxi.*", "xnxq.*"), "mode_pins": ("xmode.*",)}
 
 
 def quad_patterns(roles, name):

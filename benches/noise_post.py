@@ -50,7 +50,8 @@ FRONT_END = {
     "rf_pair":        (),
     "degeneration":   (),
     "tails":          (),
-    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*"),
+    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*",
+                       "xdut.xbias.xcr1.*"),
 }
 
 # Read at the IF output. The held quad and the bias reference, which feeds
@@ -60,12 +61,13 @@ BACK_END = {
     "followers":      ("xdut.xfol[pn].xmf.*",),
     "sinks":          ("xdut.xfol[pn].xms.*",),
     "back_bias":      ("xdut.xbias.xrs.*",),
-    "quad":           ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*"),
+    "quad":           ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xbias.xcr2.*"),
     "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
+    "power_down":     ("xdut.xbias.xin[pn].*", "xdut.xbias.xsw[tsrlf].*"),
 }
 
 # Outside the mixer's noise
-NEXT_STAGE = {"next_stage": ("xnext.*",)}
+NEXT_STAGE = {"next_stage": ("xnext.*",), "mode_pins": ("xmode.*",)}
 
 
 def figures(folder):

@@ -64,3 +64,15 @@ Rdiff out_p out_n 10k
 Cp    out_p 0 1p
 Cn    out_n 0 1p
 .ends next_stage
+
+* ------------------------------------------------------------------------------
+* Wake-up drive
+* ------------------------------------------------------------------------------
+* en rises to vdd at delay with a 1 ns edge, from the same 1 kohm driver as
+* mode_pins, and hg is held low
+.subckt wake_pins en hg delay=200n edge=1n
+Ven   en_src 0 PWL(0 0 {delay} 0 {delay + edge} {vdd})
+Vhg   hg_src 0 0
+Ren   en_src en 1k
+Rhg   hg_src hg 1k
+.ends wake_pins

@@ -20,10 +20,13 @@ XM2  drain_n rf_n src_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16
 XRS  src_p src_n vss sky130_fd_pr__res_high_po w=2.85 l=3.9
 
 * High-gain switch
-* Across RS with hg high, so D falls to about 1.03. Five fingers leave each
-* source net three diffusions, the same load on both sides.
+* Across the whole of RS, so with hg high D falls close to 1. 20 um gives a
+* step of 2.00 dB at ss_hot_low, where D is lowest and the switch is weakest
+* (2.00 to 2.93 dB over the four corners), with hg IIP3 at -9.04 dBm at
+* slow_cold (hg_mix and hg_iip3 benches, extracted core). Five fingers put each
+* source net on three columns, one of them an end, the same load on both sides.
 XSW  src_p hg src_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
-+    ad=3.48 as=3.48 pd=14.32 ps=14.32
++    ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * Tail sinks
 * 18 unit fingers of 6/1 each, 5 uA a finger, mirrored from the 2-finger

@@ -16,9 +16,9 @@ XM2  drain_n rf_n src_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=16
 XRS  src_p src_n vss sky130_fd_pr__res_high_po w=2.85 l=3.9
 
 * High-gain switch
-* As mixer_core
+* As mixer_core: 20 um across the whole of RS
 XSW  src_p hg src_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
-+    ad=3.48 as=3.48 pd=14.32 ps=14.32
++    ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * Tail sinks
 * As mixer_core: 18 unit fingers of 6/1 a side, 9:1 from the reference

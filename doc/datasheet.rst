@@ -48,6 +48,8 @@ Pin           Direction  DC level, tt (range)         Function
 vdd           supply     1.8 V (1.62 to 1.98 V)       supply
 vss           ground     0 V                          ground, substrate and guard ring
 iref          input      644 mV (597 to 687 mV)       10 uA reference current into the pin
+en            input      CMOS, 0 or vdd               high to run, low to power down (section 11)
+hg            input      CMOS, 0 or vdd               high for the high-gain mode (section 11)
 rf_p, rf_n    input      set by the source            RF, coupled by MIM capacitors
 lo_p, lo_n    input      set by the source            LO, coupled by MIM capacitors
 out_p, out_n  output     644 mV (371 to 926 mV)       IF, into 10 kohm differential, 1 pF a side
@@ -307,6 +309,8 @@ Pin               Direction  DC level, tt (range)         Function
 vdd               supply     1.8 V (1.62 to 1.98 V)       supply
 vss               ground     0 V                          ground, substrate and guard ring
 iref              input      644 mV (597 to 687 mV)       10 uA reference current into the pin
+en                input      CMOS, 0 or vdd               high to run, low to power down (section 11)
+hg                input      CMOS, 0 or vdd               high for the high-gain mode (section 11)
 rf_p, rf_n        input      set by the source            RF, coupled by MIM capacitors
 lo_i_p, lo_i_n    input      set by the source            LO of the I quad, coupled by MIM capacitors
 lo_q_p, lo_q_n    input      set by the source            LO of the Q quad, a quarter period after I

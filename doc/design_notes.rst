@@ -328,3 +328,37 @@ drift put the IF tones' skirts into the IM2 bin at -116 dBV against about
 window now starts at 1.5 us. Between -30 and -24 dBm IM2 rose 2.99 dB per dB,
 because higher even orders reach its bin, so the figure is taken between -34
 and -30 dBm.
+
+18. Via pads at the switch's finger pitch
+=========================================
+
+The first drawing of the high-gain switch (five fingers of 4/0.15, centred
+above RS) passed LVS but failed DRC with 80 metal 2 spacing errors (met2.2).
+Each column's stub crossed both switch source tracks, and it passed within
+0.135 um of the neighbouring column's via pad, which was 0.37 um wide, at the
+0.48 um finger pitch. The switch's vias now take their metal 2 from the stub
+alone, which is 0.32 um wide and encloses the via by 0.06 um, so the stubs
+keep 0.16 um apart. Both cores then passed DRC and LVS (`signoff run` of
+signoff/mixer_core.toml and signoff/mixer_iq_core.toml with ``--only
+drc,lvs``).
+
+19. Wake-up from discharged replica lines
+=========================================
+
+The first power-down pulled all four bias lines to vss. On wake-up the 5 uA
+replica feeds then charged rf_bias, with 4 pF of RF coupling, and lo_bias,
+with the I/Q pair's quad_bias divider and its 8 pF of LO coupling, from 0 V.
+The mixer woke in 1.69 to 2.42 us, over the 2 us target at tt and
+slow_cold. The I/Q pair read 1.81 to 2.64 us on a 4.2 us run, but its
+outputs were still creeping at the end of that run. On a 7 us run the same
+circuit took 3.44 us at tt and 4.08 us at slow_cold, over the 3 us row.
+rf_bias and lo_bias are now pulled to vdd in power-down, with the replicas
+cut from vss, so each replica diode pulls its line down with far more than
+its feed current. The wake-up is then 0.81 to 1.11 us for the mixer and 0.87
+to 1.19 us for the I/Q pair (wakeup benches, schematic, four corners), and
+the measurement refuses a run whose last 0.5 us still drifts by more than a
+fifth of its band. Two other attempts were run first. A 20 um tail-line
+resistor in place of 50 um gave 1.26 to 1.78 us on the mixer but left iref
+at 0.2 V in power-down, where a missing sink-line switch no longer showed in
+the supply current. A 4 times lower quad_bias divider gave 2.51 and 3.03 us
+on the I/Q pair at tt and slow_cold.

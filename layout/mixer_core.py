@@ -26,6 +26,12 @@ TAIL_PATTERN = "D" + TAIL_ISLAND + "D" + TAIL_ISLAND[::-1] + "D"
 TAIL_W = 6.0
 TAIL_L = 1.0
 
+# High-gain switch (XSW), one device centred above RS. With an odd finger
+# count its columns alternate src_p and src_n and each net has one end column,
+# so the mirror image about x = 0 swaps the two nets.
+SWITCH_FINGER = (4.0, 0.15)
+SWITCH_FINGERS = 5
+
 # RF pair halves (A is XM1, B is XM2) and quad halves (digits are XQ1 to XQ4)
 RF_PATTERN = "ABBA"
 QUAD_PATTERN = "12344321"
@@ -93,7 +99,7 @@ DUMMY_GAP = 0.3            # diffusion gap between a dummy and the strip
 Y_TAIL = 0.0
 Y_TAIL_TRACKS = 4.2
 Y_RS = 10.4
-RS_CLEARANCE = 2.6         # RS centre to the first RF track
+RS_CLEARANCE = 2.6         # RS centre to the first switch track
 RING_MARGIN = 1.6
 
 
@@ -149,6 +155,8 @@ def device_list(islands, cell):
         "quad_half": ("sky130_fd_pr__nfet_01v8", f"w {width} l {length} nf 5 guard 0"),
         "degeneration": ("sky130_fd_pr__res_high_po_2p85",
                          f"w {RS_WIDTH} l {RS_LENGTH} guard 0"),
+        "switch": ("sky130_fd_pr__nfet_01v8",
+                   f"w {SWITCH_FINGER[0]} l {SWITCH_FINGER[1]} nf {SWITCH_FINGERS} guard 0"),
     }
     for fingers, _ in islands:
         devices[f"tail_{len(fingers)}"] = (
@@ -218,9 +226,10 @@ class Drawing:
         self.square(M1, x, y, 0.32)
         self.square(M2, x, y, 0.32)
 
-    def via2(self, x, y):
+    def via2(self, x, y, pad=True):
         self.square(VIA2, x, y, 0.2)
-        self.square(M2, x, y, 0.37)
+        if pad:
+            self.square(M2, x, y, 0.37)
         self.square(M3, x, y, 0.33)
 
     def stub(self, x, y0, y1):
@@ -267,13 +276,17 @@ def far_end(tracks, nets, origin):
     return end + (TRACK_WIDTH / 2 if end > origin else -TRACK_WIDTH / 2)
 
 
-def stub_to(draw, x, origin, tracks, net, nets=None):
-    """Stub from origin across the tracks of nets (default: the net's pair)."""
+def stub_to(draw, x, origin, tracks, net, nets=None, pad=True):
+    """Stub from origin across the tracks of nets (default: the net's pair).
+
+    Without pad the via's metal 2 is the stub alone, which encloses it, so
+    that stubs at the finger pitch keep their spacing.
+    """
     if nets is None:
         nets = [net] + ([partner(net)] if partner(net) in tracks else [])
     end = far_end(tracks, nets, origin)
     draw.stub(x, min(origin, end), max(origin, end))
-    draw.via2(x, tracks[net])
+    draw.via2(x, tracks[net], pad)
 
 
 # ------------------------------------------------------------------------------
@@ -345,6 +358,46 @@ def gate_bar(draw, x, y, half_height, tracks, gates):
     draw.via1(x, y - 0.6)
     end = far_end(tracks, gates, y - 0.6)
     draw.stub(x, end, y - 0.6)
+
+
+# ------------------------------------------------------------------------------
+# High-gain switch
+# ------------------------------------------------------------------------------
+def switch_row(draw, device, y, tracks, y_hg):
+    """Switch columns down across the source tracks, and its gate up to hg.
+
+    The gate pads are joined by straps at both ends and by a bar beyond each
+    outer column, and each bar has its own stub to the hg track, so the gate
+    wiring is its own mirror image like the columns.
+    """
+    columns, pads = terminals(device)
+    if len(columns) != SWITCH_FINGERS + 1:
+        raise ValueError(f"switch drawn with {len(columns) - 1} fingers, not {SWITCH_FINGERS}")
+    draw.place(device, 0.0, y)
+
+    reach = {}
+    for index, (column_x, _, _) in enumerate(columns):
+        net = ("src_p", "src_n")[index % 2]
+        draw.via1(column_x, y)
+        stub_to(draw, column_x, y, tracks, net, pad=False)
+        reach.setdefault(net, []).append(column_x)
+
+    bar = columns[-1][0] + BAR_OFFSET
+    reach_y = max(abs(pad[1]) for pad in pads)
+    for group in ([pad for pad in pads if pad[1] > 0], [pad for pad in pads if pad[1] < 0]):
+        draw.box(M1, -bar - 0.16, y + group[0][1], bar + 0.16, y + group[0][3])
+    for x in (-bar, bar):
+        draw.box(M1, x - 0.16, y - reach_y, x + 0.16, y + reach_y)
+        draw.via1(x, y + 1.0)
+        draw.stub(x, y + 1.0, y_hg + TRACK_WIDTH / 2)
+        draw.via2(x, y_hg)
+    reach["hg"] = [-bar, bar]
+    return reach, bar
+
+
+def half_height(device):
+    (_, y0), (_, y1) = device.bounding_box()
+    return max(-y0, y1)
 
 
 # ------------------------------------------------------------------------------
@@ -460,11 +513,17 @@ def build(cell, output):
     draw = Drawing(top)
     shields = []
 
-    # track heights: tails, RF below and above, quad below and above
+    # track heights: tails, switch, RF below and above, quad below and above
     tail_tracks, found = stack(Y_TAIL_TRACKS - ROW_CLEARANCE, 1,
                                ["tail_bias", "vss", "src_n", "src_p", "vss"])
     shields += found
-    y_rf = Y_RS + RS_CLEARANCE + ROW_CLEARANCE + 6 * TRACK_PITCH
+    switch_tracks, found = stack(Y_RS + RS_CLEARANCE - ROW_CLEARANCE, 1,
+                                 ["vss", "src_n", "src_p", "vss"])
+    shields += found
+    switch_shield = found[-1]
+    y_switch = switch_shield + TRACK_PITCH + half_height(cells["switch"])
+    y_hg = y_switch + half_height(cells["switch"]) + TRACK_PITCH
+    y_rf = y_hg + TRACK_PITCH + ROW_CLEARANCE + 6 * TRACK_PITCH
     rf_below, found = stack(y_rf, -1, ["vss", "src_p", "src_n", "vss", "rf_p", "rf_n", "vss"])
     shields += found
     above = ["vss", "drain_p", "drain_n", "vss"]
@@ -494,15 +553,29 @@ def build(cell, output):
     quad_reach = finger_row(draw, cells["quad_half"], y_quad, QUAD_PITCH[cell], QUAD_ORDER[cell],
                             QUAD_NETS[cell], quad_tracks, quad_screens)
 
-    # degeneration resistor across the middle, src_p on the left
+    # high-gain switch above RS
+    switch_reach, switch_bar = switch_row(draw, cells["switch"], y_switch, switch_tracks, y_hg)
+
+    # degeneration resistor across the middle, src_p on the left, each end
+    # down to the tail tracks and up to the switch tracks at the same x
     rs = cells["degeneration"]
     draw.place(rs, 0.0, Y_RS, rotation=3.141592653589793 / 2)
+    rs_x = free_x(tail_reach, 3.2)
     for net, sign in (("src_p", -1), ("src_n", 1)):
-        x = sign * free_x(tail_reach, 3.2)
-        via_y = Y_RS - 1.0
-        draw.via1(x, via_y)
-        stub_to(draw, x, via_y, tail_tracks, net)
-        tail_reach[net].append(x)
+        x = sign * rs_x
+        for via_y, tracks, reach in ((Y_RS - 1.0, tail_tracks, tail_reach),
+                                     (Y_RS + 1.0, switch_tracks, switch_reach)):
+            draw.via1(x, via_y)
+            stub_to(draw, x, via_y, tracks, net)
+            reach[net].append(x)
+
+    # p-taps beside the switch for latch-up, tied to the shields below and above it
+    for sign in (-1, 1):
+        x = sign * (switch_bar + 1.2)
+        tap_strip(draw, x - 0.225, switch_shield, x + 0.225, y_hg + TRACK_PITCH)
+        for y in (switch_shield, y_hg + TRACK_PITCH):
+            draw.via1(x, y)
+            draw.via2(x, y)
 
     # p-taps beside the RF row, which lies too far from the ring for latch-up,
     # tied to the shields above and below it
@@ -532,12 +605,13 @@ def build(cell, output):
     # tracks of one kind (LO, IF, ...) in a group all drawn to the same
     # symmetric length, so that every stub of that kind crosses all of them
     reaches = {}
-    for reach in (tail_reach, rf_reach, quad_reach):
+    for reach in (tail_reach, switch_reach, rf_reach, quad_reach):
         for net, xs in reach.items():
             reaches.setdefault(net, []).extend(xs)
     ring_x = max([half_width] + [abs(x) for xs in reaches.values() for x in xs]) + RING_MARGIN
     labelled = set()
-    for tracks, reach in ((tail_tracks, tail_reach), (rf_below, rf_reach), (rf_above, rf_reach),
+    for tracks, reach in ((tail_tracks, tail_reach), (switch_tracks, switch_reach),
+                          ({"hg": y_hg}, switch_reach), (rf_below, rf_reach), (rf_above, rf_reach),
                           (quad_below, quad_reach), (quad_above, quad_reach)):
         for net, y in tracks.items():
             kind = [other for other in tracks if other.split("_")[0] == net.split("_")[0]]

@@ -64,7 +64,7 @@ def main():
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     quads = "I and Q quads" if "iq" in args.cell else "quad"
-    axes.set_title(f"{args.cell}: {quads} (top), RF pair, RS, tails (bottom)", fontsize=9)
+    axes.set_title(f"{args.cell}: {quads} (top), RF pair, switch, RS, tails (bottom)", fontsize=9)
     axes.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -28,6 +28,7 @@ from .noise import (
 from .post import report
 from .rawfile import NoiseRun, element_path, read_noise_run
 from .spectrum import amplitudes, band_peak, bin_index, decibels, tone
+from .wakeup import Settling, moving_mean, read_wakeup, rising_edge, settling, wakeup_figures, wakeup_settlings
 from .wavefile import Wave, read_wave, run_folder
 
 __all__ = [
@@ -38,6 +39,7 @@ __all__ = [
     "MeasurementError",
     "NoiseFigure",
     "NoiseRun",
+    "Settling",
     "Wave",
     "WaveFileError",
     "amplitudes",
@@ -60,14 +62,20 @@ __all__ = [
     "load_ripple_mv",
     "measure_level",
     "mix_figures",
+    "moving_mean",
     "noise_figure_dsb",
     "read_core_devices",
     "read_noise_run",
+    "read_wakeup",
     "read_wave",
     "refer_sidebands",
     "report",
     "referral_factor",
+    "rising_edge",
     "run_folder",
+    "settling",
     "source_density",
     "tone",
+    "wakeup_figures",
+    "wakeup_settlings",
 ]

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from .errors import MeasurementError
-from .mix import IF_FREQUENCY, LO_FREQUENCY, mix_figures
+from .mix import IF_FREQUENCY, LO_FREQUENCY, MODES, mix_figures, mode_wave
 from .spectrum import tone
 from .wavefile import Wave, run_folder
 
@@ -21,6 +21,7 @@ CHANNELS            = ("i", "q")
 IQ_COLUMNS          = ("out_i", "out_q", "emf", "gate_i", "gate_q")
 PHASOR_COLUMNS      = ("out_i", "out_q")
 SETTLE_SPAN         = 25e-9         # s, averaged at each end of the window
+IQ_MODE_COLUMNS     = tuple(f"{name}_{mode}" for mode in MODES for name in IQ_COLUMNS)
 
 
 # ------------------------------------------------------------------------------
@@ -105,6 +106,18 @@ def mix_pairs(wave):
     pairs += rejection_figures(wave)
     pairs += [(f"gate_{name}_lo_mv", gate_swing_mv(wave, name)) for name in CHANNELS]
     pairs.append(("sink_bias_settling_mv", settling_mv(wave, "sink")))
+    return pairs
+
+
+def step_pairs(wave):
+    """Each channel's gain with hg low and with hg high, and the step, I first."""
+    gains = {}
+    for mode in MODES:
+        copy = mode_wave(wave, mode, IQ_COLUMNS)
+        gains[mode] = {name: mix_figures(channel(copy, name))["if_gain_db"] for name in CHANNELS}
+    pairs = [("if_gain_db", gains["low"][name]) for name in CHANNELS]
+    pairs += [("hg_gain_db", gains["high"][name]) for name in CHANNELS]
+    pairs += [("gain_step_db", gains["high"][name] - gains["low"][name]) for name in CHANNELS]
     return pairs
 
 

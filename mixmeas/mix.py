@@ -5,6 +5,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .spectrum import band_peak, decibels, tone
+from .wavefile import Wave
 
 RF_FREQUENCY    = 403e6         # Hz
 LO_FREQUENCY    = 401e6         # Hz
@@ -80,4 +81,31 @@ def mix_figures(wave):
         "if_gain_db":   if_gain_db(wave),
         "if_purity_db": if_purity_db(wave),
         "gate_mean_mv": mean * 1e3,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Both modes side by side
+# ------------------------------------------------------------------------------
+MODES        = ("low", "high")
+MODE_COLUMNS = tuple(f"{name}_{mode}" for mode in MODES for name in MIX_COLUMNS)
+
+
+def mode_wave(wave, mode, names=MIX_COLUMNS):
+    """One copy of a side-by-side run, its columns named as in the mix bench."""
+    if mode not in MODES:
+        raise MeasurementError(f"no mode '{mode}', only {', '.join(MODES)}")
+    columns = {name: wave[f"{name}_{mode}"] for name in names}
+    return Wave(path=wave.path, time=wave.time, step=wave.step, columns=columns)
+
+
+def gain_step_figures(wave):
+    """Gain and purity with hg low and with hg high, and the step between them."""
+    low, high = (mix_figures(mode_wave(wave, mode)) for mode in MODES)
+    return {
+        "if_gain_db":   low["if_gain_db"],
+        "hg_gain_db":   high["if_gain_db"],
+        "gain_step_db": high["if_gain_db"] - low["if_gain_db"],
+        "if_purity_db": low["if_purity_db"],
+        "hg_purity_db": high["if_purity_db"],
     }

@@ -12,6 +12,10 @@ from .wavefile import read_lines
 # differential coupling among themselves is not an imbalance
 TRANSCONDUCTOR = ("rf", "src", "drain")
 
+# Single nets whose coupling into every pair is held as a pair's is. hg lies
+# on the switch between the source nets, so its edges reach them directly.
+NEIGHBOURS = ("hg",)
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?[a-z]*$")
 
@@ -111,6 +115,12 @@ def differential_coupling(coupling, aggressor, victim):
             - between(coupling, ap, vn) - between(coupling, an, vp))
 
 
+def single_coupling(coupling, net, victim):
+    """Net coupling in fF of one single net into a pair, C(s, v_p) - C(s, v_n)."""
+    p, n = victim
+    return between(coupling, net, p) - between(coupling, net, n)
+
+
 def mismatch(first, second):
     """Difference and its percentage of the mean of two positive quantities."""
     difference = abs(first - second)
@@ -129,7 +139,7 @@ def device_nets(lines):
     return nets
 
 
-def balance(lines):
+def balance(lines, neighbours=NEIGHBOURS):
     """Pair totals, junctions and couplings of one subcircuit's element lines."""
     coupling = capacitors(lines)
     area = junctions(lines)
@@ -159,6 +169,11 @@ def balance(lines):
     for first, second in combinations(sorted(found), 2):
         if pair_class(first) != pair_class(second):
             couplings[(first, second)] = differential_coupling(coupling, found[first], found[second])
+    for net in neighbours:
+        if total(coupling, net) <= 0:
+            raise MeasurementError(f"neighbour {net} has no wiring capacitance")
+        for stem in sorted(found):
+            couplings[(net, stem)] = single_coupling(coupling, net, found[stem])
     worst_coupling = max(couplings.items(), key=lambda item: abs(item[1]),
                          default=((None, None), 0.0))
     return {"totals": totals, "couplings": couplings, "worst_femtofarads": worst_femtofarads,

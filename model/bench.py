@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from mixmeas import MIX_COLUMNS, MeasurementError, mix_figures, read_wave  # noqa: E402
 from model.blocks import ROOT, Blocks, run  # noqa: E402
 from model.equations import (  # noqa: E402
-    gain_of, harmonics, noise_of, offset_of, transconductance, trapezoid,
+    gain_of, harmonics, high_gain_of, noise_of, offset_of, parallel, transconductance, trapezoid,
 )
 from model.parameters import ModelError, Parameter, Parameters  # noqa: E402
 
@@ -50,6 +50,18 @@ def measure(blocks, vdd, temperature):
     gm, gmb, gds = (mean_of_sides(core, f"rf_{name}") for name in ("gm", "gmb", "gds"))
     drive = transconductance(gm, passives["rs_ohm"], gmb, gds)
     switching = blocks.commutation(core, drive, lo_harmonics(lo), LO_FREQUENCY)
+
+    # High-gain mode
+    # The quad is rerun with the switch on, because shorting RS lowers the RF
+    # pair's output resistance at the drains. In the commutation runs of
+    # model/records.py at tt, the switch moved the switching efficiency by
+    # -0.14 dB and the drive level alone by under 0.001 dB, on the schematic
+    # and the extracted core alike. The other blocks stay at hg low, since a
+    # core_op run with hg high moved rf_transfer by -0.01 dB (tt, schematic).
+    switch = blocks.switch(core["src_mv"] / 1000)
+    drive_hg = transconductance(gm, parallel(passives["rs_ohm"], switch), gmb, gds)
+    switching_hg = blocks.commutation(core, drive_hg, lo_harmonics(lo), LO_FREQUENCY, name="commutation_hg",
+                                      high_gain=True)
     factors = blocks.noise_factors(core, follower, vdd, temperature)
     loads, buffers = blocks.offset(if_volts, follower["sink_bias_mv"] / 1000)
 
@@ -61,6 +73,9 @@ def measure(blocks, vdd, temperature):
         Parameter("rl", passives["rl_ohm"], "ohm", "passives: one load resistor at the held IF level"),
         Parameter("switching", switching, "1",
                   "commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path"),
+        Parameter("switch", switch, "ohm",
+                  "switch: every hg_switch device, gate at the supply, both ends at the held source level"),
+        Parameter("switching_hg", switching_hg, "1", "commutation_hg: as switching, switch on and the drive at Gm_hg"),
         Parameter("rf_transfer", core["rf_transfer"], "1", "core_op: gate over source EMF at 403 MHz, held core as load"),
         Parameter("follower_transfer", follower["follower_transfer"], "1",
                   "follower: output over input at 2 MHz into the next stage"),
@@ -85,13 +100,24 @@ def measure(blocks, vdd, temperature):
 # ------------------------------------------------------------------------------
 # Transistor gain
 # ------------------------------------------------------------------------------
-def transistor_gain(blocks):
+def high_gain_deck(text):
+    """The mix deck with its mode pins driving hg high."""
+    text, count = re.subn(r"^(Xmode\s+en\s+hg\s+mode_pins)((?:[ \t]+(?!high_gain)\w+=\S+)*)[ \t]*$",
+                          r"\1\2 high_gain=1", text, flags=re.M | re.I)
+    if count != 1:
+        raise ModelError("mix.sp: no single 'Xmode en hg mode_pins' line to drive hg high")
+    return text
+
+
+def transistor_gain(blocks, high_gain=False):
     """The mix bench on the whole circuit, with this corner's header and netlist."""
     deck = (ROOT / "benches" / "mix.sp").read_text()
     deck = re.sub(r"^\.include\s+(\S+)", lambda match: f".include {ROOT / match[1]}", deck, flags=re.M)
+    if high_gain:
+        deck = high_gain_deck(deck)
     title, _, rest = deck.partition("\n")
     text = "\n".join([title, f".include {blocks.header}", f".include {blocks.netlist}", rest])
-    folder = blocks.folder / "mix"
+    folder = blocks.folder / ("mix_hg" if high_gain else "mix")
     run("mix.sp", text, folder, [])
     try:
         return mix_figures(read_wave(folder / "mix.dat", MIX_COLUMNS))["if_gain_db"]
@@ -123,9 +149,11 @@ def main():
         blocks, vdd, temperature = corner()
         _, _, parameters = measure(blocks, vdd, temperature)
         gain = gain_of(parameters)
+        high_gain = high_gain_of(parameters)
         noise = noise_of(parameters, 10 ** (gain["model_gain_db"] / 20))
         offset = offset_of(parameters)
         transistor = transistor_gain(blocks)
+        transistor_hg = transistor_gain(blocks, high_gain=True)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -139,6 +167,11 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"transistor_gain_db = {transistor:.6g}")
     print(f"gain_error_db = {gain['model_gain_db'] - transistor:.6g}")
+    for name, value in high_gain.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_hg_gain_db = {transistor_hg:.6g}")
+    print(f"hg_gain_error_db = {high_gain['model_hg_gain_db'] - transistor_hg:.6g}")
+    print(f"transistor_gain_step_db = {transistor_hg - transistor:.6g}")
     return 0
 
 

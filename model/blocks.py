@@ -170,13 +170,24 @@ class Blocks:
         return run("follower.sp", text, self.folder / "follower",
                    ["follower_transfer", "follower_gm_ms", "sink_gm_ms", "out_mv", "sink_bias_mv"])
 
-    def commutation(self, core, transconductance, lo_harmonics, lo_frequency, name="commutation"):
+    def switch(self, source_volts):
+        """Small-signal channel resistance of the high-gain switch, on, at the RF pair's source level."""
+        text = fill("switch.sp", self.values(SWITCH="\n".join(switch_lines(self.devices)),
+                                             SRC_V=f"{source_volts:.6f}"))
+        figures = run("switch.sp", text, self.folder / "switch", ["switch_ohm"])
+        if not figures["switch_ohm"] > 0:
+            raise ModelError(f"switch: a channel resistance of {figures['switch_ohm']} ohm")
+        return figures["switch_ohm"]
+
+    def commutation(self, core, transconductance, lo_harmonics, lo_frequency, name="commutation",
+                    high_gain=False):
         """Switching efficiency of the quad, driven at the drains by a bench current.
 
         The drive is Gm of the model's equation, so gm and RS reach the gain
         only through that equation. The transconductor stays in place with
         its gates at bias, so the drain nodes keep their wiring and junctions.
         The drain_p pair and its mirror image on drain_n stand in for the quad.
+        With high_gain the switch's gate is at the supply.
         """
         swap = {"drain_p": "drain_n", "if_p": "if_n", "if_n": "if_p"}
         pair = side(self.devices, "quad", "drain_p")
@@ -203,7 +214,8 @@ class Blocks:
         text = fill("commutation.sp", self.values(
             CORE=subckt, IF_V=f"{core['if_mv'] / 1000:.6f}", TAIL_V=f"{core['tail_bias_mv'] / 1000:.6f}",
             RFG_V=f"{core['rfg_mv'] / 1000:.6f}", LO_BIAS_V=f"{core['lo_bias_mv'] / 1000:.6f}",
-            HALF_GM=f"{transconductance / 2:.6e}", LO_SOURCES="\n".join(sources)))
+            HALF_GM=f"{transconductance / 2:.6e}", LO_SOURCES="\n".join(sources),
+            HG_V="{vdd}" if high_gain else "0"))
         run("commutation.sp", text, folder, ["commutation_done"])
         try:
             wave = read_wave(folder / "commutation.dat", ("out", "drive"))
@@ -326,6 +338,26 @@ class Blocks:
         """Gain and phase from the LO EMF to the quad gates at the first five odd harmonics."""
         names = [f"lo_{kind}_{harmonic}" for kind in ("transfer", "phase") for harmonic in (1, 3, 5, 7, 9)]
         return run("lo_path.sp", fill("lo_path.sp", self.values()), self.folder / "lo_path", names)
+
+
+def switch_lines(devices):
+    """Every hg_switch device, its channel between end_p and end_n, gate on gate and body on ground.
+
+    The model puts the switch in parallel with the whole of RS, so a switch
+    device whose channel reaches any net but the two sources is refused.
+    """
+    ends = {"src_p": "end_p", "src_n": "end_n", "hg": "gate", "vss": "0"}
+    lines = []
+    for device in devices:
+        if device.role != "hg_switch":
+            continue
+        nets = device.fields[1:5]
+        if not device.channel <= {"src_p", "src_n"} or nets[1] != "hg" or nets[3] != "vss":
+            raise ModelError(f"hg_switch {device.name} is on {' '.join(nets)}, not across src_p and src_n")
+        lines.append(" ".join([device.name, *(ends[net] for net in nets), *device.fields[5:]]))
+    if not lines:
+        raise ModelError("no hg_switch device in mixer_core")
+    return lines
 
 
 def switching_efficiency(if_current, drive_current):

@@ -24,6 +24,13 @@ def decibels(ratio):
 # ------------------------------------------------------------------------------
 # Transconductor
 # ------------------------------------------------------------------------------
+def parallel(*resistances):
+    """Resistances in parallel, 1 / (1/R1 + 1/R2 + ...)."""
+    if not resistances or not all(resistance > 0 for resistance in resistances):
+        raise ModelError(f"resistances {resistances} cannot be put in parallel")
+    return 1 / sum(1 / resistance for resistance in resistances)
+
+
 def degeneration(gm, rs):
     """D = 1 + gm RS/2, with gm that of one side of the RF pair."""
     return 1 + gm * rs / 2
@@ -86,10 +93,13 @@ def pair_conductances(parameters):
 
 def gain_of(parameters):
     """Conversion gain and its factors from a parameter set."""
+    return mode_gain(parameters, parameters.value("rs", "ohm"), parameters.value("switching", "1"))
+
+
+def mode_gain(parameters, rs, switching):
+    """Conversion gain and its factors with the degeneration and switching of one mode."""
     gm, gmb, gds = pair_conductances(parameters)
-    rs = parameters.value("rs", "ohm")
     rl = parameters.value("rl", "ohm")
-    switching = parameters.value("switching", "1")
     rf_transfer = parameters.value("rf_transfer", "1")
     follower_transfer = parameters.value("follower_transfer", "1")
     if switching > 1.0 or rf_transfer > 1.0 or follower_transfer > 1.0:
@@ -103,6 +113,28 @@ def gain_of(parameters):
         "rf_loss_db":        decibels(rf_transfer),
         "follower_db":       decibels(follower_transfer),
         "model_gain_db":     decibels(gain),
+    }
+
+
+def high_gain_of(parameters):
+    """Conversion gain with hg high and its step over the default mode.
+
+    The switch is one more resistance in parallel with the part of RS that
+    it shorts, here the whole of RS, so R_hg = RS || R_switch takes the
+    place of RS in D and Gm.
+    """
+    switch = parameters.value("switch", "ohm")
+    rs_hg = parallel(parameters.value("rs", "ohm"), switch)
+    high = mode_gain(parameters, rs_hg, parameters.value("switching_hg", "1"))
+    low = gain_of(parameters)
+    return {
+        "switch_ohm":           switch,
+        "rs_hg_ohm":            rs_hg,
+        "degeneration_hg":      high["degeneration"],
+        "transconductor_hg_ms": high["transconductor_ms"],
+        "switching_hg_db":      high["switching_db"],
+        "model_hg_gain_db":     high["model_gain_db"],
+        "model_gain_step_db":   high["model_gain_db"] - low["model_gain_db"],
     }
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.bench import LO_FREQUENCY, corner, environment, lo_harmonics, measure, transistor_gain  # noqa: E402
 from model.blocks import Blocks, scale_degeneration  # noqa: E402
 from model.equations import (  # noqa: E402
-    available_dbm, degeneration, gain_of, intercept_amplitude, pair_conductances, transconductance,
+    available_dbm, degeneration, gain_of, intercept_amplitude, pair_conductances, parallel, transconductance,
 )
 from model.parameters import ModelError, Parameter, Parameters  # noqa: E402
 
@@ -69,6 +69,31 @@ def across_band(blocks, parameters):
             for frequency, transfer in zip(BAND, transfers)]
 
 
+def switching_by_mode(blocks, core, lo, parameters):
+    """Switching efficiency with the switch off and on, each at the drive of either mode.
+
+    The model's own pairs (Gm with the switch off, Gm_hg with it on) are
+    taken from its parameters, and only the crossed pairs are run here.
+    """
+    gm, gmb, gds = pair_conductances(parameters)
+    rs = parameters.value("rs", "ohm")
+    drives = {"Gm": transconductance(gm, rs, gmb, gds),
+              "Gm_hg": transconductance(gm, parallel(rs, parameters.value("switch", "ohm")), gmb, gds)}
+    points = []
+    for switch, drive, high_gain in (("off", "Gm", False), ("off", "Gm_hg", False),
+                                     ("on", "Gm", True), ("on", "Gm_hg", True)):
+        if (switch, drive) == ("off", "Gm"):
+            switching = parameters.value("switching", "1")
+        elif (switch, drive) == ("on", "Gm_hg"):
+            switching = parameters.value("switching_hg", "1")
+        else:
+            switching = blocks.commutation(core, drives[drive], lo_harmonics(lo), LO_FREQUENCY,
+                                           name=f"commutation_{switch}_{drive.lower()}", high_gain=high_gain)
+        points.append({"switch": switch, "drive": drive, "drive_ms": drives[drive] * 1e3,
+                       "switching_db": 20 * math.log10(switching)})
+    return points
+
+
 def gain_record(parameters, transistor):
     gain = gain_of(parameters)
     return {"rs_ohm":             parameters.value("rs", "ohm"),
@@ -109,6 +134,7 @@ def main():
             "lo_amplitude": against_lo(blocks, core, lo, parameters),
             "band":         across_band(blocks, parameters),
             "rs_slip":      with_rs_slip(blocks, vdd, temperature, parameters),
+            "switching":    switching_by_mode(blocks, core, lo, parameters),
         }
     except ModelError as error:
         print(f"records: {error}", file=sys.stderr)
@@ -119,6 +145,8 @@ def main():
     print(f"model_iip3_dbm = {design['iip3_dbm']:.6g}")
     print(f"model_gain_db = {design['gain_db']:.6g}")
     print(f"band_spread_db = {max(p['gain_db'] for p in records['band']) - min(p['gain_db'] for p in records['band']):.6g}")
+    for point in records["switching"]:
+        print(f"switching_{point['switch']}_{point['drive'].lower()}_db = {point['switching_db']:.6g}")
     for name, point in (("design", records["rs_slip"]["design"]), ("slip", records["rs_slip"]["slipped"])):
         print(f"{name}_model_gain_db = {point['model_gain_db']:.6g}")
         print(f"{name}_transistor_gain_db = {point['transistor_gain_db']:.6g}")

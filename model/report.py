@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model.parameters import ModelError, parse_printed  # noqa: E402
 from sweeps.runs import ROOT, Job, circuit_commit, rst_table, run_pool, wrap  # noqa: E402
 
 WORKERS = 2                         # signoff sim runs at a time
@@ -24,6 +25,8 @@ RECORD  = ROOT / "doc" / "model.rst"
 PLOT    = ROOT / "doc" / "model_degeneration.png"
 COMMAND = "make model-report"
 CORNER  = "tt"
+CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low")   # of the high-gain table
+TRUNCATED = re.compile(r" and \d+ more$")
 
 JOBS = [("records", "sweeps/model.toml"), ("model", "signoff/mixer.toml"), ("noise", "signoff/mixer.toml"),
         ("offset", "signoff/mixer.toml"), ("iip3", "signoff/mixer.toml")]
@@ -45,6 +48,24 @@ def figures_of(outcome):
     if outcome.failed:
         raise ReportError(f"{outcome.bench} at {outcome.corner} failed: {outcome.failure}")
     return {name: values[0] for name, values in outcome.figures.items()}
+
+
+def model_figures(outcome, folder):
+    """Every figure of a model run, read from its command log.
+
+    signoff's summary line shows the first 30 figures and then 'and N more',
+    which the pool cannot parse, so the figures are taken from the log. Only
+    that failure is let through, and it means the bench printed its figures.
+    """
+    if outcome.failed and not TRUNCATED.search(outcome.failure):
+        raise ReportError(f"model at {outcome.corner} failed: {outcome.failure}")
+    log = Path(folder) / "spec" / "model" / outcome.corner / "command.log"
+    try:
+        return parse_printed(log.read_text())
+    except OSError as error:
+        raise ReportError(f"{log}: {error.strerror}") from None
+    except ModelError as error:
+        raise ReportError(f"{log}: {error}") from None
 
 
 def offset_of(log):
@@ -79,6 +100,9 @@ def plot(records, model, iip3):
     axes[0].plot([design["degeneration"], slipped["degeneration"]],
                  [model["transistor_gain_db"], slipped["transistor_gain_db"]], "s", label="transistors")
     axes[0].plot([slipped["degeneration"]], [slipped["model_gain_db"]], "o", color="C0", markersize=3)
+    axes[0].plot([model["degeneration_hg"]], [model["model_hg_gain_db"]], "^", color="C0", label="model, hg high")
+    axes[0].plot([model["degeneration_hg"]], [model["transistor_hg_gain_db"]], "^", color="C1",
+                 label="transistors, hg high")
     axes[0].set_ylabel("Conversion gain (dB)")
     axes[1].plot(axis, [point["iip3_dbm"] for point in points], marker="o", markersize=3,
                  label="model, transconductor")
@@ -97,7 +121,25 @@ def plot(records, model, iip3):
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-def write_record(records, model, noise, offset, iip3, commit):
+def high_gain_rows(corners):
+    """One row a corner of the model bench's high-gain figures."""
+    return [[corner, f"{model['switch_ohm']:.1f}", f"{model['rs_hg_ohm']:.1f}", f"{model['degeneration_hg']:.3f}",
+             f"{model['model_hg_gain_db']:.2f}", f"{model['transistor_hg_gain_db']:.2f}",
+             f"{model['hg_gain_error_db']:+.2f}", f"{model['model_gain_step_db']:.2f}",
+             f"{model['transistor_gain_step_db']:.2f}"]
+            for corner, model in corners.items()]
+
+
+def switching_moves(points):
+    """Switching efficiency moved by the drive level alone, and by the switch at Gm_hg, in dB."""
+    found = {(point["switch"], point["drive"]): point["switching_db"] for point in points}
+    try:
+        return (found[("off", "Gm_hg")] - found[("off", "Gm")], found[("on", "Gm_hg")] - found[("off", "Gm_hg")])
+    except KeyError as error:
+        raise ReportError(f"records: no switching point {error}") from None
+
+
+def write_record(records, model, noise, offset, iip3, commit, corners):
     offset_3sigma, offset_sigma = offset
     parameters = [[name, f"{item['value']:.4g}", item["unit"], item["source"]]
                   for name, item in records["parameters"].items()]
@@ -113,6 +155,10 @@ def write_record(records, model, noise, offset, iip3, commit):
     summary = [
         ["conversion gain (dB)", f"{model['transistor_gain_db']:.2f}", f"{model['model_gain_db']:.2f}",
          f"{model['gain_error_db']:+.2f}"],
+        ["conversion gain, hg high (dB)", f"{model['transistor_hg_gain_db']:.2f}",
+         f"{model['model_hg_gain_db']:.2f}", f"{model['hg_gain_error_db']:+.2f}"],
+        ["gain step of hg (dB)", f"{model['transistor_gain_step_db']:.2f}", f"{model['model_gain_step_db']:.2f}",
+         f"{model['model_gain_step_db'] - model['transistor_gain_step_db']:+.2f}"],
         ["DSB noise figure (dB)", f"{noise['nf_dsb_db']:.2f}", f"{model['model_nf_dsb_db']:.2f}",
          f"{model['model_nf_dsb_db'] - noise['nf_dsb_db']:+.2f}"],
         ["offset, 3 sigma (mV)", f"{offset_3sigma:.2f}", f"{model['model_offset_3sigma_mv']:.2f}",
@@ -126,6 +172,9 @@ def write_record(records, model, noise, offset, iip3, commit):
     lo_rows = [[f"{point['swing_v']:g}", f"{point['switching_db']:.2f}", f"{point['gain_db']:.2f}"]
                for point in records["lo_amplitude"]]
     band_rows = [[f"{point['rf_mhz']:g}", f"{point['gain_db']:.3f}"] for point in records["band"]]
+    switching_rows = [[point["switch"], point["drive"], f"{point['drive_ms']:.3f}", f"{point['switching_db']:.3f}"]
+                      for point in records["switching"]]
+    by_drive, by_switch = switching_moves(records["switching"])
     slip = records["rs_slip"]
     slip_rows = [[label, f"{point['rs_ohm']:.0f}", f"{point['degeneration']:.2f}", f"{point['transconductor_ms']:.3f}",
                   f"{point['switching_db']:.2f}", f"{point['model_gain_db']:.2f}", f"{point['transistor_gain_db']:.2f}",
@@ -153,6 +202,7 @@ def write_record(records, model, noise, offset, iip3, commit):
         wrap(f"Every figure here comes from the runs of ``{COMMAND}`` at {CORNER} on the circuit of commit "
              f"{commit}: the records bench of sweeps/model.toml, and the model, noise, offset and iip3 "
              "benches of signoff/mixer.toml, each once through ``signoff sim`` with the extracted core. "
+             f"The model bench also runs at {', '.join(CORNERS[1:])} for the high-gain mode. "
              "The transistor figures are those of the benches, the model figures those of the model."),
         "",
         "1. Model against the transistors",
@@ -177,14 +227,41 @@ def write_record(records, model, noise, offset, iip3, commit):
         "",
         rst_table(["Part", "Noise bench", "Model"], noise_rows),
         "",
-        "2. Parameters",
+        "2. High-gain mode",
+        "=================",
+        "",
+        wrap("With hg high the switch between the RF pair's sources is one more resistance in parallel "
+             "with the part of RS that it shorts, here the whole of RS. R_hg = RS || R_switch therefore "
+             "takes the place of RS in D and Gm. R_switch is the small-signal channel resistance of every "
+             "hg_switch device of the netlist, with the gate at the supply, the body on vss and both "
+             "channel ends at the held source level (model/decks/switch.sp). The transistor gain with hg "
+             "high is that of the mix bench with hg driven high through its mode pins."),
+        "",
+        wrap("The model and the transistors with hg high are compared at each corner in the table below, "
+             "with the gain step of each."),
+        "",
+        rst_table(["Corner", "R_switch (ohm)", "R_hg (ohm)", "D_hg", "Model (dB)", "Transistors (dB)",
+                   "Model less transistors", "Step, model (dB)", "Step, transistors (dB)"],
+                  high_gain_rows(corners)),
+        "",
+        wrap("The quad's switching efficiency in the high-gain mode comes from its own commutation run, "
+             "with the switch on and the drive at Gm_hg. The runs at tt with the switch off and on, each at "
+             "the drive of either mode, give these efficiencies."),
+        "",
+        rst_table(["Switch", "Drive", "Drive (mS)", "Switching (dB)"], switching_rows),
+        "",
+        wrap(f"The drive level alone moves the switching efficiency by {by_drive:+.4f} dB. The switch moves "
+             f"it by {by_switch:+.4f} dB, because a shorted RS lowers the RF pair's output resistance, which "
+             "loads the drain nodes."),
+        "",
+        "3. Parameters",
         "=============",
         "",
         "The parameters of the model at tt are these, each with the block run that gives it.",
         "",
         rst_table(["Name", "Value", "Unit", "Source"], parameters),
         "",
-        "3. Records",
+        "4. Records",
         "==========",
         "",
         wrap("Gain and transconductor IIP3 against D come from the model with RS drawn at other lengths, "
@@ -195,7 +272,8 @@ def write_record(records, model, noise, offset, iip3, commit):
         ".. figure:: model_degeneration.png",
         "",
         "   Model gain and transconductor IIP3 against D at tt, with the transistor",
-        "   figures at the design point and, for the gain, with RS three times longer.",
+        "   figures at the design point and, for the gain, with RS three times longer",
+        "   and with hg high.",
         "",
         wrap(f"The same runs were repeated on a copy of the corner's netlist in which only the length of "
              f"the degeneration resistor is {slip['scale']:g} times the drawn one, through the model and "
@@ -227,19 +305,26 @@ def write_record(records, model, noise, offset, iip3, commit):
 def main():
     commit = circuit_commit()
     jobs = [Job(bench, CORNER, config, BUILD / bench) for bench, config in JOBS]
-    outcomes = {job.bench: outcome for job, outcome in zip(jobs, run_pool(jobs, workers=WORKERS))}
+    jobs += [Job("model", corner, "signoff/mixer.toml", BUILD / f"model_{corner}") for corner in CORNERS[1:]]
+    outcomes = {(job.bench, job.corner): outcome for job, outcome in zip(jobs, run_pool(jobs, workers=WORKERS))}
+    folders = {(job.bench, job.corner): job.out for job in jobs}
     try:
-        model = figures_of(outcomes["model"])
-        noise = figures_of(outcomes["noise"])
-        iip3 = figures_of(outcomes["iip3"])
-        figures_of(outcomes["records"])
+        corners = {corner: model_figures(outcomes[("model", corner)], folders[("model", corner)])
+                   for corner in CORNERS}
+        model = corners[CORNER]
+        noise = figures_of(outcomes[("noise", CORNER)])
+        iip3 = figures_of(outcomes[("iip3", CORNER)])
+        figures_of(outcomes[("records", CORNER)])
         offset = offset_of(BUILD / "offset.log")
         records = records_of()
+        plot(records, model, iip3)
+        write_record(records, model, noise, offset, iip3, commit, corners)
     except ReportError as error:
         print(f"model-report: {error}", file=sys.stderr)
         return 1
-    plot(records, model, iip3)
-    write_record(records, model, noise, offset, iip3, commit)
+    except KeyError as error:
+        print(f"model-report: no figure or record {error}", file=sys.stderr)
+        return 1
     print(f"{RECORD.relative_to(ROOT)} and {PLOT.relative_to(ROOT)} written")
     return 0
 

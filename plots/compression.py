@@ -36,6 +36,7 @@ PLOT    = ROOT / "doc" / "compression.png"
 COMMAND = "make plot-compression"
 
 STIMULUS  = "benches/stimulus.spice"
+TONE_DECK = "benches/iip3_body.spice"                # the iip3 bench's two-tone run
 ONE_TONE  = r"^\.subckt rf_source\b.*\bamplitude=(\S+)"
 TWO_TONE  = r"^\.subckt rf_two_tone\b.*\bamplitude=(\S+)"
 HIGH_TONE = r"^alterparam rf_two_tone amplitude = (\S+)$"
@@ -98,7 +99,7 @@ def mix_tree(level):
 def tone_tree(low):
     folder = copy_tree(BUILD / f"iip3_{low:g}dBm")
     replace_once(folder / STIMULUS, TWO_TONE, amplitude_text(low))
-    replace_once(folder / "benches/iip3.sp", HIGH_TONE, amplitude_text(low + TONE_STEP))
+    replace_once(folder / TONE_DECK, HIGH_TONE, amplitude_text(low + TONE_STEP))
     return folder
 
 
@@ -376,7 +377,7 @@ def write_record(points, runs, pairs, summary, failures, missed, commands, label
         wrap(f"Every figure comes from the runs of ``{COMMAND}`` on commit {commit}. Each level is a copy of "
              "the cells, benches, measurement package, signoff folder and drawn core under "
              "build/plots/compression. In the copy the default amplitude of rf_source (mix bench) or of "
-             f"rf_two_tone and the alterparam line of benches/iip3.sp (iip3 bench, {TONE_STEP:g} dB between "
+             f"rf_two_tone and the alterparam line of {TONE_DECK} (iip3 bench, {TONE_STEP:g} dB between "
              "its two levels), or both alterparam lines of benches/iip2.sp (iip2 bench, "
              f"{TONE_STEP:g} dB between its lower and its reference level) are changed. The input of each "
              "point is read back from the source EMF in the run's data and must lie within "

@@ -51,11 +51,14 @@ DEVICES = (
 # triode with a gate-bias line on the gate, so their drop at 5 uA sets their
 # length and gm/ID says nothing about it. lo_bias, on the 1/10 device's gate,
 # also lies above the 1.2 V end of the Vgs sweep at tt. A switch is sized by
-# its on-resistance.
+# its on-resistance, and the enable inverter by its off leakage.
 TRIODE = (
     ("nfet_01v8", 1.0, 4.0),
     ("nfet_01v8", 1.0, 10.0),
     ("nfet_01v8", 4.0, 0.15),
+    ("nfet_01v8", 1.0, 0.5),
+    ("pfet_01v8", 1.0, 0.5),
+    ("nfet_01v8", 4.0, 0.5),
 )
 
 # section: temperature (C)

@@ -85,6 +85,23 @@ def test_rf_halves_match(drawn, cell):
     assert rf["w"] * sizes["XM1"]["nf"] == pytest.approx(sizes["XM1"]["w"])
 
 
+@pytest.mark.parametrize("cell", CORES)
+def test_switch_matches(drawn, cell):
+    switch = schematic(cell)["XSW"]
+    width, length = drawn.SWITCH_FINGER
+    assert switch["nets"] == ["src_p", "hg", "src_n"]
+    assert drawn.SWITCH_FINGERS == switch["nf"]
+    assert width * drawn.SWITCH_FINGERS == pytest.approx(switch["w"])
+    assert length == switch["l"]
+    assert half_sizes(drawn, "switch", cell) == {"w": width, "l": length, "nf": drawn.SWITCH_FINGERS,
+                                                 "guard": 0}
+
+
+def test_switch_has_one_end_column_on_each_source(drawn):
+    # an odd finger count alternates src_p and src_n over an even number of columns
+    assert drawn.SWITCH_FINGERS % 2 == 1
+
+
 # ------------------------------------------------------------------------------
 # Quads
 # ------------------------------------------------------------------------------

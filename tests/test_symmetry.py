@@ -18,9 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # + 0.2 = 10.7, if_n 1 + 2 + 5 + 4 + 0.2 + 0.5 = 12.7 fF; every other pair is
 # equal. LO into IF: (3 + 5) - (2 + 2) = 4 fF. Drain into IF: (0.5 + 0.2) -
 # (0.5 + 0.2) = 0. RF into drain is inside the transconductor, not counted.
+# hg sees both source nets alike, 0.3 fF each.
 EXTRACTED = """\
 * extracted-style netlist written for this test
-.subckt mixer_core rf_p rf_n lo_p lo_n if_p if_n tail_bias vss
+.subckt mixer_core rf_p rf_n lo_p lo_n if_p if_n tail_bias hg vss
 X0 drain_p rf_p src_p vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.3 ps=1 w=0.75 l=0.15
 X1 drain_n rf_n src_n vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.33 ps=1 w=0.75 l=0.15
 X2 if_p lo_p drain_p vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.75 l=0.15
@@ -46,6 +47,9 @@ Cw16 rf_p vss 2f
 Cw17 rf_n vss 2f
 Cw18 src_p vss 5f
 Cw19 src_n vss 5f
+Cw21 hg src_p 0.3f
+Cw22 src_n hg 0.3f
+Cw23 hg vss 2f
 .ends
 """
 
@@ -132,6 +136,24 @@ def test_coupling_of_either_sign_is_reported_by_size(sign):
     assert values["lo_if_coupling_ff"] == pytest.approx(4.0 if sign > 0 else 2.0)
 
 
+@pytest.mark.parametrize("src_p, src_n, expected", [(6.0, 1.0, 5.0), (1.0, 6.0, -5.0)])
+def test_hg_into_the_sources_in_both_orders(src_p, src_n, expected):
+    text = EXTRACTED.replace("Cw21 hg src_p 0.3f", f"Cw21 hg src_p {src_p}f").replace(
+        "Cw22 src_n hg 0.3f", f"Cw22 src_n hg {src_n}f")
+    result = balance(lines(text))
+    assert result["couplings"][("hg", "src")] == pytest.approx(expected)
+    assert result["couplings"][("hg", "if")] == pytest.approx(0.0)
+    # 5 fF from hg is worse than the 4 fF of LO into IF
+    assert result["worst_coupling"][0] == ("hg", "src")
+    assert figures(result)["coupling_ff"] == pytest.approx(5.0)
+
+
+def test_balanced_hg_leaves_the_worst_coupling_alone():
+    result = balance(lines())
+    assert result["couplings"][("hg", "src")] == pytest.approx(0.0)
+    assert result["worst_coupling"][0] == ("if", "lo")
+
+
 def test_iq_pairs_all_count_as_lo_into_if():
     text = (EXTRACTED.replace("lo_p", "lo_i_p").replace("lo_n", "lo_i_n")
             + "".join(f"Cq{index} {first} {second} {farads}f\n" for index, (first, second, farads)
@@ -159,6 +181,13 @@ def test_netlist_without_capacitors_is_refused():
 def test_garbled_capacitor_is_refused(garbled, message):
     with pytest.raises(MeasurementError, match=message):
         balance(lines(EXTRACTED.replace("Cw3 if_p vss 4f", garbled)))
+
+
+def test_netlist_without_hg_is_refused():
+    text = "\n".join(line for line in EXTRACTED.splitlines()
+                     if not (line.startswith("Cw") and " hg" in line))
+    with pytest.raises(MeasurementError, match="neighbour hg has no wiring capacitance"):
+        balance(lines(text))
 
 
 def test_device_without_junction_area_is_refused():

@@ -24,8 +24,8 @@ Vsn   drain_n feed_n 0
 Vcm   lo_mid 0 @LO_BIAS_V@
 @LO_SOURCES@
 
-* High-gain switch off
-Vhg   hg 0 0
+* High-gain switch gate, 0 or the supply
+Vhg   hg 0 @HG_V@
 
 Xcore rf_p rf_n lo_p lo_n if_p if_n tail_bias hg 0 drain_p drain_n model_core
 

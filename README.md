@@ -52,6 +52,8 @@ slow_cold, fast_hot and ss_hot_low.
 | vdd          | supply    | 1.8 V (1.62 to 1.98 V)                | supply                                        |
 | vss          | ground    | 0 V                                   | ground, substrate and guard ring              |
 | iref         | input     | 644 mV (597 to 687 mV)                | 10 uA reference current into the pin          |
+| en           | input     | CMOS, 0 or vdd                        | high to run, low to power down                |
+| hg           | input     | CMOS, 0 or vdd                        | high for the high-gain mode                   |
 | rf_p, rf_n   | input     | set by the source (coupled by MIM)    | RF, 403 MHz, from 50 ohm a side               |
 | lo_p, lo_n   | input     | set by the source (coupled by MIM)    | LO, 401 MHz, 0.4 V a side from 50 ohm         |
 | out_p, out_n | output    | 644 mV (371 to 926 mV)                | 2 MHz IF into 10 kohm differential, 1 pF a side |
@@ -62,6 +64,7 @@ tails, headroom, offset and noise benches drive its quad gates directly.
 | Pin            | Direction | DC level                          | Function                                   |
 |----------------|-----------|-----------------------------------|--------------------------------------------|
 | vdd, vss, iref | as mixer  | as mixer                          | supply, ground and reference               |
+| en, hg         | input     | as mixer                          | mode pins                                  |
 | rf_p, rf_n     | input     | set by the source                 | RF inputs, as mixer                        |
 | gate_p, gate_n | input     | lo_bias                           | quad gates, each driving two quad devices  |
 | lo_bias        | output    | 1.293 V (1.271 to 1.390 V)        | quad gate bias from the LO replica         |
@@ -77,6 +80,8 @@ I/Q core (not part of the project or of CI).
 | vdd              | supply    | 1.8 V (1.62 to 1.98 V)             | supply                                         |
 | vss              | ground    | 0 V                                | ground, substrate and guard ring               |
 | iref             | input     | 644 mV (597 to 687 mV)             | 10 uA reference current into the pin           |
+| en               | input     | CMOS, 0 or vdd                     | high to run, low to power down                 |
+| hg               | input     | CMOS, 0 or vdd                     | high for the high-gain mode                    |
 | rf_p, rf_n       | input     | set by the source (coupled by MIM) | RF, 403 MHz, from 50 ohm a side                |
 | lo_i_p, lo_i_n   | input     | set by the source (coupled by MIM) | LO of the I quad, 0.4 V a side from 50 ohm     |
 | lo_q_p, lo_q_n   | input     | set by the source (coupled by MIM) | LO of the Q quad, a quarter period after I     |
