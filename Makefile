@@ -68,8 +68,8 @@ plot-spectrum: layout
 
 # supply current and output levels after en rises, at tt (extracted core): doc/wakeup.png
 plot-wakeup: layout
-	signoff sim $(CONFIG) wakeup --corner tt --out $(BUILD)/plots/wakeup
-	$(PYTHON) -m plots.wakeup --run $(BUILD)/plots/wakeup
+	signoff sim $(CONFIG) wakeup --corner tt --out $(BUILD)/plots/wakeup > $(BUILD)/plots/wakeup.log
+	$(PYTHON) -m plots.wakeup --run $(BUILD)/plots/wakeup --log $(BUILD)/plots/wakeup.log
 
 # conversion gain at every corner of the last sign-off run: doc/corners.png
 plot-corners: $(STAMP)
@@ -93,12 +93,21 @@ mix: layout
 	signoff sim $(CONFIG) mix --corner tt --out $(BUILD)/mix_tt
 
 # the open items first, since signoff prints only the rows among them; then
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole. The configurations run side by side,
+# because each ends on a few long single runs, and each log is printed whole
+# once all are done.
 signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@mkdir -p $(BUILD)/logs && rm -f $(BUILD)/logs/*.log $(BUILD)/logs/*.status
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 clean:

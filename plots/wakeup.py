@@ -14,7 +14,7 @@ from mixmeas import MeasurementError, moving_mean, read_wakeup, wakeup_figures, 
 from mixmeas.wakeup import LEVEL_BAND, output_names  # noqa: E402
 from plots.common import save_png  # noqa: E402
 from plots.corners import ValuesError, read_values  # noqa: E402
-from sweeps.runs import ROOT, circuit_commit  # noqa: E402
+from sweeps.runs import ROOT, circuit_commit, netlist_of  # noqa: E402
 
 BENCH     = "wakeup"
 ROW       = "wakeup_time"
@@ -24,7 +24,7 @@ PRINTED   = 1e-3            # us, plotted wake-up time against the printed one
 PLOT      = ROOT / "doc" / "wakeup.png"
 
 
-def measure(run):
+def measure(run, log):
     """Averaged waveforms of one wakeup run at tt, its times, and the netlist signoff named."""
     found = [value for value in read_values(run / "spec" / "values.csv", ROW, unit="us") if value.where == CORNER]
     if len(found) != 1:
@@ -38,7 +38,15 @@ def measure(run):
 
     edge, settlings = wakeup_settlings(columns)
     averaged = {name: moving_mean(columns["time"], columns[name]) for name in ["idd", *output_names(columns)]}
-    return edge, settlings, averaged, figures, printed.netlist
+    # values.csv says schematic whenever any block is, so the core's netlist is
+    # read from the summary that signoff sim printed
+    try:
+        said = netlist_of(log.read_text())
+    except OSError as error:
+        raise MeasurementError(f"{log}: {error.strerror}") from None
+    if said is None:
+        raise MeasurementError(f"{log}: signoff did not say which netlist of mixer_core it simulated")
+    return edge, settlings, averaged, figures, said
 
 
 def plot(edge, settlings, averaged, figures, label, commit, command):
@@ -77,10 +85,11 @@ def plot(edge, settlings, averaged, figures, label, commit, command):
 def main():
     parser = argparse.ArgumentParser(description="Plot of one wakeup run at tt")
     parser.add_argument("--run", type=Path, required=True, help="--out folder of a signoff sim run of wakeup")
+    parser.add_argument("--log", type=Path, required=True, help="what that signoff sim run printed")
     arguments = parser.parse_args()
 
     try:
-        edge, settlings, averaged, figures, label = measure(arguments.run)
+        edge, settlings, averaged, figures, label = measure(arguments.run, arguments.log)
     except (MeasurementError, ValuesError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
