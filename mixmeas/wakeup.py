@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError, WaveFileError
-from .wavefile import read_lines
+from .wavefile import read_table
 
 LO_PERIOD      = 1 / 401e6  # s, the moving-mean window
 CURRENT_BAND   = 0.01       # of the settled supply current
@@ -36,33 +36,15 @@ class Settling:
 def read_wakeup(path):
     """Columns of a wake-up run: time, en, idd and one or more outputs."""
     path = Path(path)
-    lines = [(number, line.split()) for number, line in enumerate(read_lines(path), start=1) if line.strip()]
-    if not lines:
-        raise WaveFileError(f"{path}: empty file")
-
-    header = lines[0][1]
-    if header[0] != "time":
-        raise WaveFileError(f"{path}: header must start with 'time', found '{header[0]}'")
-    if len(set(header)) != len(header):
-        raise WaveFileError(f"{path}: repeated column name in header '{' '.join(header)}'")
+    header, table = read_table(path)
     for name in (ENABLE_COLUMN, CURRENT_COLUMN):
         if name not in header:
             raise WaveFileError(f"{path}: no column '{name}' (has {' '.join(header)})")
     if not output_names(header):
         raise WaveFileError(f"{path}: no output column '{OUTPUT_PREFIX}*' (has {' '.join(header)})")
+    if len(table) < 3:
+        raise WaveFileError(f"{path}: {len(table)} data rows")
 
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise WaveFileError(f"{path}:{number}: {len(fields)} values for {len(header)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveFileError(f"{path}:{number}: non-numeric value") from None
-    if len(rows) < 3:
-        raise WaveFileError(f"{path}: {len(rows)} data rows")
-
-    table = np.array(rows)
     if not np.all(np.isfinite(table)):
         row = int(np.flatnonzero(~np.all(np.isfinite(table), axis=1))[0])
         raise WaveFileError(f"{path}: non-finite value in data row {row + 1}")

@@ -49,7 +49,7 @@ def run_folder(environment=None):
 def read_wave(path, names=(), period=WINDOW_PERIOD):
     """Read a wrdata file, check its grid and window, and keep one period."""
     path = Path(path)
-    header, data = _read_table(path)
+    header, data = read_table(path)
     columns = {name: data[:, index] for index, name in enumerate(header)}
     return wave_from_arrays(columns, names, period, path)
 
@@ -91,7 +91,7 @@ def read_lines(path, error=WaveFileError):
         raise error(f"{path}: cannot read ({reason})") from None
 
 
-def _read_table(path):
+def read_table(path):
     lines = read_lines(path)
     numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
     if not numbered:

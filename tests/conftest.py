@@ -74,6 +74,14 @@ def figures_of(text):
     return {name: float(value) for name, value in (line.split(" = ") for line in figure_lines(text))}
 
 
+def assert_refused(result, script, *words):
+    assert result.returncode != 0
+    assert figure_lines(result.stdout) == []
+    assert result.stderr.startswith(f"{script}: ")
+    for word in words:
+        assert word in result.stderr
+
+
 @pytest.fixture
 def run_post():
     """Run a bench post script from the project root on a given run folder."""

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import cosines, figure_lines, figures_of, grid, write_columns
+from conftest import assert_refused, cosines, figure_lines, figures_of, grid, write_columns
 from mixmeas.errors import MeasurementError, WaveFileError
 from mixmeas.iq import IQ_MODE_COLUMNS, step_pairs
 from mixmeas.mix import MODE_COLUMNS, gain_step_figures, mode_wave
@@ -49,14 +49,6 @@ def pairs_of(text):
 
 def values_of(pairs, name):
     return [value for key, value in pairs if key == name]
-
-
-def assert_refused(result, script, *words):
-    assert result.returncode != 0
-    assert figure_lines(result.stdout) == []
-    assert result.stderr.startswith(f"{script}: ")
-    for word in words:
-        assert word in result.stderr
 
 
 # ------------------------------------------------------------------------------

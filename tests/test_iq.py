@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import cosines, figure_lines, grid, two_tone, write_columns
+from conftest import assert_refused, cosines, figure_lines, grid, two_tone, write_columns
 from mixmeas.errors import MeasurementError, WaveFileError
 from mixmeas.iq import gate_swing_mv, image_rejection_db, imbalance, rejection_figures, settling_mv
 from mixmeas.wavefile import read_wave
@@ -47,14 +47,6 @@ def write_iq(folder, name="iq_mix.dat", time=None, drop=(), **options):
     time = grid() if time is None else time
     signals = iq_signals(time, **options)
     return write_columns(folder / name, time, {key: value for key, value in signals.items() if key not in drop})
-
-
-def assert_refused(result, script, *words):
-    assert result.returncode != 0
-    assert figure_lines(result.stdout) == []
-    assert result.stderr.startswith(f"{script}: ")
-    for word in words:
-        assert word in result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from conftest import cosines, figure_lines, figures_of, grid, two_tone, write_columns
+from conftest import assert_refused, cosines, figures_of, grid, two_tone, write_columns
 
 EMF       = 0.01                                # V, RF peak
 LINEAR    = 2.0                                 # a1
@@ -40,14 +40,6 @@ def write_iip3(folder, response=cubic, extra=lambda time, amplitude: 0.0, column
         signals = two_tone(time, amplitude, response)
         signals["out"] = signals["out"] + extra(time, amplitude)
         write_columns(folder / name, time, {column: signals[column] for column in columns})
-
-
-def assert_refused(result, script, *words):
-    assert result.returncode != 0
-    assert figure_lines(result.stdout) == []
-    assert result.stderr.startswith(f"{script}: ")
-    for word in words:
-        assert word in result.stderr
 
 
 # ------------------------------------------------------------------------------
