@@ -95,14 +95,17 @@ mix: layout
 # the open items first, since signoff prints only the rows among them; then
 # every configuration in signoff/, whole. The configurations run side by side,
 # because each ends on a few long single runs, and each log is printed whole
-# once all are done.
+# once all are done. The two top levels take five cores each and the short
+# core configurations two. Beyond that the benches' time limits could be
+# reached by sharing the machine's eight cores.
 signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p $(BUILD)/logs && rm -f $(BUILD)/logs/*.log $(BUILD)/logs/*.status
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	    case $$name in *_core) cores=2 ;; *) cores=5 ;; esac; \
+	    ( signoff run -j $$cores $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

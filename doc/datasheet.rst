@@ -12,7 +12,9 @@
 The mixer converts the 402 to 405 MHz band of an implant and wearable
 receiver to a 2 MHz IF. RF at 403 MHz and LO at 401 MHz are the design
 point. It is built in SKY130 from one 1.8 V rail and draws 285 uA at tt. An
-I/Q pair that shares the mixer's transconductor is described in section 10.
+I/Q pair that shares the mixer's transconductor is described in section 10,
+and the power-down (pin en) and high-gain (pin hg) modes of both in section
+11.
 
 The transconductor is an NMOS pair of 16 fingers a side. Each source has its
 own tail of 18 unit fingers (90 uA nominal), and one res_high_po resistor
@@ -82,10 +84,10 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
 otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in a run
-of ``make check`` on the working tree at commit 71a2e80, whose single-mixer
-cells, layout script, benches and measurement code are those of commit
-783375a, with mixer_core simulated from the extraction of its layout and the
-other blocks from their netlists (source "extracted core").
+of ``make signoff`` on the working tree at commit b9ac140, whose cells, layout
+script and benches are those of this release, with mixer_core simulated from
+the extraction of its layout and the other blocks from their netlists (source
+"extracted core").
 
 The table lists every figure of the specification and of the project's own
 rows, with its least, typical (tt) and greatest value over the corners.
@@ -93,19 +95,19 @@ rows, with its least, typical (tt) and greatest value over the corners.
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 Figure                    Least       Typical     Greatest    Limit       Source            Run
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
-Conversion gain (dB)      5.28        6.91        7.97        >= 2        extracted core    mix bench, sign-off run
-IF purity (dB)            85.8        90.9        98.9        >= 30       extracted core    mix bench, sign-off run
-IIP3 (dBm)                -5.26       -4.57       -4.28       >= -12      extracted core    iip3 bench, sign-off run
-IIP2 (dBm)                            +86.8                   >= +50      extracted core    iip2 bench, sign-off run
+Conversion gain (dB)      5.29        6.92        7.99        >= 2        extracted core    mix bench, sign-off run
+IF purity (dB)            86.4        91.2        98.2        >= 30       extracted core    mix bench, sign-off run
+IIP3 (dBm)                -5.30       -4.57       -4.26       >= -12      extracted core    iip3 bench, sign-off run
+IIP2 (dBm)                            not measured            >= +50      extracted core    iip2 bench, design note 20
 LO at the output (dBV)    -120.8      -119.2      -117.8      <= -80      extracted core    mix bench, sign-off run
 Supply current (uA)                   285                     <= 600      extracted core    current bench, sign-off run
 Power (mW)                            0.513                   <= 0.55     extracted core    current bench, sign-off run
-Tail error (%)            -8.1        -5.5        -3.2        +/- 15      extracted core    tails bench, sign-off run
-Offset (mV)               -11.21                  11.19       +/- 30      extracted core    offset bench, 40 samples
-Model gain error (dB)     0.43        0.52        0.52        +/- 1       model             model bench, sign-off run
+Tail error (%)            -8.1        -5.4        -3.2        +/- 15      extracted core    tails bench, sign-off run
+Offset (mV)               -7.30                   8.84        +/- 30      extracted core    offset bench, 40 samples
+Model gain error (dB)     0.42        0.51        0.51        +/- 1       model             model bench, sign-off run
 DSB noise figure (dB)                 19.7                    <= 20       extracted core    noise bench, estimate
-RF pair margin (mV)       122         175         233         >= 50       extracted core    headroom bench, sign-off run
-Core gain (dB)            8.12        9.12        10.04       >= 6.5      extracted core    core bench, mixer_core.toml
+RF pair margin (mV)       122         174         232         >= 50       extracted core    headroom bench, sign-off run
+Core gain (dB)            8.13        9.13        10.06       >= 6.5      extracted core    core bench, mixer_core.toml
 Input 1 dB compression                -14.8 dBm                           extracted core    make plot-compression
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 
@@ -166,7 +168,8 @@ range.
 .. figure:: model_degeneration.png
 
    Model gain and transconductor IIP3 against D at tt, with the transistor
-   figures at the design point.
+   figures at the design point and, for the gain, with RS three times longer
+   and with hg high.
 
 6. Noise
 ========
@@ -183,7 +186,7 @@ harmonics, is printed apart and left out. The kit's poly resistors are noisy
 in .noise (the bench checks this).
 
 At tt the bench gives 38.1 nV/rtHz at the output and 19.7 dB DSB (sign-off
-run of section 4). The RF pair gives 26.0, RS 13.8, the tails 12.6, the loads
+run of section 4). The RF pair gives 26.1, RS 13.8, the tails 12.6, the loads
 11.0, the followers 11.1, the sinks 8.7, and the held quad with the lo_bias
 replica that feeds its gates 9.1 nV/rtHz. The model gives 19.4 dB, with the
 quad left out (doc/model.rst).
@@ -206,21 +209,21 @@ drain nodes in anti-phase, with the drain_p switching pair and its mirror
 image. gm, RS and the drain loss are therefore predicted by the equation and
 not absorbed into the switching factor. The model bench runs these and one
 transistor transient of the whole circuit, and the model_agreement row holds
-the difference within 1 dB. In the sign-off run the model reads 0.43 to
-0.52 dB high over the four corners.
+the difference within 1 dB. In the sign-off run the model reads 0.42 to
+0.51 dB high over the four corners. Section 11 gives the model with hg high.
 
 A copy of the netlist with RS three times longer (``make model-report``,
-doc/model.rst) moves the transistor gain by -2.83 dB and the model gain by
+doc/model.rst) moves the transistor gain by -2.74 dB and the model gain by
 -3.12 dB, of which -3.25 dB comes through Gm. At tt the model gives 7.43 dB
-against 6.91 dB and a noise figure of 19.4 dB against 19.7 dB. Its IIP3 of
+against 6.92 dB and a noise figure of 19.4 dB against 19.65 dB. Its IIP3 of
 -3.6 dBm is that of the transconductor alone, because the quad's and the
 followers' distortion are left out. Its offset (7.9 mV at 3 sigma) leaves out
-the residue of the held average, and the transistors give 11.2 mV.
+the residue of the held average, and the transistors give 8.1 mV.
 
 The planted fault tests/faults/quad_swap.patch uncrosses the quad's outputs
 on the drain_n side. The transistor gain collapses while the model, which
 takes the quad as two copies of the drain_p pair, stays near 7.2 dB, so
-model_agreement fails by 44.9 to 76.3 dB over the corners.
+model_agreement fails by 42.4 to 74.0 dB over the corners.
 
 8. Offset
 =========
@@ -228,8 +231,8 @@ model_agreement fails by 44.9 to 76.3 dB over the corners.
 The offset row averages the differential output over the two held quad
 states, so tail, RF pair and quad mismatch cancel to first order. Load,
 follower and sink mismatch remain. Over 40 fixed-seed mismatch samples at tt
-the sign-off run gives a mean of -0.01 mV and a sample sigma of 3.73 mV, so
-the row's two ends, the mean less and plus 3 sigma, are -11.21 and 11.19 mV
+the sign-off run gives a mean of 0.77 mV and a sample sigma of 2.69 mV, so
+the row's two ends, the mean less and plus 3 sigma, are -7.30 and 8.84 mV
 against 30 mV. The model's block draws give 5.7e-3 sigma of dR/R for a load
 pair and 1.29 mV sigma for a follower pair with its sinks, hence 7.9 mV at
 3 sigma. The extracted core holds each finger as its own device, whose
@@ -249,22 +252,26 @@ common-centroid row of mirrored halves (12344321, and for the I/Q core
 I1 Q1 I2 Q2 I4 Q3 Q4 I3 and its mirror), with vss bars at the row ends and
 centre. The tails are 36 unit fingers in two mirrored islands with dummies,
 each tail owning one unshared drain in each island. RS sits centred between
-the two source tracks, and a p-tap guard ring surrounds the core.
+the two source tracks, and a p-tap guard ring surrounds the core. The
+high-gain switch sits centred above RS on its own shielded pair of source
+tracks, with the hg track labelled as the pin. Its five fingers give each
+source net three diffusion columns and mirror onto each other about the
+core's axis. It adds about 10 um of height to each core.
 
 The symmetry command (layout/check_symmetry.py) reads the extracted netlist
 and holds each p/n pair's wiring capacitance within 2 % and its junction areas
 within 1 %, and the net differential coupling into a pair from any pair of
-another role within 0.1 fF. The table gives both cores' figures
+another role, and from hg, within 0.1 fF. The table gives both cores' figures
 (``signoff run`` of their configurations, same runs as sections 4 and 10).
 
 ===================================  ===========  =============
 Figure                               mixer_core   mixer_iq_core
 ===================================  ===========  =============
-area (um2)                           2453         5030
-worst pair imbalance (%)             0.52         0.41
+area (um2)                           3048         6111
+worst pair imbalance (%)             0.52         0.36
 junction imbalance (%)               0            0
 net LO-to-IF coupling (fF)           0.001        0.005
-worst cross-role coupling (fF)       0.010        0.017
+worst cross-role coupling (fF)       0.012        0.017
 ===================================  ===========  =============
 
 The first drawn core put lo_p beside if_n, with 2.96 fF of net LO-to-IF
@@ -319,25 +326,25 @@ out_q_p, out_q_n  output     641 mV (377 to 916 mV)       Q channel, as I
 ================  =========  ===========================  ===========================================
 
 Each figure below comes from ``signoff run signoff/mixer_iq.toml`` and
-``signoff run signoff/mixer_iq_core.toml`` on the working tree at commit
-783375a, with mixer_iq_core simulated from the extraction of its layout and
+``signoff run signoff/mixer_iq_core.toml`` in the run of ``make signoff`` of
+section 4, with mixer_iq_core simulated from the extraction of its layout and
 the other blocks from their netlists. The corners are those of section 3. The
 table gives each figure with its least, typical (tt) and greatest value.
 
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 Figure                        Least       Typical     Greatest    Limit       Source            Run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
-Channel gain (dB)             5.67        7.58        8.61        >= 2        extracted core    iq_mix bench, sign-off run
-Image rejection (dB)          66.7        68.9        69.8        >= 40       extracted core    iq_mix bench, sign-off run
-Image rejection, 40 (dB)      40.5                    73.8        >= 30       extracted core    iq_mismatch bench, 40 samples
-IIP3 (dBm)                    -6.11       -5.33       -4.97       >= -12      extracted core    iq_iip3 bench, sign-off run
+Channel gain (dB)             5.68        7.60        8.63        >= 2        extracted core    iq_mix bench, sign-off run
+Image rejection (dB)          66.7        69.0        69.9        >= 40       extracted core    iq_mix bench, sign-off run
+Image rejection, 40 (dB)      39.3                    83.9        >= 30       extracted core    iq_mismatch bench, 40 samples
+IIP3 (dBm)                    -6.12       -5.32       -4.95       >= -12      extracted core    iq_iip3 bench, sign-off run
 Supply current (uA)                       375                     <= 390      extracted core    iq_current bench, sign-off run
 Power (mW)                                0.676                               extracted core    iq_current bench, sign-off run
-Offset, I (mV)                -16.93                  19.45       +/- 30      extracted core    iq_offset bench, 40 samples
-Offset, Q (mV)                -16.36                  15.13       +/- 30      extracted core    iq_offset bench, 40 samples
-RF pair margin (mV)           220         305         305         >= 50       extracted core    iq_headroom bench, sign-off run
+Offset, I (mV)                -12.70                  12.48       +/- 30      extracted core    iq_offset bench, 40 samples
+Offset, Q (mV)                -18.37                  17.46       +/- 30      extracted core    iq_offset bench, 40 samples
+RF pair margin (mV)           218         305         305         >= 50       extracted core    iq_headroom bench, sign-off run
 DSB noise figure (dB)                     23.8                    <= 20       extracted core    iq_noise bench, estimate
-Core gain (dB)                8.75        9.74        10.39       >= 6.5      extracted core    iq_core bench, mixer_iq_core.toml
+Core gain (dB)                8.76        9.75        10.40       >= 6.5      extracted core    iq_core bench, mixer_iq_core.toml
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 
 Every row is of the project's own. The channel gain, IIP3 and image rejection
@@ -345,7 +352,7 @@ rows are held at every corner, the mismatch and offset rows at tt with 40
 fixed-seed samples, and the supply current and noise figure at tt. The RF
 pair margin is taken with one quad at its crossing and the other held, where
 the held device carries most of the side current. The channel gain meets the project's 4 dB target at every corner, the worst
-mismatch sample keeps 10.5 dB over its 30 dB row, and the power stays under
+mismatch sample keeps 9.3 dB over its 30 dB row, and the power stays under
 the 0.70 mW target. The supply current includes the 10 uA reference, and the
 two rejection rows and the offset rows take both channels. The crossings of
 doc/crossings.rst give at least 5.67 dB of channel gain and 65.3 dB of image
@@ -360,7 +367,7 @@ the wanted tone the Q output leads the I output by 90 degrees. That sign is
 fixed in mixmeas/iq.py, so a Q channel of the wrong sign reads as negative
 rejection. The planted fault tests/faults/q_swap.patch crosses the Q quad's
 LO inputs at the top level, leaves both channels' gain as it was, and fails
-iq_image_rejection at every corner (-66.7 to -69.8 dB). Without mismatch a quarter
+iq_image_rejection at every corner (-66.8 to -69.9 dB). Without mismatch a quarter
 period maps the I quad onto the Q quad, so only the layout limits the nominal
 rejection. The mismatch row runs the transient on a 1 us window (0.5 us of
 settling and one IF period) for each of 40 samples.
@@ -385,13 +392,127 @@ mixing (0.545 and 0.027 of the held level at tt). The quad flicker then
 dominates, and the estimate misses the 20 dB stretch row. Without the quads
 it would be about 19.8 dB.
 
-11. Open items
+11. Modes
+=========
+
+Two CMOS pins set the mode of both tops. en high runs the circuit and en low
+powers it down. hg high selects the high-gain mode, which trades linearity
+for gain and noise at the edge of the link's range. The figures below come
+from the sign-off runs of sections 4 and 10, with the cores extracted. The
+table gives each mode at tt, with the worst value over the corners in
+parentheses where the row is held at every corner.
+
+=======================  ==============  ==================  ===================  ===============  ==============
+Mode                     Supply current  Gain (dB)           IIP3 (dBm)           DSB NF (dB)      Wake-up (us)
+=======================  ==============  ==================  ===================  ===============  ==============
+run (en high, hg low)    285 uA          6.92 (5.29)         -4.57 (-5.30)        19.7             1.00 (1.12)
+high gain (hg high)      as run          9.48 (7.28)         -7.92 (-9.05)        17.9
+power-down (en low)      0.33 nA         none                none                 none
+I/Q pair, run            375 uA          7.60 (5.68)         -5.32 (-6.12)        23.8             1.05 (1.20)
+I/Q pair, high gain      as run          +2.64 step (2.03)
+I/Q pair, power-down     0.47 nA
+=======================  ==============  ==================  ===================  ===============  ==============
+
+The supply currents in the table count the 10 uA reference, except in
+power-down, where the bench feeds the reference from a supply of its own
+and the row counts the circuit's current alone. The high-gain gain comes
+from the hg_mix bench, whose row holds the step over the default mode. The
+high-gain supply current was not run apart. It is given as that of the
+default mode, because the switch joins two nodes at the same DC level. The
+wake-up row is held at every
+corner, the power-down rows too (0.25 to 1.82 nA for the mixer and 0.36 to
+2.45 nA for the I/Q pair, fast_hot highest).
+
+Power-down. With en low, bias_gen switches off every branch. An inverter of
+two 1/0.5 devices makes en_b, and NMOS switches on en_b pull tail_bias and
+sink_bias to vss, so the tails and follower sinks carry nothing. The
+reference current then flows through the two line resistors into those
+switches, away from the mirrors, and iref sits at 0.26 V, under the diode's
+threshold. A PMOS switch on en pulls the feed diode to vdd, so both replica
+feeds stop. rf_bias and lo_bias are pulled to vdd, and a switch in each
+replica cuts it from vss. On wake-up each replica diode then pulls its line
+down with far more than its 5 uA feed, instead of the feed charging the line
+and its RF or LO coupling from vss. That first design woke in up to 4.1 us
+(design note 19). The powerdown benches stop the LO, as its synthesizer
+sleeps with the receiver, and keep the RF tone. With the LO running, the
+pumped current through the quad's coupling reads within 1 nA either way.
+
+The wakeup benches start in power-down from the operating point and raise en
+through 1 kohm with a 1 ns edge, with the LO running and no RF. The figure is
+the time from the edge after which the supply current stays within 1 % and
+every output level within 5 mV of its settled value, all averaged over one LO
+period. The settled values are the means of the run's last 0.5 us, and the
+measurement refuses a run whose level still drifts there. The lines' charge
+no longer sets the time. The tail line's RC filter from iref does, and the
+supply current settles last.
+
+.. figure:: wakeup.png
+
+   Supply current and output levels after en rises at tt, one-LO-period
+   means (extracted core, ``make plot-wakeup``).
+
+High gain. With hg high an NMOS switch of five 4/0.15 fingers across RS
+shorts it, so D falls from 1.35 to 1.025 at tt. The switch measures 45 ohm
+at tt and 74 ohm at ss_hot_low in the model's block run, in parallel with
+RS. The gain step is 2.56 dB at tt and 1.99 dB at worst (ss_hot_low), where
+D is lowest and the switch weakest, against the 1.5 dB row and the project's
+1.8 dB target. IIP3 falls to -9.05 dBm at worst (slow_cold), and the noise
+figure to 17.9 dB at tt, because the tail and RS noise reach the output
+scaled by ((D - 1)/D) squared. Its five fingers give each source net three
+diffusion columns, and off the switch adds 11 fF of wiring to each source
+net, which leaves the default mode's rows as they were (mix gain 6.92 against
+6.91 dB at tt). The model takes the switch as one more resistance from its
+own block run and reruns the commutation with the switch on, and reads 0.50
+to 0.63 dB above the transistors with hg high (row hg_model_agreement). Its
+gain step lies within 0.16 dB of the transistors' at every corner.
+
+The mode rows are of the project's own. The table lists them over the
+corners.
+
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+Figure                        Least       Typical     Greatest    Limit       Source            Run
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+Power-down current (nA)       0.25        0.33        1.82        <= 1000     extracted core    powerdown bench, sign-off run
+Wake-up time (us)             0.82        1.00        1.12        <= 3        extracted core    wakeup bench, sign-off run
+High-gain step (dB)           1.99        2.56        2.94        >= 1.5      extracted core    hg_mix bench, sign-off run
+High-gain IIP3 (dBm)          -9.05       -7.92       -6.89       >= -12      extracted core    hg_iip3 bench, sign-off run
+High-gain DSB NF (dB)                     17.9                    <= 18.5     extracted core    hg_noise bench, estimate
+High-gain model error (dB)    0.50        0.63        0.63        +/- 1       model             model bench, sign-off run
+I/Q power-down current (nA)   0.36        0.47        2.45        <= 1000     extracted core    iq_powerdown bench, sign-off run
+I/Q wake-up time (us)         0.88        1.05        1.20        <= 3        extracted core    iq_wakeup bench, sign-off run
+I/Q high-gain step (dB)       2.03        2.64        3.01        >= 1.5      extracted core    iq_hg_mix bench, sign-off run
+============================  ==========  ==========  ==========  ==========  ================  ===============================
+
+The mode benches were also run at the eleven crossings of doc/crossings.rst,
+through the job pool of sweeps/crossings.py (``signoff sim`` of
+sweeps/crossings.toml and sweeps/crossings_iq.toml, extracted cores, working
+tree at commit 07d01a3), but the record itself was not rerun with them. Over
+those crossings and the four corners the power-down current stays within
+0.24 to 2.25 nA (mixer) and 0.36 to 3.01 nA (I/Q pair), the wake-up within
+0.79 to 1.23 us and 0.86 to 1.31 us (ff, 85 C, 1.62 V, resistors high,
+slowest), and the gain step within 1.99 to 3.05 dB and 2.03 to 3.17 dB, with
+ss_hot_low lowest.
+
+The planted fault tests/faults/sink_switch.patch drops the switch that pulls
+sink_bias to vss. sink_bias then follows iref through its line resistor, and
+iref, no longer drawn down by the sink line, rises to 0.45 to 0.55 V. The
+follower sinks conduct, and powerdown_current reads 3.4 to 7.0 uA, so the
+row fails at every corner.
+
+12. Open items
 ==============
 
-Every row of the specification is met in the sign-off run, which ends SIGNOFF
-PASS for signoff/mixer.toml and signoff/mixer_core.toml. The I/Q pair's noise
-figure misses its 20 dB stretch row (section 10). The power-down and
-high-gain modes are not built, and only the two cores are drawn. The noise
+Every row of the specification, and every row of the project but iip2, is
+met in the sign-off run. Its verdicts for signoff/mixer.toml and
+signoff/mixer_iq.toml were FAIL because signoff/pending still listed the mode
+rows that the run met, and because the iip2 run reached its time limit on a
+shared machine. Both are mended in this release. The iip2 bench, run alone,
+refuses its figure because the 1.5 MHz bin grows 2.9 to 3.4 dB per dB between
+-34 and -30 dBm (design note 20). Counting the whole bin as IM2 gives
++84.6 dBm at -30 dBm against +50 dBm, and the row stays in signoff/pending.
+The I/Q pair's noise figure misses its 20 dB stretch row (section 10), only
+the two cores are drawn, and doc/crossings.rst was not rerun with the mode
+benches (section 11). The noise
 model leaves out the held quad and its lo_bias replica (9.1 nV/rtHz of 38.1 at
 tt), and the model's IIP3 leaves out the quad and the followers.
 signoff/pending lists what is open.

@@ -362,3 +362,24 @@ resistor in place of 50 um gave 1.26 to 1.78 us on the mixer but left iref
 at 0.2 V in power-down, where a missing sink-line switch no longer showed in
 the supply current. A 4 times lower quad_bias divider gave 2.51 and 3.03 us
 on the I/Q pair at tt and slow_cold.
+
+20. IM2 bin growing faster than second order
+============================================
+
+After the high-gain switch was drawn, the iip2 bench at tt refused its figure
+because the 1.5 MHz product grew 3.40 dB per dB between -34 and -30 dBm
+(-152.4 and -138.8 dBV), outside 2 +/- 0.3. Its level at -30 dBm is that of
+the first landing (about -139 dBV), but at -34 dBm it lies about 5 dB lower,
+so the second-order part from the layout's asymmetry is now smaller and the
+higher even orders show in the bin. Three attempts were run at tt on the
+extracted core (``signoff sim signoff/mixer.toml iip2`` on scratch copies of
+commit 07d01a3). With reltol 1e-6 in place of 1e-5 the slope was 2.92 dB/dB
+(-150.8 and -139.2 dBV). With the window starting at 2.5 us in place of
+1.5 us the slope was 2.89 dB/dB (-149.2 and -137.7 dBV), and the product's
+phase moved by the 180 degrees that a 1 us later start gives a 1.5 MHz tone,
+so it is a product of the tones and not settling or solver error. At -38 and
+-26 dBm the bin read -159.5 and -132.8 dBV, slopes of 1.8 and 1.5 dB/dB on
+either side, so no pair of levels within the bench's floor margin gives a
+second-order slope. The IIP2 taken at -30 dBm with the whole bin counted as
+IM2 is +84.6 dBm, against the +50 dBm row, but the bench does not state it
+because its slope check fails. The row stays in signoff/pending.

@@ -186,13 +186,16 @@ DC-1   lo_p ran beside if_n, so 2.96 fF of     serious    Every p/n track pair b
        reached the output at -51.9 dBV.                   columns (layout/mixer_core.py).             and signoff/mixer_iq_core.toml, which the
                                                                                                       first layout fails on all four.
 DC-2   The lower IM3 product of the 403 and    serious    The iip2 bench, with tones at 403 and       Row iip2 (at least +50 dBm, tt): +86.8
-       404 MHz tones fell on f2 - f1, so the              404.5 MHz over a 2 us window, prints IIP2   dBm. The compression record
-       lower intercept fell with level and                and both intercepts on bins of their own.   (doc/compression.rst): the lower and
-       IIP2 was about +35 dBm.                                                                        upper IM3 agree within 0.1 dB from -48 to
+       404 MHz tones fell on f2 - f1, so the              404.5 MHz over a 2 us window, prints IIP2   dBm at the first landing. With the
+       lower intercept fell with level and                and both intercepts on bins of their own.   high-gain switch drawn the bench refuses
+       IIP2 was about +35 dBm.                                                                        its slope (design note 20), and the row
+                                                                                                      is pending. The compression record
+                                                                                                      (doc/compression.rst): the lower and
+                                                                                                      upper IM3 agree within 0.1 dB from -48 to
                                                                                                       -30 dBm.
-DC-3   The switching factor was back-solved    serious    The commutation run drives the drawn quad   Row model_agreement, 0.43 to 0.52 dB. The
+DC-3   The switching factor was back-solved    serious    The commutation run drives the drawn quad   Row model_agreement, 0.42 to 0.51 dB. The
        from a run of the whole                            from a bench current at the model's Gm,     RS-times-three record of doc/model.rst:
-       transconductor, so gm and RS                       with body effect and output conductance     transistors -2.83 dB, model -3.12 dB, of
+       transconductor, so gm and RS                       with body effect and output conductance     transistors -2.74 dB, model -3.12 dB, of
        cancelled out of the model's gain.                 in Gm.                                      which -3.25 dB through Gm.
 DC-4   Nothing filtered LO and RF at the load  moderate   A 1 pF MIM capacitor from each load node    The mix bench prints load_ripple_mv (7.1
        nodes, which carried about 70 mV                   to vdd in mixer_loads (26 MHz pole), and    mV at tt on the redrawn core), and the
@@ -204,32 +207,38 @@ DC-4   Nothing filtered LO and RF at the load  moderate   A 1 pF MIM capacitor f
 =========================
 
 Revision 4 of the plan (I/Q pair, modes, every block drawn) was reviewed
-before it was built. R4-1 and R4-2 concern the power-down and high-gain modes,
-which are not built yet and are listed in signoff/pending. The table gives
-each finding.
+before it was built. R4-1 and R4-2 concern the power-down and high-gain
+modes, and their figures come from the run of ``make signoff`` named in
+doc/datasheet.rst, section 4. The table gives each finding.
 
 =====  ======================================  =========  ==========================================  ==========================================
 Item   Failing case                            Severity   Fix                                         Covered by
 =====  ======================================  =========  ==========================================  ==========================================
-R4-1   Wake-up is charge-limited: about 1.4    serious    The wake-up limit is 3 us at every corner.  Open: the wakeup_time row comes with the
-       us at tt and 1.6 us cold from                                                                  modes (signoff/pending, key modes).
-       discharged lines.
-R4-2   The high-gain step sits at its 1.5 dB   serious    About 100 um of switch, D near 1.05 at tt   Open: the hg_gain and hg_iip3 rows come
-       limit at fast_hot and ss_hot_low.                  with its on-resistance at ss_hot_low.       with the modes (signoff/pending, key
-                                                                                                      modes).
+R4-1   Wake-up is charge-limited: about 1.4    serious    The wake-up limit is 3 us at every corner.  Rows wakeup_time and iq_wakeup_time:
+       us at tt and 1.6 us cold from                      rf_bias and lo_bias are held at vdd in      0.82 to 1.12 us and 0.88 to 1.20 us. The
+       discharged lines.                                  power-down with their replicas cut from     I/Q pair woke in up to 4.08 us with the
+                                                          vss, so each replica diode pulls its line   lines charged from vss (design note 19).
+                                                          down on wake-up.
+R4-2   The high-gain step sits at its 1.5 dB   serious    An NMOS switch of five 4/0.15 fingers       Rows hg_gain and iq_hg_gain: 1.99 to
+       limit at fast_hot and ss_hot_low.                  across the whole of RS (45 ohm at tt, 74    2.94 dB and 2.03 to 3.01 dB. Row hg_iip3:
+                                                          ohm at ss_hot_low), D 1.025 at tt. Small    -9.05 dBm at worst (slow_cold). Row
+                                                          res_high_po pieces cannot go below about    hg_model_agreement: 0.50 to 0.63 dB.
+                                                          100 ohm, so no part of RS is kept in
+                                                          series with the switch.
 R4-3   The held average keeps the I/Q split    serious    The held average runs over all four         Rows iq_offset_i and iq_offset_q (40
-       of each side current, about 32 mV at               states. Extraction doubled the estimate,    samples, 3 sigma): 19.45 and -16.36 mV
+       of each side current, about 32 mV at               states. Extraction doubled the estimate,    samples, 3 sigma): -12.70 and -18.37 mV
        3 sigma with 5-finger devices.                     because each finger draws its own           at their worse ends on the extracted
                                                           mismatch, so each quad device has ten       core. Design note 11.
                                                           fingers of 1.5/0.5, and its own 2 pF LO
                                                           coupling keeps the gate swing.
 R4-4   CI time was not re-budgeted.            moderate   Mismatch transients on a 1 us window,       The CI time recorded at each landing.
                                                           faults on short benches, CI measured.
-R4-5   The I/Q noise estimate sat at its       moderate   iq_noise_figure stays a 20 dB stretch row.  Row iq_noise_figure: 23.8 dB at tt, missed
-       20 dB stretch row.                                                                             and listed in signoff/pending. The quad
-                                                                                                      flicker that an I and a Q device pass
+R4-5   The I/Q noise estimate sat at its       moderate   iq_noise_figure stays a 20 dB stretch row,  Row iq_noise_figure: 23.8 dB at tt, missed
+       20 dB stretch row, and the high-gain               and hg_noise_figure is an 18.5 dB stretch   and listed in signoff/pending. The quad
+       estimate at 18.1 dB against 18 dB.                 row.                                        flicker that an I and a Q device pass
                                                                                                       while they share a side current was not
-                                                                                                      in the estimate (design note 12).
+                                                                                                      in the estimate (design note 12). Row
+                                                                                                      hg_noise_figure: 17.9 dB at tt, met.
 =====  ======================================  =========  ==========================================  ==========================================
 
 One more case was found at the crossings after the pair was built. At ss,

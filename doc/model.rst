@@ -14,29 +14,32 @@ parameters come from short block runs at the corner (model/decks), on the
 extracted core and the other blocks' netlists.
 
 Every figure here comes from the runs of ``make model-report`` at tt on the
-circuit of commit 583dbce with uncommitted changes: the records bench of
+circuit of commit 4ae6e4a with uncommitted changes: the records bench of
 sweeps/model.toml, and the model, noise, offset and iip3 benches of
 signoff/mixer.toml, each once through ``signoff sim`` with the extracted core.
-The transistor figures are those of the benches, the model figures those of the
-model.
+The model bench also runs at slow_cold, fast_hot, ss_hot_low for the high-gain
+mode. The transistor figures are those of the benches, the model figures those
+of the model.
 
 1. Model against the transistors
 ================================
 
 The table compares the model with the benches at tt.
 
-=====================  ===========  =====  ======================
-Figure                 Transistors  Model  Model less transistors
-=====================  ===========  =====  ======================
-conversion gain (dB)   6.91         7.43   +0.52
-DSB noise figure (dB)  19.66        19.41  -0.25
-offset, 3 sigma (mV)   11.20        7.94   -3.26
-IIP3 (dBm)             -4.57        -3.61  transconductor alone
-=====================  ===========  =====  ======================
+=============================  ===========  =====  ======================
+Figure                         Transistors  Model  Model less transistors
+=============================  ===========  =====  ======================
+conversion gain (dB)           6.92         7.43   +0.51
+conversion gain, hg high (dB)  9.48         10.12  +0.63
+gain step of hg (dB)           2.56         2.69   +0.12
+DSB noise figure (dB)          19.65        19.41  -0.24
+offset, 3 sigma (mV)           8.07         7.95   -0.12
+IIP3 (dBm)                     -4.57        -3.60  transconductor alone
+=============================  ===========  =====  ======================
 
 The model takes the quad as two copies of its drain_p pair, and its IIP3 is
 that of the transconductor alone, so the quad's and the followers' distortion
-are left out. The offset bench gives a sample sigma of 3.73 mV over its 40
+are left out. The offset bench gives a sample sigma of 2.69 mV over its 40
 samples.
 
 The quad's switching efficiency comes from a commutation run in which a bench
@@ -53,19 +56,60 @@ The noise parts at the output, in nV/rtHz, are these.
 Part                   Noise bench  Model
 =====================  ===========  ============
 source                 4.77         4.94
-rf_pair                26.03        28.17
-degeneration           13.78        15.18
-tails                  12.64        13.14
+rf_pair                26.07        28.18
+degeneration           13.76        15.18
+tails                  12.63        13.15
 loads                  10.96        11.24
 followers              11.12        11.11
 sinks                  8.66         8.74
 quad                   9.13         not modelled
 rf_coupling            0.91         not modelled
-output, total          38.12        39.34
-DSB noise figure (dB)  19.66        19.41
+output, total          38.13        39.35
+DSB noise figure (dB)  19.65        19.41
 =====================  ===========  ============
 
-2. Parameters
+2. High-gain mode
+=================
+
+With hg high the switch between the RF pair's sources is one more resistance in
+parallel with the part of RS that it shorts, here the whole of RS. R_hg = RS ||
+R_switch therefore takes the place of RS in D and Gm. R_switch is the
+small-signal channel resistance of every hg_switch device of the netlist, with
+the gate at the supply, the body on vss and both channel ends at the held
+source level (model/decks/switch.sp). The transistor gain with hg high is that
+of the mix bench with hg driven high through its mode pins.
+
+The model and the transistors with hg high are compared at each corner in the
+table below, with the gain step of each.
+
+==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
+Corner      R_switch (ohm)  R_hg (ohm)  D_hg   Model (dB)  Transistors (dB)  Model less transistors  Step, model (dB)  Step, transistors (dB)
+==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
+tt          45.6            42.3        1.025  10.12       9.48              +0.63                   2.69              2.56
+slow_cold   50.4            46.8        1.029  11.56       10.92             +0.63                   3.10              2.94
+fast_hot    44.3            40.8        1.024  8.55        7.95              +0.60                   2.30              2.20
+ss_hot_low  73.7            64.5        1.035  7.78        7.28              +0.50                   2.07              1.99
+==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
+
+The quad's switching efficiency in the high-gain mode comes from its own
+commutation run, with the switch on and the drive at Gm_hg. The runs at tt with
+the switch off and on, each at the drive of either mode, give these
+efficiencies.
+
+======  =====  ==========  ==============
+Switch  Drive  Drive (mS)  Switching (dB)
+======  =====  ==========  ==============
+off     Gm     0.836       -0.483
+off     Gm_hg  1.158       -0.484
+on      Gm     0.836       -0.627
+on      Gm_hg  1.158       -0.627
+======  =====  ==========  ==============
+
+The drive level alone moves the switching efficiency by -0.0002 dB. The switch
+moves it by -0.1434 dB, because a shorted RS lowers the RF pair's output
+resistance, which loads the drain nodes.
+
+3. Parameters
 =============
 
 The parameters of the model at tt are these, each with the block run that gives it.
@@ -73,20 +117,22 @@ The parameters of the model at tt are these, each with the block run that gives 
 =================  =========  ====  =====================================================================================================
 Name               Value      Unit  Source
 =================  =========  ====  =====================================================================================================
-rf_gm              0.001193   S     core_op: RF pair fingers of one side, quad held, mean of both sides
-rf_gmb             0.0001815  S     core_op: as rf_gm, body transconductance
-rf_gds             8.182e-05  S     core_op: as rf_gm, output conductance
+rf_gm              0.001194   S     core_op: RF pair fingers of one side, quad held, mean of both sides
+rf_gmb             0.0001812  S     core_op: as rf_gm, body transconductance
+rf_gds             8.191e-05  S     core_op: as rf_gm, output conductance
 rs                 587.4      ohm   passives: the drawn RS alone with 1 V across it
 rl                 5966       ohm   passives: one load resistor at the held IF level
 switching          0.9459     1     commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path
+switch             45.57      ohm   switch: every hg_switch device, gate at the supply, both ends at the held source level
+switching_hg       0.9304     1     commutation_hg: as switching, switch on and the drive at Gm_hg
 rf_transfer        0.98       1     core_op: gate over source EMF at 403 MHz, held core as load
 follower_transfer  0.7991     1     follower: output over input at 2 MHz into the next stage
-side_current       8.506e-05  A     core_op: RF pair current of one side, quad held
-tail_gm            0.00152    S     core_op: tail fingers of one side
+side_current       8.511e-05  A     core_op: RF pair current of one side, quad held
+tail_gm            0.001521   S     core_op: tail fingers of one side
 follower_gm        0.0008392  S     follower: XMF at its operating point
 sink_gm            0.0007985  S     follower: XMS at its operating point
 gamma_rf           1.799      1     noise_factors: an RF pair device at 403 MHz
-gamma_tail         1.678      1     noise_factors: a tail device at 403 MHz
+gamma_tail         1.68       1     noise_factors: a tail device at 403 MHz
 gamma_follower     4.892      1     noise_factors: XMF at 2 MHz, flicker included
 gamma_sink         3.117      1     noise_factors: XMS at 2 MHz, flicker included
 load_mismatch      0.005702   1     offset: dR/R of 40 load pairs, one mismatch draw each
@@ -94,7 +140,7 @@ buffer_sigma       0.001289   V     offset: output difference of 40 follower pai
 temperature        300.1      K     the corner's temperature
 =================  =========  ====  =====================================================================================================
 
-3. Records
+4. Records
 ==========
 
 Gain and transconductor IIP3 against D come from the model with RS drawn at
@@ -105,17 +151,18 @@ from its own block run.
 RS (ohm)  D     Gain (dB)  IIP3 (dBm)
 ========  ====  =========  ==========
 200       1.12  9.34       -6.44
-337       1.20  8.61       -5.37
-587       1.35  7.43       -3.61
+337       1.20  8.62       -5.37
+587       1.35  7.43       -3.60
 850       1.51  6.34       -1.99
-1100      1.66  5.41       -0.63
+1100      1.66  5.41       -0.62
 1351      1.81  4.57       0.60
 ========  ====  =========  ==========
 
 .. figure:: model_degeneration.png
 
    Model gain and transconductor IIP3 against D at tt, with the transistor
-   figures at the design point and, for the gain, with RS three times longer.
+   figures at the design point and, for the gain, with RS three times longer
+   and with hg high.
 
 The same runs were repeated on a copy of the corner's netlist in which only the
 length of the degeneration resistor is 3 times the drawn one, through the model
@@ -124,11 +171,11 @@ and through the mix bench. The table gives both points.
 ========  ========  ====  =======  ==============  ==========  ================  ======================
 Netlist   RS (ohm)  D     Gm (mS)  Switching (dB)  Model (dB)  Transistors (dB)  Model less transistors
 ========  ========  ====  =======  ==============  ==========  ================  ======================
-as drawn  587       1.35  0.836    -0.48           7.43        6.91              +0.52
-RS x 3    1476      1.88  0.575    -0.37           4.31        4.08              +0.22
+as drawn  587       1.35  0.836    -0.48           7.43        6.92              +0.51
+RS x 3    1476      1.88  0.575    -0.37           4.31        4.18              +0.13
 ========  ========  ====  =======  ==============  ==========  ================  ======================
 
-With RS 3 times longer the transistor gain moves by -2.83 dB and the model gain
+With RS 3 times longer the transistor gain moves by -2.74 dB and the model gain
 by -3.12 dB. Of the model's change, -3.25 dB comes through Gm and +0.11 dB
 through the switching efficiency, whose drain nodes are loaded by the RF pair's
 output resistance, which rises with RS.
@@ -139,11 +186,11 @@ efficiency from a commutation run at each amplitude.
 =============  ==============  =========
 LO (V a side)  Switching (dB)  Gain (dB)
 =============  ==============  =========
-0.2            -0.57           7.34
-0.3            -0.52           7.39
+0.2            -0.57           7.35
+0.3            -0.52           7.40
 0.4            -0.48           7.43
-0.5            -0.46           7.45
-0.6            -0.44           7.47
+0.5            -0.46           7.46
+0.6            -0.44           7.48
 =============  ==============  =========
 
 Gain across the band holds the LO 2 MHz below the RF, so only the RF coupling
@@ -152,11 +199,11 @@ transfer changes.
 ========  =========
 RF (MHz)  Gain (dB)
 ========  =========
-402       7.427
-402.5     7.427
-403       7.427
-403.5     7.427
-404       7.427
-404.5     7.427
-405       7.427
+402       7.430
+402.5     7.430
+403       7.430
+403.5     7.430
+404       7.430
+404.5     7.430
+405       7.430
 ========  =========

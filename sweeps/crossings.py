@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# crossings.py: shortest bench of each block at the crossings
+# crossings.py: block and mode benches at the crossings
 # ------------------------------------------------------------------------------
 import sys
 import tomllib
@@ -22,38 +22,67 @@ class Part:
 
 # The oppoint bench's @m probes need device names, so it runs on the schematic
 PARTS = {
-    "mixer": Part("sweeps/crossings.toml", ("mix", "tails", "headroom", "oppoint"), "mixer_core", ("oppoint",)),
-    "iq":    Part("sweeps/crossings_iq.toml", ("iq_mix", "iq_headroom"), "mixer_iq_core"),
+    "mixer": Part("sweeps/crossings.toml",
+                  ("mix", "tails", "headroom", "oppoint", "powerdown", "wakeup", "hg_mix"),
+                  "mixer_core", ("oppoint",)),
+    "iq":    Part("sweeps/crossings_iq.toml",
+                  ("iq_mix", "iq_headroom", "iq_powerdown", "iq_wakeup", "iq_hg_mix"),
+                  "mixer_iq_core"),
 }
 
-# Transients go first, so that the short runs fill the pool's tail
-FIRST = ("iq_mix", "mix")
+# Transients go first, longest first, so that the short runs fill the pool's tail
+FIRST = ("iq_hg_mix", "iq_wakeup", "hg_mix", "iq_mix", "wakeup", "mix")
 
 # Margins inside a row's limit that mark a figure as close
 CLOSE = {
-    "conversion_gain": 1.0,                        # dB
-    "rf_headroom":     20.0,                       # mV
-    "lo_leakage":      10.0,                       # dB
-    "iq_gain":         1.0,                        # dB
-    "iq_rf_headroom":  20.0,                       # mV
+    "conversion_gain":      1.0,                   # dB
+    "rf_headroom":          20.0,                  # mV
+    "lo_leakage":           10.0,                  # dB
+    "iq_gain":              1.0,                   # dB
+    "iq_rf_headroom":       20.0,                  # mV
+    "powerdown_current":    500.0,                 # nA
+    "wakeup_time":          0.5,                   # us
+    "hg_gain":              0.2,                   # dB
+    "iq_powerdown_current": 500.0,                 # nA
+    "iq_wakeup_time":       0.5,                   # us
+    "iq_hg_gain":           0.2,                   # dB
 }
-GAIN_TARGET = 4.0                                  # dB, each channel
+
+# Project targets inside the rows
+GAIN_TARGET      = 4.0                             # dB, each channel
+POWERDOWN_TARGET = 100.0                           # nA
+WAKEUP_TARGET    = 2.0                             # us
+STEP_TARGET      = 1.8                             # dB, each channel
 
 # Figure columns of each table, by bench
 TABLES = {
-    "signal":   [("mix", "if_gain_db"), ("mix", "if_purity_db"), ("mix", "gate_mean_mv"),
-                 ("mix", "lo_leakage_dbv"), ("mix", "load_ripple_mv"),
-                 ("tails", "tail_error_pct"), ("headroom", "rf_sat_margin_mv")],
-    "pair":     [("oppoint", "rf_gm_ms"), ("oppoint", "rf_gmid"), ("oppoint", "degeneration"),
-                 ("oppoint", "rs_ohm"), ("oppoint", "tail_drain_mv"), ("oppoint", "tail_margin_mv")],
-    "feeds":    [("oppoint", "feed_rf_margin_mv"), ("oppoint", "feed_lo_margin_mv"), ("oppoint", "feed_lo_ua"),
-                 ("oppoint", "rf_bias_mv"), ("oppoint", "lo_bias_mv"), ("oppoint", "if_mv"),
-                 ("oppoint", "out_mv"), ("oppoint", "sink_margin_mv")],
-    "iq":       [("iq_mix", "if_gain_db"), ("iq_mix", "irr_db"), ("iq_mix", "gain_error_pct"),
-                 ("iq_mix", "phase_error_deg"), ("iq_headroom", "rf_sat_margin_mv")],
-    "iq_drive": [("iq_mix", "gain_i_db"), ("iq_mix", "gain_q_db"), ("iq_mix", "if_purity_db"),
-                 ("iq_mix", "gate_mean_mv"), ("iq_mix", "gate_i_lo_mv"), ("iq_mix", "gate_q_lo_mv"),
-                 ("iq_mix", "sink_bias_settling_mv")],
+    "signal":    [("mix", "if_gain_db"), ("mix", "if_purity_db"), ("mix", "gate_mean_mv"),
+                  ("mix", "lo_leakage_dbv"), ("mix", "load_ripple_mv"),
+                  ("tails", "tail_error_pct"), ("headroom", "rf_sat_margin_mv")],
+    "pair":      [("oppoint", "rf_gm_ms"), ("oppoint", "rf_gmid"), ("oppoint", "degeneration"),
+                  ("oppoint", "rs_ohm"), ("oppoint", "tail_drain_mv"), ("oppoint", "tail_margin_mv")],
+    "feeds":     [("oppoint", "feed_rf_margin_mv"), ("oppoint", "feed_lo_margin_mv"), ("oppoint", "feed_lo_ua"),
+                  ("oppoint", "rf_bias_mv"), ("oppoint", "lo_bias_mv"), ("oppoint", "if_mv"),
+                  ("oppoint", "out_mv"), ("oppoint", "sink_margin_mv")],
+    "iq":        [("iq_mix", "if_gain_db"), ("iq_mix", "irr_db"), ("iq_mix", "gain_error_pct"),
+                  ("iq_mix", "phase_error_deg"), ("iq_headroom", "rf_sat_margin_mv")],
+    "iq_drive":  [("iq_mix", "gain_i_db"), ("iq_mix", "gain_q_db"), ("iq_mix", "if_purity_db"),
+                  ("iq_mix", "gate_mean_mv"), ("iq_mix", "gate_i_lo_mv"), ("iq_mix", "gate_q_lo_mv"),
+                  ("iq_mix", "sink_bias_settling_mv")],
+    "modes":     [("powerdown", "idd_na"), ("wakeup", "wakeup_us"), ("wakeup", "current_us"),
+                  ("wakeup", "output_us"), ("hg_mix", "if_gain_db"), ("hg_mix", "hg_gain_db"),
+                  ("hg_mix", "gain_step_db"), ("hg_mix", "if_purity_db"), ("hg_mix", "hg_purity_db")],
+    "levels":    [("powerdown", "iref_mv"), ("powerdown", "tail_bias_mv"), ("powerdown", "sink_bias_mv"),
+                  ("powerdown", "rf_bias_mv"), ("powerdown", "lo_bias_mv"), ("powerdown", "out_mv"),
+                  ("wakeup", "idd_ua"), ("wakeup", "out_p_mv"), ("wakeup", "out_n_mv")],
+    "iq_modes":  [("iq_powerdown", "idd_na"), ("iq_wakeup", "wakeup_us"), ("iq_wakeup", "current_us"),
+                  ("iq_wakeup", "output_us"), ("iq_hg_mix", "if_gain_db"), ("iq_hg_mix", "hg_gain_db"),
+                  ("iq_hg_mix", "gain_step_db")],
+    "iq_levels": [("iq_powerdown", "iref_mv"), ("iq_powerdown", "tail_bias_mv"),
+                  ("iq_powerdown", "sink_bias_mv"), ("iq_powerdown", "rf_bias_mv"),
+                  ("iq_powerdown", "lo_bias_mv"), ("iq_powerdown", "quad_bias_mv"), ("iq_powerdown", "out_mv"),
+                  ("iq_wakeup", "idd_ua"), ("iq_wakeup", "out_i_p_mv"), ("iq_wakeup", "out_i_n_mv"),
+                  ("iq_wakeup", "out_q_p_mv"), ("iq_wakeup", "out_q_n_mv")],
 }
 
 
@@ -177,8 +206,47 @@ def limit(rows, figure, row_name, key):
     return next(row for name, row in rows[figure] if name == row_name)[key]
 
 
+def printed(results, bench, name, corner):
+    outcome = results.get((bench, corner))
+    return outcome is not None and not outcome.failed and name in outcome.figures
+
+
+def beyond(results, names, bench, name, target, highest=False):
+    """Corners whose greatest value lies over a target, or whose least lies under it."""
+    if highest:
+        return [corner for corner in names if printed(results, bench, name, corner)
+                and results[(bench, corner)].greatest(name) > target]
+    return [corner for corner in names if printed(results, bench, name, corner)
+            and results[(bench, corner)].least(name) < target]
+
+
+def target_words(results, names, figure, target, unit, lies, meets, highest=False):
+    """Where a figure misses a project target, or that it meets it wherever it was printed."""
+    bench, name = figure.split(".")
+    missed = beyond(results, names, bench, name, target, highest)
+    silent = [corner for corner in names if not printed(results, bench, name, corner)]
+    side = "over" if highest else "under"
+    if missed:
+        unknown = f", and {listed(silent)} gave no figure" if silent else ""
+        return f"{lies} {side} the {target:g} {unit} target at {listed(missed)}{unknown}."
+    if silent:
+        return (f"{meets} the {target:g} {unit} target wherever it was printed, but "
+                f"{listed(silent)} gave no figure.")
+    return f"{meets} the {target:g} {unit} target at every corner."
+
+
 def listed(words):
     return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 1 else words)
+
+
+def close_words(rows, row_names):
+    """'within M of the ROW row (L)' for each row, joined into one clause."""
+    words = []
+    for row_name in row_names:
+        row = next(row for entries in rows.values() for name, row in entries if name == row_name)
+        bound = row["max"] if "max" in row else row["min"]
+        words.append(f"within {CLOSE[row_name]:g} {row['unit']} of the {row_name} row ({bound:g} {row['unit']})")
+    return ", ".join(words[:-1]) + " or " + words[-1] if len(words) > 1 else words[0]
 
 
 def corner_table(corner_list):
@@ -210,12 +278,8 @@ def iq_summary(results, names, rows):
     margin = worst(results, names, "iq_headroom", "rf_sat_margin_mv")
     said = []
     if gain:
-        under = [corner for corner in names if ("iq_mix", corner) in results
-                 and not results[("iq_mix", corner)].failed
-                 and "if_gain_db" in results[("iq_mix", corner)].figures
-                 and results[("iq_mix", corner)].least("if_gain_db") < GAIN_TARGET]
-        target = (f"A channel lies under the {GAIN_TARGET:g} dB target at {', '.join(under)}." if under
-                  else f"Both channels meet the {GAIN_TARGET:g} dB target at every corner.")
+        target = target_words(results, names, "iq_mix.if_gain_db", GAIN_TARGET, "dB",
+                              "A channel lies", "Both channels meet")
         said.append(f"The lowest channel gain is {gain[0]:.2f} dB, at {gain[1]}, against the iq_gain row's "
                     f"{limit(rows, 'iq_mix.if_gain_db', 'iq_gain', 'min'):g} dB. {target}")
     if rejection:
@@ -224,6 +288,33 @@ def iq_summary(results, names, rows):
     if margin:
         said.append(f"The lowest RF pair saturation margin is {margin[0]:.1f} mV, at {margin[1]}, against the "
                     f"row's {limit(rows, 'iq_headroom.rf_sat_margin_mv', 'iq_rf_headroom', 'min'):g} mV.")
+    return said
+
+
+def modes_summary(results, names, rows, prefix=""):
+    """Worst power-down current, wake-up time and gain step of either top against rows and targets."""
+    current = worst(results, names, f"{prefix}powerdown", "idd_na", highest=True)
+    wakeup = worst(results, names, f"{prefix}wakeup", "wakeup_us", highest=True)
+    step = worst(results, names, f"{prefix}hg_mix", "gain_step_db")
+    channels = ("A channel lies", "Both channels meet") if prefix else ("The step lies", "The step meets")
+    said = []
+    if current:
+        row = limit(rows, f"{prefix}powerdown.idd_na", f"{prefix}powerdown_current", "max")
+        said.append(f"The highest power-down current is {current[0]:.3g} nA, at {current[1]}, against the "
+                    f"{prefix}powerdown_current row's {row:g} nA. "
+                    + target_words(results, names, f"{prefix}powerdown.idd_na", POWERDOWN_TARGET, "nA",
+                                   "The current lies", "The current meets", highest=True))
+    if wakeup:
+        row = limit(rows, f"{prefix}wakeup.wakeup_us", f"{prefix}wakeup_time", "max")
+        said.append(f"The longest wake-up is {wakeup[0]:.2f} us, at {wakeup[1]}, against the "
+                    f"{prefix}wakeup_time row's {row:g} us. "
+                    + target_words(results, names, f"{prefix}wakeup.wakeup_us", WAKEUP_TARGET, "us",
+                                   "The wake-up lies", "The wake-up meets", highest=True))
+    if step:
+        row = limit(rows, f"{prefix}hg_mix.gain_step_db", f"{prefix}hg_gain", "min")
+        said.append(f"The smallest gain step is {step[0]:.2f} dB, at {step[1]}, against the "
+                    f"{prefix}hg_gain row's {row:g} dB. "
+                    + target_words(results, names, f"{prefix}hg_mix.gain_step_db", STEP_TARGET, "dB", *channels))
     return said
 
 
@@ -274,7 +365,8 @@ def write_record(results, corner_sets, commit):
         wrap("The crossings cover what the three locked corners leave out, each at the lowest supply. "
              "They pair ss and ff with -20 C and 85 C, with resistors and capacitors both low and "
              "both high, and the skewed sf and fs corners with both temperatures and nominal passives. "
-             "The shortest bench of each block runs at every crossing and, for comparison, at the corners "
+             "The shortest bench of each block and the benches of the power-down and high-gain modes run "
+             "at every crossing and, for comparison, at the corners "
              "of signoff/mixer.toml (the three locked ones and those of the project's own) and of "
              "signoff/mixer_iq.toml, which CI holds every row at. For the single mixer, the mix bench covers the "
              "signal path, the tails bench the bias block and the tail sinks, the headroom bench the RF "
@@ -282,6 +374,11 @@ def write_record(results, corner_sets, commit):
              "the RF pair and the replica feeds. For the I/Q pair, the iq_mix bench covers both channels, "
              "the image rejection, the LO swing at each quad's gates and the settling of sink_bias, and "
              "the iq_headroom bench the RF pair's saturation margin at each quad's crossing."),
+        "",
+        wrap("The modes run on both tops. The powerdown bench gives the supply current with en low, the "
+             "wakeup bench the time from en rising until the supply current and the output levels have "
+             "settled, and the hg_mix bench the conversion gain with hg low and with hg high, side by side "
+             "in one run. The I/Q pair runs the same benches as iq_powerdown, iq_wakeup and iq_hg_mix."),
         "",
         wrap(f"The figures come from the runs of ``{COMMAND}`` on the circuit of commit {commit}, with "
              f"{netlist_words(results, PARTS['mixer'])} for mixer_core and "
@@ -356,7 +453,42 @@ def write_record(results, corner_sets, commit):
         "",
         table("iq_drive", "iq"),
         "",
-        "6. Misses and close cases",
+        "6. Power-down, wake-up and high gain",
+        "====================================",
+        "",
+        "6.1 Single mixer",
+        "----------------",
+        "",
+        wrap("The table gives the supply current with en low (the 10 uA reference apart), the wake-up time "
+             "with the settling times of the supply current and of the output levels, the gain with hg "
+             "low and with hg high, the step between them and the IF purity in each mode. A figure marked "
+             "close lies " + close_words(rows, ["powerdown_current", "wakeup_time", "hg_gain"]) + "."),
+        "",
+        table("modes", "mixer"),
+        "",
+        *paragraph(" ".join(modes_summary(results, names["mixer"], rows))),
+        wrap("The bias lines and the output level out_p with en low come from the powerdown bench, and the "
+             "settled supply current and output levels after wake-up from the wakeup bench."),
+        "",
+        table("levels", "mixer"),
+        "",
+        "6.2 I/Q pair",
+        "------------",
+        "",
+        wrap("The table gives the same figures for the I/Q pair, with the gains and the step as the range "
+             "over both channels. A figure marked close lies "
+             + close_words(rows, ["iq_powerdown_current", "iq_wakeup_time", "iq_hg_gain"]) + "."),
+        "",
+        table("iq_modes", "iq"),
+        "",
+        *paragraph(" ".join(modes_summary(results, names["iq"], rows, prefix="iq_"))),
+        wrap("The bias lines, quad_bias and the output level out_i_p with en low come from the "
+             "iq_powerdown bench, and the settled supply current and the four output levels after wake-up "
+             "from the iq_wakeup bench."),
+        "",
+        table("iq_levels", "iq"),
+        "",
+        "7. Misses and close cases",
         "=========================",
         "",
     ]
@@ -364,7 +496,7 @@ def write_record(results, corner_sets, commit):
         text += ["These figures missed a row or came close to one.", "", *marked, ""]
     else:
         text += ["No figure missed a row or came close to one.", ""]
-    text += ["7. Failed runs", "==============", ""]
+    text += ["8. Failed runs", "==============", ""]
     if failures:
         text += [f"{len(failures)} of the {len(results)} runs gave no figure, for these reasons.", "", *failures, ""]
     else:
@@ -382,7 +514,7 @@ def jobs_of(corner_sets):
         jobs += [Job(bench, corner["name"], part.config, BUILD / f"{bench}_{corner['name']}",
                      schematic=bench in part.schematic, core=part.core)
                  for bench in part.benches for corner in included + crossing]
-    return sorted(jobs, key=lambda job: job.bench not in FIRST)
+    return sorted(jobs, key=lambda job: FIRST.index(job.bench) if job.bench in FIRST else len(FIRST))
 
 
 def main():

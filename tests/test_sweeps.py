@@ -20,6 +20,18 @@ row rf_headroom, missed on the schematic: 12.5 mV (at least 50) at tt; 2 values 
 Not a sign-off. Schematic of bias_gen, rf_coupling, mixer_core, mixer_loads, if_follower; runs in x/spec
 """
 
+IQ_STEP_OUTPUT = """\
+iq_hg_mix ss_cold_low: if_gain_db=6.9912..6.9977, hg_gain_db=9.6025..9.6093, gain_step_db=2.6113..2.6116
+row iq_hg_gain, met on the schematic: 2.6113 dB (at least 1.5) at ss_cold_low; 2 values from 2.6113 to 2.6116
+Not a sign-off. Schematic of iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias, iq_loads and 1 more; runs in x/spec
+"""
+
+POWERDOWN_OUTPUT = """\
+powerdown ss_cold_low: idd=-2.4494e-10, idd_na=0.24494, iref_mv=215.77, out_mv=1496.7
+row powerdown_current, met on the schematic: 0.24494 nA (at most 1000) at ss_cold_low
+Not a sign-off. Schematic of lo_coupling, bias_gen, rf_coupling, mixer_loads, if_follower; runs in x/spec
+"""
+
 FAILED_OUTPUT = """\
 bad tt: ngspice: Error: RHS "v(nonexistent)" invalid, Error: &x: no such variable. and 1 more; see x/run.log
 Not a sign-off. Configured netlists; runs in x/spec
@@ -99,6 +111,30 @@ def test_run_without_figures_fails(output, bench, status):
     assert outcome.figures == {}
 
 
+def test_mode_runs_keep_figures():
+    step = read_outcome(IQ_STEP_OUTPUT, "iq_hg_mix", "ss_cold_low", 0, "mixer_iq_core")
+    current = read_outcome(POWERDOWN_OUTPUT, "powerdown", "ss_cold_low", 0)
+    assert step.values("gain_step_db") == (2.6113, 2.6116)
+    assert step.netlist is None
+    assert current.least("idd_na") == 0.24494
+    assert current.figures["idd"] == (-2.4494e-10, -2.4494e-10)
+    assert current.netlist == "extracted core"
+
+
+@pytest.mark.parametrize("output, bench", [
+    (IQ_STEP_OUTPUT.replace("2.6113..2.6116", "2.6113..nan"), "iq_hg_mix"),
+    (IQ_STEP_OUTPUT.replace("iq_hg_mix ss_cold_low: ", "iq_hg_mix ss_cold_low:"), "iq_hg_mix"),
+    (POWERDOWN_OUTPUT.replace("out_mv=1496.7", "idd_na=0.3"), "powerdown"),
+    (POWERDOWN_OUTPUT.splitlines()[1] + "\n", "powerdown"),
+    ("wakeup ss_cold_low: wakeup_us=1.1\nwakeup ss_cold_low: wakeup_us=1.2\n", "wakeup"),
+    ("wakeup_post: the last 0.5 us drifts by 3 mV\n", "wakeup"),
+])
+def test_garbled_mode_run_fails(output, bench):
+    outcome = read_outcome(output, bench, "ss_cold_low", 0)
+    assert outcome.failed
+    assert outcome.figures == {}
+
+
 def test_missing_figure_raises():
     outcome = read_outcome(MIX_OUTPUT, "mix", "tt", 0)
     with pytest.raises(Unreadable):
@@ -160,12 +196,54 @@ def test_new_crossing_marks(bench, name, value, missed, flag):
     assert crossings.mark(outcome, name, crossings.rows_by_figure()) == flag
 
 
+@pytest.mark.parametrize("bench, name, value, missed, flag", [
+    ("powerdown", "idd_na", 1.5, [], ""),
+    ("powerdown", "idd_na", 480.0, [], ""),
+    ("powerdown", "idd_na", 650.0, [], "close"),
+    ("powerdown", "idd_na", 1300.0, ["powerdown_current"], "miss"),
+    ("wakeup", "wakeup_us", 1.1, [], ""),
+    ("wakeup", "wakeup_us", 2.6, [], "close"),
+    ("wakeup", "wakeup_us", 3.4, ["wakeup_time"], "miss"),
+    ("hg_mix", "gain_step_db", 2.0, [], ""),
+    ("hg_mix", "gain_step_db", 1.65, [], "close"),
+    ("hg_mix", "gain_step_db", 1.3, ["hg_gain"], "miss"),
+    ("iq_powerdown", "idd_na", 2.0, [], ""),
+    ("iq_powerdown", "idd_na", 520.0, [], "close"),
+    ("iq_powerdown", "idd_na", 1100.0, ["iq_powerdown_current"], "miss"),
+    ("iq_wakeup", "wakeup_us", 1.2, [], ""),
+    ("iq_wakeup", "wakeup_us", 2.9, [], "close"),
+    ("iq_wakeup", "wakeup_us", 3.1, ["iq_wakeup_time"], "miss"),
+    ("iq_hg_mix", "gain_step_db", 2.6, [], ""),
+    ("iq_hg_mix", "gain_step_db", 1.6, [], "close"),
+    ("iq_hg_mix", "gain_step_db", 1.4, ["iq_hg_gain"], "miss"),
+])
+def test_mode_crossing_marks(bench, name, value, missed, flag):
+    outcome = Outcome(bench, "fs_hot", figures={name: (value, value)}, missed=missed)
+    assert crossings.mark(outcome, name, crossings.rows_by_figure()) == flag
+
+
 def test_close_uses_the_end_of_a_range_nearest_the_limit():
     rows = crossings.rows_by_figure()
     gain = Outcome("iq_mix", "tt", figures={"if_gain_db": (2.5, 6.0)})
     leakage = Outcome("mix", "tt", figures={"lo_leakage_dbv": (-120.0, -88.0)})
+    step = Outcome("iq_hg_mix", "tt", figures={"gain_step_db": (1.6, 2.6)})
     assert crossings.mark(gain, "if_gain_db", rows) == "close"
     assert crossings.mark(leakage, "lo_leakage_dbv", rows) == "close"
+    assert crossings.mark(step, "gain_step_db", rows) == "close"
+
+
+def test_every_mode_row_has_a_margin():
+    rows = crossings.rows_by_figure()
+    watched = {row_name for table in ("modes", "iq_modes") for bench, name in crossings.TABLES[table]
+               for row_name, _ in rows.get(f"{bench}.{name}", [])}
+    assert watched == {"powerdown_current", "wakeup_time", "hg_gain",
+                       "iq_powerdown_current", "iq_wakeup_time", "iq_hg_gain"}
+    assert watched <= set(crossings.CLOSE)
+
+
+def test_tables_name_only_run_benches():
+    run = {bench for part in crossings.PARTS.values() for bench in part.benches}
+    assert {bench for table in crossings.TABLES.values() for bench, _ in table} == run
 
 
 def test_failed_crossing_is_not_a_number():
@@ -246,6 +324,45 @@ def test_worst_in_both_orders(names):
     assert crossings.worst(results, names, "iq_mix", "if_gain_db") == (3.1, "ss_cold")
 
 
+def mode_results():
+    values = {"tt": (0.08, 0.99, (2.63, 2.64)), "ss_cold_low": (0.24, 1.12, (2.61, 2.62)),
+              "ff_hot_low": (140.0, 2.31, (1.72, 1.95))}
+    results = {}
+    for corner, (current, wakeup, step) in values.items():
+        results[("iq_powerdown", corner)] = Outcome("iq_powerdown", corner, figures={"idd_na": (current, current)})
+        results[("iq_wakeup", corner)] = Outcome("iq_wakeup", corner, figures={"wakeup_us": (wakeup, wakeup)})
+        results[("iq_hg_mix", corner)] = Outcome("iq_hg_mix", corner, figures={"gain_step_db": step})
+    results[("iq_wakeup", "sf_hot")] = Outcome("iq_wakeup", "sf_hot", failure="wakeup_post: drifts")
+    return results
+
+
+@pytest.mark.parametrize("names", [["tt", "ss_cold_low", "ff_hot_low", "sf_hot"],
+                                   ["sf_hot", "ff_hot_low", "ss_cold_low", "tt"]])
+def test_mode_worst_and_targets_in_both_orders(names):
+    results = mode_results()
+    assert crossings.worst(results, names, "iq_powerdown", "idd_na", highest=True) == (140.0, "ff_hot_low")
+    assert crossings.worst(results, names, "iq_wakeup", "wakeup_us", highest=True) == (2.31, "ff_hot_low")
+    assert crossings.worst(results, names, "iq_hg_mix", "gain_step_db") == (1.72, "ff_hot_low")
+    assert crossings.beyond(results, names, "iq_powerdown", "idd_na", 100.0, highest=True) == ["ff_hot_low"]
+    assert crossings.beyond(results, names, "iq_wakeup", "wakeup_us", 2.0, highest=True) == ["ff_hot_low"]
+    assert crossings.beyond(results, names, "iq_hg_mix", "gain_step_db", 1.8) == ["ff_hot_low"]
+    assert crossings.beyond(results, names, "iq_hg_mix", "gain_step_db", 1.7) == []
+
+
+def test_target_is_not_met_where_nothing_was_printed():
+    results = mode_results()
+    names = ["tt", "ss_cold_low", "sf_hot"]
+    said = crossings.target_words(results, names, "iq_wakeup.wakeup_us", 2.0, "us",
+                                  "The wake-up lies", "The wake-up meets", highest=True)
+    assert said == "The wake-up meets the 2 us target wherever it was printed, but sf_hot gave no figure."
+    said = crossings.target_words(results, ["tt", "ss_cold_low"], "iq_wakeup.wakeup_us", 2.0, "us",
+                                  "The wake-up lies", "The wake-up meets", highest=True)
+    assert said == "The wake-up meets the 2 us target at every corner."
+    said = crossings.target_words(results, ["ff_hot_low", "sf_hot", "fs_cold"], "iq_hg_mix.gain_step_db", 1.8, "dB",
+                                  "A channel lies", "Both channels meet")
+    assert said == "A channel lies under the 1.8 dB target at ff_hot_low, and sf_hot and fs_cold gave no figure."
+
+
 def test_worst_skips_failed_and_missing_runs():
     results = worst_results()
     assert crossings.worst(results, ["ff_hot"], "mix", "if_gain_db") is None
@@ -278,9 +395,10 @@ def test_differing_crossings_stop(change):
 def test_jobs_cover_both_parts():
     corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
     jobs = crossings.jobs_of(corner_sets)
-    assert len(jobs) == 4 * 15 + 2 * 15
+    assert len(jobs) == 7 * 15 + 5 * 15
     assert len({(job.bench, job.corner) for job in jobs}) == len(jobs)
-    assert {job.bench for job in jobs[:30]} == {"mix", "iq_mix"}
+    assert [job.bench for job in jobs[:90]] == [bench for bench in crossings.FIRST for _ in range(15)]
+    assert crossings.FIRST[:2] == ("iq_hg_mix", "iq_wakeup")
     iq = [job for job in jobs if job.bench.startswith("iq_")]
     assert {(job.config, job.core) for job in iq} == {("sweeps/crossings_iq.toml", "mixer_iq_core")}
     assert {job.bench for job in jobs if job.schematic} == {"oppoint"}
@@ -327,17 +445,23 @@ def test_record_marks_and_summaries(tmp_path, monkeypatch):
     corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
     corner_names = [corner["name"] for corner in sum(corner_sets["mixer"], [])]
 
+    special = {
+        ("iq_mix", "if_gain_db", "fs_hot"):            (2.7, 3.3),
+        ("mix", "lo_leakage_dbv", "sf_cold"):          (-86.0, -86.0),
+        ("powerdown", "idd_na", "ss_hot_high"):        (240.0, 240.0),
+        ("wakeup", "wakeup_us", "ss_cold_high"):       (2.6, 2.6),
+        ("iq_hg_mix", "gain_step_db", "ff_hot_low"):   (1.65, 2.4),
+    }
+    usual = {"lo_leakage_dbv": -105.0, "idd_na": 1.5, "wakeup_us": 1.1, "gain_step_db": 2.5}
+
     def value(bench, name, corner):
-        if (bench, name, corner) == ("iq_mix", "if_gain_db", "fs_hot"):
-            return (2.7, 3.3)
-        if (bench, name, corner) == ("mix", "lo_leakage_dbv", "sf_cold"):
-            return (-86.0, -86.0)
-        if name == "lo_leakage_dbv":
-            return (-105.0, -105.0)
-        return (100.0, 100.0)
+        if (bench, name, corner) in special:
+            return special[(bench, name, corner)]
+        return (usual.get(name, 100.0),) * 2
 
     results = record_results(corner_names, value)
     results[("iq_headroom", "tt")] = Outcome("iq_headroom", "tt", failure="ngspice: Error: timestep too small")
+    results[("iq_wakeup", "sf_hot")] = Outcome("iq_wakeup", "sf_hot", failure="wakeup_post: the run still drifts")
     crossings.write_record(results, corner_sets, "abc1234")
     text = (tmp_path / "crossings.rst").read_text()
     prose = " ".join(text.split())
@@ -348,16 +472,33 @@ def test_record_marks_and_summaries(tmp_path, monkeypatch):
     assert "A channel lies under the 4 dB target at fs_hot." in prose
     assert "The highest LO leakage is -86.0 dBV, at sf_cold" in prose
     assert "- iq_headroom at tt: ngspice: Error: timestep too small" in text
-    assert "1 of the 90 runs gave no figure" in prose
+    assert "2 of the 180 runs gave no figure" in prose
+
+    assert "- ss_cold_high: wakeup.wakeup_us = 2.6 (close)" in text
+    assert "- ff_hot_low: iq_hg_mix.gain_step_db = 1.65 to 2.4 (close)" in text
+    assert "ss_hot_high: powerdown.idd_na" not in text
+    assert "The highest power-down current is 240 nA, at ss_hot_high" in prose
+    assert "The current lies over the 100 nA target at ss_hot_high." in prose
+    assert "The longest wake-up is 2.60 us, at ss_cold_high, against the wakeup_time row's 3 us." in prose
+    assert "The wake-up lies over the 2 us target at ss_cold_high." in prose
+    assert "The step meets the 1.8 dB target at every corner." in prose
+    assert "The smallest gain step is 1.65 dB, at ff_hot_low, against the iq_hg_gain row's 1.5 dB." in prose
+    assert "A channel lies under the 1.8 dB target at ff_hot_low." in prose
+    assert "2 us target wherever it was printed, but sf_hot gave no figure." in prose
+    assert "within 0.5 us of the iq_wakeup_time row (3 us)" in prose
+    for heading in ["6. Power-down, wake-up and high gain", "6.1 Single mixer", "6.2 I/Q pair",
+                    "7. Misses and close cases", "8. Failed runs"]:
+        assert f"\n{heading}\n" in text
     assert "the extracted core for mixer_core and the extracted core for mixer_iq_core" in prose
 
 
-def test_record_needs_every_run(tmp_path, monkeypatch):
+@pytest.mark.parametrize("run", [("iq_mix", "sf_hot"), ("powerdown", "fs_cold"), ("iq_hg_mix", "tt")])
+def test_record_needs_every_run(tmp_path, monkeypatch, run):
     monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.rst")
     corner_sets = {key: crossings.corners(part.config) for key, part in crossings.PARTS.items()}
     corner_names = [corner["name"] for corner in sum(corner_sets["mixer"], [])]
     results = record_results(corner_names, lambda bench, name, corner: (100.0, 100.0))
-    del results[("iq_mix", "sf_hot")]
+    del results[run]
     with pytest.raises(KeyError):
         crossings.write_record(results, corner_sets, "abc1234")
     assert not (tmp_path / "crossings.rst").exists()

@@ -4,7 +4,9 @@ A double-balanced active down-conversion mixer in SKY130 for the 402 to 405 MHz
 band of an implant and wearable receiver, and an I/Q pair built on the same
 transconductor. RF at 403 MHz and LO at 401 MHz give a 2 MHz IF. Both run from
 one 1.8 V rail (1.62 to 1.98 V) from -20 to 85 C. The mixer draws 285 uA
-(0.51 mW) at tt and the I/Q pair 375 uA (0.676 mW).
+(0.51 mW) at tt and the I/Q pair 375 uA (0.676 mW). Both sleep at a few nA
+with en low and wake in under 1.2 us, and hg high trades IIP3 for 2 to 3 dB
+more gain and less noise.
 
 The transconductor is an NMOS pair with split tails. Each source has its own
 current sink, and one res_high_po resistor joins the two sources, so the
@@ -14,7 +16,9 @@ into two res_high_po loads. Two deep n-well NMOS followers with body tied to
 source drive the 10 kohm differential, 1 pF per side load. A mirror bias block
 copies a 10 uA reference into the tails and follower sinks and sets both gate
 biases from replicas. A MIM capacitor at each load node filters the LO and RF
-before the followers.
+before the followers. With en low, bias_gen pulls the tail and sink lines to
+vss and the replica lines to vdd, so no branch conducts. With hg high, an
+NMOS switch across RS lowers D from 1.35 to about 1.03.
 
 ```
  rf_p/rf_n ─► rf_coupling ─► mixer_core ─────────────────────► mixer_loads ─► if_follower x2 ─► out_p/out_n
@@ -95,15 +99,9 @@ hold the quads drive the gates from it.
 
 ## 2. Results
 
-Every figure below comes from sign-off runs of the circuit of commit 783375a.
-The single mixer's figures come from `signoff run signoff/mixer.toml` and
-`signoff run signoff/mixer_core.toml` in a run of `make check` on the working
-tree at commit 71a2e80, whose single-mixer cells, layout script, benches and
-measurement code are those of 783375a. The I/Q pair's come from `signoff run
-signoff/mixer_iq.toml` and `signoff run signoff/mixer_iq_core.toml` on the
-working tree at 783375a. The noise post scripts moved their shared steps into
-mixmeas during that run (commit 111869f), and give the same figures from the
-same run folders. The cores are simulated from
+Every figure below comes from `signoff run` of the four configurations in a
+run of `make signoff` on the working tree at commit b9ac140, whose cells,
+layout script and benches are those of this release. The cores are simulated from
 the extraction of their layouts and the other blocks from their SPICE
 netlists, so signoff labels each row of the models configurations "met on the
 schematic". Gain is the differential IF amplitude over the differential
@@ -115,23 +113,29 @@ which the project adds as a corner of its own.
 The table lists every row of the mixer, the specification's and the project's
 own.
 
-| Row             | Bench    | Worst figure (corner)       | Range over corners  | Limit            | Status  |
-|-----------------|----------|-----------------------------|---------------------|------------------|---------|
-| function_tt     | mix      | 6.91 dB (tt)                | tt only             | at least 2 dB    | met     |
-| function        | mix      | 85.8 dB purity (slow_cold)  | 85.8 to 98.9 dB     | at least 30 dB   | met     |
-| conversion_gain | mix      | 5.28 dB (ss_hot_low)        | 5.28 to 7.97 dB     | at least 2 dB    | met     |
-| iip3            | iip3     | -5.26 dBm (slow_cold)       | -5.26 to -4.28 dBm  | at least -12 dBm | met     |
-| supply_current  | current  | 285 uA (tt)                 | tt only             | at most 600 uA   | met     |
-| power           | current  | 0.513 mW (tt)               | tt only             | at most 0.55 mW  | met (stretch) |
-| tail_current    | tails    | -8.1 % (slow_cold)          | -8.1 to -3.2 %      | within 15 %      | met     |
-| offset          | offset   | -11.21 mV, mean less 3 sigma of 40 (tt) | -11.21 to 11.19 mV | at most 30 mV | met |
-| model_agreement | model    | 0.52 dB (tt)                | 0.43 to 0.52 dB     | within 1 dB      | met     |
-| noise_figure    | noise    | 19.7 dB DSB (tt)            | tt only             | at most 20 dB    | met (stretch) |
-| rf_headroom     | headroom | 122 mV (slow_cold)          | 122 to 233 mV       | at least 50 mV   | met     |
-| iip2            | iip2     | +86.8 dBm (tt)              | tt only             | at least +50 dBm | met     |
-| lo_leakage      | mix      | -117.8 dBV (fast_hot)       | -120.8 to -117.8 dBV | at most -80 dBV | met     |
+| Row                | Bench     | Worst figure (corner)                   | Range over corners   | Limit            | Status        |
+|--------------------|-----------|-----------------------------------------|----------------------|------------------|---------------|
+| function_tt        | mix       | 6.92 dB (tt)                            | tt only              | at least 2 dB    | met           |
+| function           | mix       | 86.4 dB purity (slow_cold)              | 86.4 to 98.2 dB      | at least 30 dB   | met           |
+| conversion_gain    | mix       | 5.29 dB (ss_hot_low)                    | 5.29 to 7.99 dB      | at least 2 dB    | met           |
+| iip3               | iip3      | -5.30 dBm (slow_cold)                   | -5.30 to -4.26 dBm   | at least -12 dBm | met           |
+| supply_current     | current   | 285 uA (tt)                             | tt only              | at most 600 uA   | met           |
+| power              | current   | 0.513 mW (tt)                           | tt only              | at most 0.55 mW  | met (stretch) |
+| tail_current       | tails     | -8.1 % (slow_cold)                      | -8.1 to -3.2 %       | within 15 %      | met           |
+| offset             | offset    | 8.84 mV, mean plus 3 sigma of 40 (tt)   | -7.30 to 8.84 mV     | at most 30 mV    | met           |
+| model_agreement    | model     | 0.51 dB (tt)                            | 0.42 to 0.51 dB      | within 1 dB      | met           |
+| noise_figure       | noise     | 19.65 dB DSB (tt)                       | tt only              | at most 20 dB    | met (stretch) |
+| rf_headroom        | headroom  | 122 mV (slow_cold)                      | 122 to 232 mV        | at least 50 mV   | met           |
+| iip2               | iip2      | not measured, +84.6 dBm taken at -30 dBm | tt only             | at least +50 dBm | pending       |
+| lo_leakage         | mix       | -117.8 dBV (fast_hot)                   | -120.8 to -117.8 dBV | at most -80 dBV  | met           |
+| powerdown_current  | powerdown | 1.82 nA (fast_hot)                      | 0.25 to 1.82 nA      | at most 1000 nA  | met           |
+| wakeup_time        | wakeup    | 1.12 us (slow_cold)                     | 0.82 to 1.12 us      | at most 3 us     | met           |
+| hg_gain            | hg_mix    | 1.99 dB step (ss_hot_low)               | 1.99 to 2.94 dB      | at least 1.5 dB  | met           |
+| hg_iip3            | hg_iip3   | -9.05 dBm (slow_cold)                   | -9.05 to -6.89 dBm   | at least -12 dBm | met           |
+| hg_noise_figure    | hg_noise  | 17.9 dB DSB (tt)                        | tt only              | at most 18.5 dB  | met (stretch) |
+| hg_model_agreement | model     | 0.63 dB (tt)                            | 0.50 to 0.63 dB      | within 1 dB      | met           |
 
-rf_headroom, iip2 and lo_leakage are the project's own rows. rf_headroom is
+Every row from rf_headroom down is the project's own. rf_headroom is
 the RF pair's Vds over Vdsat with both quad gates at lo_bias. iip2 takes tones
 at 403 and 404.5 MHz, -30 dBm each, so that IM2 and both IM3 products fall on
 bins of their own. lo_leakage is the differential 401 MHz at the output at
@@ -141,23 +145,50 @@ The model row compares the Python model of model/, fed by block runs at each
 corner, with one transistor transient of the whole circuit. The planted tail
 slip (tests/faults/tail_slip.patch) fails tail_current at every corner, and
 the planted quad fault (tests/faults/quad_swap.patch) collapses the
-transistor gain while the model holds, so it fails model_agreement. The run
-ends SIGNOFF PASS.
+transistor gain while the model holds, so it fails model_agreement.
+
+The mode rows hold the power-down and high-gain modes (doc/datasheet.rst,
+section 11). powerdown_current is the supply current with en low at the end
+of a transient that starts in power-down, with the reference fed from a
+supply of its own and the LO stopped. wakeup_time runs from the en edge until
+the supply current stays within 1 % and both output levels within 5 mV of
+their settled values. hg_gain is the gain with hg high less that with hg
+low, from two copies of the mixer in one run. hg_model_agreement holds the
+model, which takes the switch as one more resistance in parallel with RS,
+against a transistor transient with hg high. The planted fault
+tests/faults/sink_switch.patch drops the switch that pulls sink_bias to vss
+and fails powerdown_current at every corner.
+
+In that run every other row of both top levels was met. The iip2 run
+reached its time limit on a machine shared with two other jobs, and the
+verdicts of signoff/mixer.toml and signoff/mixer_iq.toml were FAIL for that
+and because signoff/pending still listed the mode rows that the run met.
+Both are mended in this release. Run alone (`signoff sim signoff/mixer.toml
+iip2 --corner tt`, commit 07d01a3), the iip2 bench refuses its figure: the
+1.5 MHz bin grows 3.40 dB per dB between -34 and -30 dBm, outside its
+second-order slope check, and two more attempts gave 2.92 and 2.89 dB per dB
+(doc/design_notes.rst, note 20). Counting the whole bin as IM2 gives
++84.6 dBm at -30 dBm, but the row is not met until the bench states it, and
+it stands in signoff/pending, so signoff/mixer.toml ends SIGNOFF OPEN.
+signoff/mixer_core.toml and signoff/mixer_iq_core.toml ended SIGNOFF PASS.
 
 The I/Q pair's rows are all the project's own (signoff/mixer_iq.toml). The
 table lists them.
 
-| Row                         | Bench       | Worst figure (corner)          | Range over corners | Limit            | Status  |
-|-----------------------------|-------------|--------------------------------|--------------------|------------------|---------|
-| iq_gain                     | iq_mix      | 5.67 dB (ss_hot_low)           | 5.67 to 8.61 dB    | at least 2 dB    | met     |
-| iq_image_rejection          | iq_mix      | 66.7 dB (fast_hot)             | 66.7 to 69.8 dB    | at least 40 dB   | met     |
-| iq_image_rejection_mismatch | iq_mismatch | 40.5 dB, worst of 40 (tt)      | 40.5 to 73.8 dB    | at least 30 dB   | met     |
-| iq_iip3                     | iq_iip3     | -6.11 dBm (slow_cold)          | -6.11 to -4.97 dBm | at least -12 dBm | met     |
-| iq_supply_current           | iq_current  | 375 uA, 0.676 mW (tt)          | tt only            | at most 390 uA   | met     |
-| iq_offset_i                 | iq_offset   | 19.45 mV, mean plus 3 sigma of 40 (tt) | -16.93 to 19.45 mV | at most 30 mV | met |
-| iq_offset_q                 | iq_offset   | -16.36 mV, mean less 3 sigma of 40 (tt) | -16.36 to 15.13 mV | at most 30 mV | met |
-| iq_rf_headroom              | iq_headroom | 220 mV (slow_cold)             | 220 to 305 mV      | at least 50 mV   | met     |
-| iq_noise_figure             | iq_noise    | 23.8 dB DSB (tt)               | tt only            | at most 20 dB    | missed (stretch) |
+| Row                         | Bench        | Worst figure (corner)                    | Range over corners | Limit            | Status           |
+|-----------------------------|--------------|------------------------------------------|--------------------|------------------|------------------|
+| iq_gain                     | iq_mix       | 5.68 dB (ss_hot_low)                     | 5.68 to 8.63 dB    | at least 2 dB    | met              |
+| iq_image_rejection          | iq_mix       | 66.7 dB (fast_hot)                       | 66.7 to 69.9 dB    | at least 40 dB   | met              |
+| iq_image_rejection_mismatch | iq_mismatch  | 39.3 dB, worst of 40 (tt)                | 39.3 to 83.9 dB    | at least 30 dB   | met              |
+| iq_iip3                     | iq_iip3      | -6.12 dBm (slow_cold)                    | -6.12 to -4.95 dBm | at least -12 dBm | met              |
+| iq_supply_current           | iq_current   | 375 uA, 0.676 mW (tt)                    | tt only            | at most 390 uA   | met              |
+| iq_offset_i                 | iq_offset    | -12.70 mV, mean less 3 sigma of 40 (tt)  | -12.70 to 12.48 mV | at most 30 mV    | met              |
+| iq_offset_q                 | iq_offset    | -18.37 mV, mean less 3 sigma of 40 (tt)  | -18.37 to 17.46 mV | at most 30 mV    | met              |
+| iq_rf_headroom              | iq_headroom  | 218 mV (slow_cold)                       | 218 to 305 mV      | at least 50 mV   | met              |
+| iq_noise_figure             | iq_noise     | 23.8 dB DSB (tt)                         | tt only            | at most 20 dB    | missed (stretch) |
+| iq_powerdown_current        | iq_powerdown | 2.45 nA (fast_hot)                       | 0.36 to 2.45 nA    | at most 1000 nA  | met              |
+| iq_wakeup_time              | iq_wakeup    | 1.20 us (slow_cold)                      | 0.88 to 1.20 us    | at most 3 us     | met              |
+| iq_hg_gain                  | iq_hg_mix    | 2.03 dB step (ss_hot_low)                | 2.03 to 3.01 dB    | at least 1.5 dB  | met              |
 
 Each channel's gain and IIP3 are printed and held separately. The image
 rejection is that of an ideal quadrature combiner after the pair, from the I
@@ -166,14 +197,14 @@ and Q phasors at 2 MHz of one transient. The mismatch row holds every one of
 states of the two quads. The noise figure misses its stretch row and is
 listed in signoff/pending. The planted Q-swap fault (tests/faults/q_swap.patch)
 crosses the Q quad's LO inputs at the top level and fails iq_image_rejection
-at every corner. The run ends SIGNOFF PASS and prints the missed stretch row.
+at every corner. The mode rows are those of the mixer.
 
 The drawn cores have their own sign-off. signoff/mixer_core.toml passes DRC,
 LVS and extraction, its core_gain row (the core alone between real source
-impedances and its load resistors) gives 8.12 to 10.04 dB against 6.5 dB, and
+impedances and its load resistors) gives 8.13 to 10.06 dB against 6.5 dB, and
 the planted dropped via (tests/faults/tail_contact.patch) fails LVS.
 signoff/mixer_iq_core.toml passes DRC, LVS and extraction, and its
-iq_core_gain row gives 8.75 to 10.39 dB against 6.5 dB. Both hold the symmetry
+iq_core_gain row gives 8.76 to 10.40 dB against 6.5 dB. Both hold the symmetry
 of the extracted wiring: each p/n pair's capacitance within 2 %, its junction
 areas within 1 %, and at most 0.1 fF of net differential coupling into it
 from any other pair (worst 0.52 % of pair imbalance and 0.017 fF of coupling).
@@ -233,6 +264,7 @@ These targets run work too long for CI and record it in doc/.
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
 | make plot-spectrum      | IF spectrum at tt (doc/spectrum.png)                         |
 | make plot-corners       | gain at every corner of the last sign-off run (doc/corners.png) |
+| make plot-wakeup        | supply current and output levels after en rises (doc/wakeup.png) |
 
 ## 4. Layout of the repository
 
