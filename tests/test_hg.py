@@ -169,15 +169,15 @@ def mode_lines(text):
     return [line for line in text.splitlines() if line.startswith("Xmode")]
 
 
-def test_hg_noise_is_the_noise_bench_with_hg_high():
-    noise = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-    high = (ROOT / "benches" / "hg_noise.sp").read_text().splitlines()
-    # title, and the line saying what the copy is
-    assert high[0].startswith("* hg_noise:") and high[1].startswith("* noise.sp with")
-    body = [line.replace("mode_pins high_gain=1", "mode_pins") for line in high[2:]]
-    assert body == noise[1:]
-    assert len(mode_lines("\n".join(high))) == 2
-    assert all(line.endswith("high_gain=1") for line in mode_lines("\n".join(high)))
+@pytest.mark.parametrize("deck, level", [("noise.sp", "0"), ("hg_noise.sp", "1")])
+def test_noise_benches_share_their_paths_and_set_the_mode(deck, level):
+    text = (ROOT / "benches" / deck).read_text()
+    assert ".include benches/noise_body.spice" in text
+    assert re.search(r"^\.param high_gain = (\S+)$", text, re.M).group(1) == level
+    (line,) = mode_lines(text)
+    assert line.endswith("high_gain={high_gain}")
+    body = (ROOT / "benches" / "noise_body.spice").read_text()
+    assert mode_lines(body) == ["Xmode en hg mode_pins high_gain={high_gain}"]
 
 
 @pytest.mark.parametrize("deck, level", [("iip3.sp", None), ("hg_iip3.sp", "1")])
