@@ -11,6 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+# the layout scripts import their shared module as a sibling
+sys.path.insert(1, str(ROOT / "layout"))
 
 from mixmeas import read_wave  # noqa: E402
 
