@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# iip2.py: second-order intercept and both IM3 intercepts
+# iip2.py: lower bound of IIP2 and both IM3 intercepts
 # ------------------------------------------------------------------------------
 from dataclasses import dataclass
 
@@ -13,7 +13,8 @@ IM2_FREQUENCY       = 1.5e6                             # Hz
 IM3_FREQUENCIES     = {"lower": 0.5e6, "upper": 5e6}    # Hz
 WINDOW              = 2e-6                              # s, 0.5 MHz bins
 FLOOR_BAND          = (22e6, 30e6)                      # Hz, inclusive
-IM2_SLOPE           = 2.0
+IF_SLOPE            = 1.0
+IF_SLOPE_TOLERANCE  = 0.1
 IM3_SLOPE           = 3.0
 SLOPE_TOLERANCE     = 0.3
 FLOOR_MARGIN_MIN_DB = 20.0
@@ -33,8 +34,8 @@ class Products:
     floor_db:       float
 
     def smallest(self):
-        """The product nearest the floor, as (name, dBV)."""
-        levels = {"im2": self.im2_db, **{f"{side} im3": level for side, level in self.im3_db.items()}}
+        """The IM3 product nearest the floor, as (name, dBV)."""
+        levels = {f"{side} im3": level for side, level in self.im3_db.items()}
         name = min(levels, key=levels.get)
         return name, levels[name]
 
@@ -64,7 +65,11 @@ def measure_products(wave, floor_band=FLOOR_BAND):
 
 
 def second_order_intercept(products):
-    """IIP2 at one level: input power plus the IF tone over IM2, in dBm."""
+    """IIP2 at one level: input power plus the IF tone over the IM2 bin, in dBm.
+
+    Whatever else shares the bin (higher even orders, the simulator's floor)
+    is counted as IM2, so the figure is a lower bound.
+    """
     return products.pin_dbm + products.fundamental_db - products.im2_db
 
 
@@ -74,25 +79,29 @@ def third_order_intercepts(products):
             for side, level in products.im3_db.items()}
 
 
-def check_slope(name, slope, nominal):
-    if abs(slope - nominal) > SLOPE_TOLERANCE:
-        raise MeasurementError(f"{name} slope is {slope:.2f} dB/dB, outside {nominal} +/- {SLOPE_TOLERANCE}")
+def check_slope(name, slope, nominal, tolerance=SLOPE_TOLERANCE):
+    if abs(slope - nominal) > tolerance:
+        raise MeasurementError(f"{name} slope is {slope:.2f} dB/dB, outside {nominal} +/- {tolerance}")
 
 
 def iip2_figures(lower, reference):
-    """IIP2 and both IM3 intercepts at the reference level, after slope and floor checks.
+    """Lower bound of IIP2 and both IM3 intercepts at the reference level.
 
-    The lower level lies at least LEVEL_STEP_MIN_DB under the reference.
+    The lower level lies at least LEVEL_STEP_MIN_DB under the reference. The IF
+    tones must grow 1 dB/dB, so that compression cannot raise the bound. The
+    IM2 bin has no slope check, because everything in it is counted as IM2.
     """
     level_step = reference.pin_dbm - lower.pin_dbm
     if level_step < LEVEL_STEP_MIN_DB:
         raise MeasurementError(
             f"reference level is {level_step:.2f} dB above the lower level, less than {LEVEL_STEP_MIN_DB} dB")
 
+    if_slope = (reference.fundamental_db - lower.fundamental_db) / level_step
+    check_slope("IF", if_slope, IF_SLOPE, IF_SLOPE_TOLERANCE)
+
     # A product set by the floor does not grow, so the slopes refuse it first
     im2_slope = (reference.im2_db - lower.im2_db) / level_step
     im3_slopes = {side: (reference.im3_db[side] - lower.im3_db[side]) / level_step for side in lower.im3_db}
-    check_slope("IM2", im2_slope, IM2_SLOPE)
     for side, slope in im3_slopes.items():
         check_slope(f"{side} IM3", slope, IM3_SLOPE)
 
@@ -108,6 +117,7 @@ def iip2_figures(lower, reference):
     intercepts = third_order_intercepts(reference)
     return {
         "iip2_dbm":        second_order_intercept(reference),
+        "if_slope":        if_slope,
         "iip3_lower_dbm":  intercepts["lower"],
         "iip3_upper_dbm":  intercepts["upper"],
         "im2_slope":       im2_slope,

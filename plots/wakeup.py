@@ -14,7 +14,7 @@ from mixmeas import MeasurementError, moving_mean, read_wakeup, wakeup_figures, 
 from mixmeas.wakeup import LEVEL_BAND, output_names  # noqa: E402
 from plots.common import save_png  # noqa: E402
 from plots.corners import ValuesError, read_values  # noqa: E402
-from sweeps.runs import ROOT, circuit_commit, netlist_of  # noqa: E402
+from sweeps.runs import ROOT, circuit_commit, config_cells, netlist_of  # noqa: E402
 
 BENCH     = "wakeup"
 ROW       = "wakeup_time"
@@ -41,7 +41,7 @@ def measure(run, log):
     # values.csv says schematic whenever any block is, so the core's netlist is
     # read from the summary that signoff sim printed
     try:
-        said = netlist_of(log.read_text())
+        said = netlist_of(log.read_text(), "mixer_core", *config_cells("signoff/mixer.toml"))
     except OSError as error:
         raise MeasurementError(f"{log}: {error.strerror}") from None
     if said is None:

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
-WORKERS = 3
+WORKERS = 8
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE  = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
 ROW     = re.compile(r"row (\w+), ([^:]+): (.*)")
@@ -72,8 +72,13 @@ class Outcome:
         return self.values(name)[1]
 
 
-def netlist_of(output, core="mixer_core"):
-    """Whether signoff simulated the core from its schematic, or None if it did not say."""
+def netlist_of(output, core="mixer_core", cells=(), drawn=()):
+    """Whether signoff simulated the core from its schematic, or None if it did not say.
+
+    signoff names five cells and counts the rest. The configuration's cells,
+    and those of them that have a layout, tell which those are when the count
+    leaves no choice.
+    """
     for line in output.splitlines():
         if not line.startswith("Not a sign-off. "):
             continue
@@ -83,18 +88,26 @@ def netlist_of(output, core="mixer_core"):
         names = said.removeprefix("Schematic of ")
         if re.search(rf"\b{re.escape(core)}\b", names):
             return "schematic"
-        return None if re.search(r" and \d+ more$", names) else "extracted core"
+        counted = re.search(r" and (\d+) more$", names)
+        if not counted:
+            return "extracted core"
+        listed = len(re.split(r",\s*", names[:counted.start()])) + int(counted.group(1))
+        if cells and listed == len(cells):
+            return "schematic"
+        if core in drawn and listed == len(set(cells) - set(drawn)):
+            return "extracted core"
+        return None
     return None
 
 
-def read_outcome(output, bench, corner, status, core="mixer_core"):
+def read_outcome(output, bench, corner, status, core="mixer_core", cells=(), drawn=()):
     """One run's figures, or its failure with the reason signoff gave."""
     lines = output.splitlines()
     prefix = f"{bench} {corner}: "
     printed = [line.removeprefix(prefix) for line in lines if line.startswith(prefix)]
     missed = [match.group(1) for match in map(ROW.fullmatch, lines)
               if match and match.group(2).startswith("missed")]
-    outcome = Outcome(bench, corner, missed=missed, netlist=netlist_of(output, core))
+    outcome = Outcome(bench, corner, missed=missed, netlist=netlist_of(output, core, cells, drawn))
 
     if len(printed) != 1:
         last = next((line for line in reversed(lines) if line.strip()), "")
@@ -153,7 +166,8 @@ def run_one(job):
 
     output = done.stdout + done.stderr
     log.write_text(f"$ {' '.join(job.command())}\n{output}status {done.returncode}\n")
-    return read_outcome(output, job.bench, job.corner, done.returncode, job.core)
+    return read_outcome(output, job.bench, job.corner, done.returncode, job.core,
+                        *config_cells(job.config, job.cwd))
 
 
 def run_pool(jobs, workers=WORKERS):
@@ -179,6 +193,20 @@ def circuit_commit(root=ROOT):
 
     commit = git("rev-parse", "--short", "HEAD")
     return commit + " with uncommitted changes" * bool(git("status", "--porcelain"))
+
+
+def config_cells(path, root=ROOT):
+    """The cells of a configuration's library, and those of them given a layout."""
+    try:
+        settings = tomllib.loads((root / path).read_text())
+    except (OSError, tomllib.TOMLDecodeError):
+        return (), ()
+    library = settings.get("library", {})
+    cells = tuple(library.get("cells", ()))
+    if library.get("layout"):
+        return cells, cells
+    drawn = tuple(cell["name"] for cell in settings.get("cell", []) if cell.get("layout"))
+    return cells, drawn
 
 
 def config_rows(path, root=ROOT):

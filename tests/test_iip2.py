@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_iip2.py: IIP2 and both IM3 intercepts of the 1.5 MHz tone pair
+# test_iip2.py: IIP2 bound and IM3 intercepts of the 1.5 MHz pair
 # ------------------------------------------------------------------------------
 import math
 
@@ -86,6 +86,8 @@ def test_polynomial_intercepts_match_closed_form(tmp_path, square):
     assert figures["iip2_dbm"] == pytest.approx(power_dbm(LINEAR / square), abs=0.25)
     assert figures["iip3_lower_dbm"] == pytest.approx(power_dbm(math.sqrt(4 * LINEAR / (3 * CUBIC))), abs=0.25)
     assert figures["im2_slope"] == pytest.approx(2.0, abs=0.01)
+    # the cubic term takes 0.15 dB more off the IF tones at the reference level
+    assert figures["if_slope"] == pytest.approx(0.975, abs=0.005)
     assert figures["im3_slope_lower"] == pytest.approx(3.0, abs=0.01)
     assert figures["im3_slope_upper"] == pytest.approx(3.0, abs=0.01)
     assert figures["floor_margin_db"] > 60
@@ -121,10 +123,28 @@ def fixed_spur(frequency, size):
     return lambda time, amplitude: cosines(time, [(size, frequency)])
 
 
-def test_im2_at_the_floor_is_refused(tmp_path):
-    # No square term, and a fixed spur on the IM2 bin as a floor would leave it
-    levels = pair(tmp_path, shape=response(0.0), extra=fixed_spur(IM2, 1e-7))
-    with pytest.raises(MeasurementError, match="IM2 slope is 0.00"):
+def test_im2_bin_at_the_floor_counted_as_im2(tmp_path):
+    # No square term: a fixed spur on the IM2 bin is all the bin holds, and it
+    # sets the bound, whatever its slope
+    spur = 1e-7
+    low, high = pair(tmp_path, shape=response(0.0), extra=fixed_spur(IM2, spur))
+    figures = iip2_figures(low, high)
+    assert figures["im2_slope"] == pytest.approx(0.0, abs=0.01)
+    assert figures["iip2_dbm"] == pytest.approx(
+        power_dbm(2 * LOW) + 20 * math.log10(fundamental(2 * LOW) / spur), abs=0.01)
+
+
+def test_compressed_if_tones_refused(tmp_path):
+    # a3 ten times larger compresses the IF tones at the reference level by about 1.2 dB
+    levels = pair(tmp_path, shape=response(SQUARE, 10 * CUBIC))
+    with pytest.raises(MeasurementError, match=r"IF slope is 0\.72"):
+        iip2_figures(*levels)
+
+
+def test_expanding_if_tones_refused(tmp_path):
+    # the same cubic term with the other sign expands them, which would raise the bound
+    levels = pair(tmp_path, shape=response(SQUARE, -10 * CUBIC))
+    with pytest.raises(MeasurementError, match=r"IF slope is 1\.21"):
         iip2_figures(*levels)
 
 
@@ -135,13 +155,14 @@ def test_fixed_spur_on_one_im3_side_refused(tmp_path, side):
         iip2_figures(*levels)
 
 
-def test_third_order_growth_on_the_im2_bin_refused(tmp_path):
+def test_third_order_growth_on_the_im2_bin_lowers_the_bound(tmp_path):
     def extra(time, amplitude):
-        return cosines(time, [(1e-2 * amplitude ** 3, IM2)])
+        return cosines(time, [(amplitude ** 3, IM2)])
 
-    levels = pair(tmp_path, shape=response(0.0), extra=extra)
-    with pytest.raises(MeasurementError, match="IM2 slope is 3.00"):
-        iip2_figures(*levels)
+    low, high = pair(tmp_path, shape=response(SQUARE), extra=extra)
+    figures = iip2_figures(low, high)
+    assert figures["im2_slope"] > 2.1
+    assert figures["iip2_dbm"] < iip2_closed_form() - 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -151,22 +172,20 @@ def below(level_db, margin_db):
     return 10 ** ((level_db - margin_db) / 20)
 
 
-@pytest.mark.parametrize("smallest", ["im2", "lower im3", "upper im3"])
+@pytest.mark.parametrize("smallest", ["lower im3", "upper im3"])
 def test_floor_margin_from_the_smallest_product(tmp_path, smallest):
     # The chosen product is cut by 22 dB, so that it lies more than 20 dB under the
-    # others, and the floor 15 dB under it, so only the chosen product can refuse the run
-    square = 30 * SQUARE if smallest == "im2" else 1000 * SQUARE
+    # other, and the floor 15 dB under it, so only the chosen product can refuse the run
+    square = 1000 * SQUARE
 
     def thinned(time, amplitude):
-        if smallest == "im2":
-            return cosines(time, [(-0.92 * square * amplitude ** 2, IM2)])
         side = smallest.split()[0]
         return cosines(time, [(0.92 * 0.75 * CUBIC * amplitude ** 3, IM3[side])])
 
     low, _ = pair(tmp_path, shape=response(square), extra=thinned)
     name, level = low.smallest()
     assert name == smallest
-    others = [value for value in (low.im2_db, *low.im3_db.values()) if value != level]
+    others = [value for value in low.im3_db.values() if value != level]
     assert min(others) - level > 20
 
     def floored(time, amplitude):
@@ -179,14 +198,14 @@ def test_floor_margin_from_the_smallest_product(tmp_path, smallest):
 
 @pytest.mark.parametrize("floored", [LOW, 2 * LOW])
 def test_floor_margin_of_either_level(tmp_path, floored):
-    # A floor 15 dB under the IM2 of one level only, so each level is checked on its own
+    # A floor 15 dB under both IM3 products of one level only, so each level is checked on its own
     def extra(time, amplitude):
         if amplitude != floored:
             return 0.0
-        return fixed_spur(FLOOR, below(20 * math.log10(SQUARE * amplitude ** 2), 15.0))(time, amplitude)
+        return fixed_spur(FLOOR, below(20 * math.log10(0.75 * CUBIC * amplitude ** 3), 15.0))(time, amplitude)
 
     levels = pair(tmp_path, extra=extra)
-    with pytest.raises(MeasurementError, match=f"below the im2 product at {power_dbm(floored):.1f} dBm"):
+    with pytest.raises(MeasurementError, match=f"below the (lower|upper) im3 product at {power_dbm(floored):.1f} dBm"):
         iip2_figures(*levels)
 
 

@@ -4,7 +4,7 @@
 import pytest
 
 from sweeps import crossings, degeneration
-from sweeps.runs import Outcome, Unreadable, netlist_of, parse_figures, read_outcome, rst_table
+from sweeps.runs import Outcome, Unreadable, config_cells, netlist_of, parse_figures, read_outcome, rst_table
 
 MIX_OUTPUT = """\
 mix tt: if_gain_db=7.2468, if_purity_db=90.725, gate_mean_mv=-0.0056102
@@ -151,6 +151,34 @@ def test_missing_figure_raises():
 ])
 def test_netlist_said(line, netlist):
     assert netlist_of(line) == netlist
+
+
+MIXER_IQ_CELLS = ("mixer_iq_core", "iq_loads", "if_follower", "bias_gen", "rf_coupling", "iq_lo_coupling",
+                  "iq_gate_bias")
+
+
+@pytest.mark.parametrize("named, drawn, netlist", [
+    ("iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias, iq_loads and 1 more", ("mixer_iq_core",),
+     "extracted core"),
+    ("iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias, iq_loads and 2 more", ("mixer_iq_core",), "schematic"),
+    ("iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias and 1 more", ("mixer_iq_core", "iq_loads", "if_follower"),
+     None),
+    ("iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias and 1 more", ("mixer_iq_core", "iq_loads"),
+     "extracted core"),
+    ("iq_lo_coupling, bias_gen, rf_coupling, iq_gate_bias, iq_loads and 1 more", ("iq_loads",), None),
+])
+def test_counted_cells_read_from_the_configuration(named, drawn, netlist):
+    line = f"Not a sign-off. Schematic of {named}; runs in x"
+    assert netlist_of(line, "mixer_iq_core", MIXER_IQ_CELLS, drawn) == netlist
+    assert netlist_of(line, "mixer_iq_core") is None
+
+
+def test_configuration_cells_and_layouts():
+    cells, drawn = config_cells("signoff/mixer_iq.toml")
+    assert set(cells) == set(MIXER_IQ_CELLS)
+    assert "mixer_iq_core" in drawn
+    assert set(drawn) <= set(cells)
+    assert config_cells("signoff/no_such.toml") == ((), ())
 
 
 def test_table_refuses_empty_cell():
