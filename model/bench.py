@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # bench.py: model against transistor conversion gain at one corner
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import re
 import sys
@@ -40,8 +41,11 @@ def mean_of_sides(core, name):
     return (core[f"{name}_p_ms"] + core[f"{name}_n_ms"]) / 2 * 1e-3
 
 
-def measure(blocks, vdd, temperature):
-    """Every model parameter of the corner, each from its block run, and the held core's levels."""
+def measure(blocks, vdd, temperature, high_gain=True):
+    """Every model parameter of the corner, each from its block run, and the held core's levels.
+
+    The switch and the commutation with it on are run only for the high-gain mode.
+    """
     core = blocks.core()
     if_volts = core["if_mv"] / 1000
     passives = blocks.passives(if_volts)
@@ -58,10 +62,18 @@ def measure(blocks, vdd, temperature):
     # -0.14 dB and the drive level alone by under 0.001 dB, on the schematic
     # and the extracted core alike. The other blocks stay at hg low, since a
     # core_op run with hg high moved rf_transfer by -0.01 dB (tt, schematic).
-    switch = blocks.switch(core["src_mv"] / 1000)
-    drive_hg = transconductance(gm, parallel(passives["rs_ohm"], switch), gmb, gds)
-    switching_hg = blocks.commutation(core, drive_hg, lo_harmonics(lo), LO_FREQUENCY, name="commutation_hg",
-                                      high_gain=True)
+    modes = []
+    if high_gain:
+        switch = blocks.switch(core["src_mv"] / 1000)
+        drive_hg = transconductance(gm, parallel(passives["rs_ohm"], switch), gmb, gds)
+        switching_hg = blocks.commutation(core, drive_hg, lo_harmonics(lo), LO_FREQUENCY, name="commutation_hg",
+                                          high_gain=True)
+        modes = [
+            Parameter("switch", switch, "ohm",
+                      "switch: every hg_switch device, gate at the supply, both ends at the held source level"),
+            Parameter("switching_hg", switching_hg, "1",
+                      "commutation_hg: as switching, switch on and the drive at Gm_hg"),
+        ]
     factors = blocks.noise_factors(core, follower, vdd, temperature)
     loads, buffers = blocks.offset(if_volts, follower["sink_bias_mv"] / 1000)
 
@@ -73,9 +85,7 @@ def measure(blocks, vdd, temperature):
         Parameter("rl", passives["rl_ohm"], "ohm", "passives: one load resistor at the held IF level"),
         Parameter("switching", switching, "1",
                   "commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path"),
-        Parameter("switch", switch, "ohm",
-                  "switch: every hg_switch device, gate at the supply, both ends at the held source level"),
-        Parameter("switching_hg", switching_hg, "1", "commutation_hg: as switching, switch on and the drive at Gm_hg"),
+        *modes,
         Parameter("rf_transfer", core["rf_transfer"], "1", "core_op: gate over source EMF at 403 MHz, held core as load"),
         Parameter("follower_transfer", follower["follower_transfer"], "1",
                   "follower: output over input at 2 MHz into the next stage"),
@@ -144,16 +154,24 @@ def corner():
     return blocks, vdd, temperature
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="model against transistor gain at one corner")
+    parser.add_argument("--high-gain", action="store_true", help="compare the gain with hg high")
+    high_gain = parser.parse_args(arguments).high_gain
     try:
         blocks, vdd, temperature = corner()
-        _, _, parameters = measure(blocks, vdd, temperature)
+        _, _, parameters = measure(blocks, vdd, temperature, high_gain)
         gain = gain_of(parameters)
-        high_gain = high_gain_of(parameters)
-        noise = noise_of(parameters, 10 ** (gain["model_gain_db"] / 20))
-        offset = offset_of(parameters)
-        transistor = transistor_gain(blocks)
-        transistor_hg = transistor_gain(blocks, high_gain=True)
+        if high_gain:
+            figures = high_gain_of(parameters)
+            transistor = transistor_gain(blocks, high_gain=True)
+            figures |= {"transistor_hg_gain_db": transistor,
+                        "hg_gain_error_db":      figures["model_hg_gain_db"] - transistor}
+        else:
+            transistor = transistor_gain(blocks)
+            figures = {**gain, **noise_of(parameters, 10 ** (gain["model_gain_db"] / 20)), **offset_of(parameters),
+                       "transistor_gain_db": transistor,
+                       "gain_error_db":      gain["model_gain_db"] - transistor}
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -163,15 +181,8 @@ def main():
     print(f"rf_gm_ms = {parameters.value('rf_gm', 'S') * 1e3:.6g}")
     print(f"rs_ohm = {parameters.value('rs', 'ohm'):.6g}")
     print(f"rl_ohm = {parameters.value('rl', 'ohm'):.6g}")
-    for name, value in {**gain, **noise, **offset}.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"transistor_gain_db = {transistor:.6g}")
-    print(f"gain_error_db = {gain['model_gain_db'] - transistor:.6g}")
-    for name, value in high_gain.items():
-        print(f"{name} = {value:.6g}")
-    print(f"transistor_hg_gain_db = {transistor_hg:.6g}")
-    print(f"hg_gain_error_db = {high_gain['model_hg_gain_db'] - transistor_hg:.6g}")
-    print(f"transistor_gain_step_db = {transistor_hg - transistor:.6g}")
     return 0
 
 

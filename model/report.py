@@ -30,6 +30,7 @@ TRUNCATED = re.compile(r" and \d+ more$")
 
 JOBS = [("records", "sweeps/model.toml"), ("model", "signoff/mixer.toml"), ("noise", "signoff/mixer.toml"),
         ("offset", "signoff/mixer.toml"), ("iip3", "signoff/mixer.toml")]
+MODEL_BENCHES = ("model", "hg_model")
 
 # Noise parts of the noise bench and the model's names for them
 NOISE_PARTS = [("source", "source"), ("rf_pair", "rf_pair"), ("degeneration", "degeneration"),
@@ -58,14 +59,21 @@ def model_figures(outcome, folder):
     that failure is let through, and it means the bench printed its figures.
     """
     if outcome.failed and not TRUNCATED.search(outcome.failure):
-        raise ReportError(f"model at {outcome.corner} failed: {outcome.failure}")
-    log = Path(folder) / "spec" / "model" / outcome.corner / "command.log"
+        raise ReportError(f"{outcome.bench} at {outcome.corner} failed: {outcome.failure}")
+    log = Path(folder) / "spec" / outcome.bench / outcome.corner / "command.log"
     try:
         return parse_printed(log.read_text())
     except OSError as error:
         raise ReportError(f"{log}: {error.strerror}") from None
     except ModelError as error:
         raise ReportError(f"{log}: {error}") from None
+
+
+def merged(default, high_gain):
+    """The two model benches' figures of one corner, with the transistors' gain step."""
+    figures = {**default, **high_gain}
+    figures["transistor_gain_step_db"] = high_gain["transistor_hg_gain_db"] - default["transistor_gain_db"]
+    return figures
 
 
 def offset_of(log):
@@ -306,10 +314,12 @@ def main():
     commit = circuit_commit()
     jobs = [Job(bench, CORNER, config, BUILD / bench) for bench, config in JOBS]
     jobs += [Job("model", corner, "signoff/mixer.toml", BUILD / f"model_{corner}") for corner in CORNERS[1:]]
+    jobs += [Job("hg_model", corner, "signoff/mixer.toml", BUILD / f"hg_model_{corner}") for corner in CORNERS]
     outcomes = {(job.bench, job.corner): outcome for job, outcome in zip(jobs, run_pool(jobs, workers=WORKERS))}
     folders = {(job.bench, job.corner): job.out for job in jobs}
     try:
-        corners = {corner: model_figures(outcomes[("model", corner)], folders[("model", corner)])
+        corners = {corner: merged(*(model_figures(outcomes[(bench, corner)], folders[(bench, corner)])
+                                    for bench in MODEL_BENCHES))
                    for corner in CORNERS}
         model = corners[CORNER]
         noise = figures_of(outcomes[("noise", CORNER)])
