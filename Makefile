@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -57,6 +57,10 @@ sweep-degeneration: $(STAMP)
 # shortest benches of the mixer and the I/Q pair at the crossings (extracted cores): doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m sweeps.crossings
+
+# IIP3, IIP2 and mismatch benches at each step and tolerance (extracted cores): doc/steps.rst
+steps: layout
+	$(PYTHON) -m sweeps.steps
 
 # IF output and gain against input level at tt (extracted core): doc/compression.rst and .png
 plot-compression: layout

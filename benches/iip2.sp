@@ -17,6 +17,10 @@ Xrf   emf_p emf_n rf_p rf_n rf_two_tone freq2=404.5e6
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
+* Maximum time step, set from the recorded comparison of make steps
+.param tmax = 5p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(emf_p) v(emf_n)
@@ -31,7 +35,7 @@ reset
 * IM2 lies up to 120 dB under the IF tones, so reltol is 1e-5 as in iip3. The
 * option goes after each reset, because reset returns it to its default.
 option reltol=1e-5
-tran 50p 3.5u 1.5u 5p
+tran 50p 3.5u 1.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)
 let emf = v(emf_p) - v(emf_n)
@@ -41,7 +45,7 @@ wrdata iip2_low.dat out emf
 alterparam rf_two_tone amplitude = 14.142m
 reset
 option reltol=1e-5
-tran 50p 3.5u 1.5u 5p
+tran 50p 3.5u 1.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)
 let emf = v(emf_p) - v(emf_n)

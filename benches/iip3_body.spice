@@ -11,6 +11,10 @@ Xrf   emf_p emf_n rf_p rf_n rf_two_tone
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
+* Maximum time step, set from the recorded comparison of make steps
+.param tmax = 5p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 * IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
@@ -20,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * -30 dBm a tone, the stimulus default
-tran 50p 1.5u 0.5u 5p
+tran 50p 1.5u 0.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)
 let emf = v(emf_p) - v(emf_n)
@@ -31,7 +35,7 @@ alterparam rf_two_tone amplitude = 28.218m
 reset
 * reset returns reltol to its default, so it is set again
 option reltol=1e-5
-tran 50p 1.5u 0.5u 5p
+tran 50p 1.5u 0.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)
 let emf = v(emf_p) - v(emf_n)

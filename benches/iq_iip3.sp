@@ -12,6 +12,10 @@ Xdut  vdd 0 iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out
 Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 
+* Maximum time step, set from the recorded comparison of make steps
+.param tmax = 5p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 * IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
@@ -21,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * -30 dBm a tone, the stimulus default
-tran 50p 1.5u 0.5u 5p
+tran 50p 1.5u 0.5u $&tmax
 linearize
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)
@@ -33,7 +37,7 @@ alterparam rf_two_tone amplitude = 28.218m
 reset
 * reset returns reltol to its default, so it is set again
 option reltol=1e-5
-tran 50p 1.5u 0.5u 5p
+tran 50p 1.5u 0.5u $&tmax
 linearize
 let out_i = v(out_i_p) - v(out_i_n)
 let out_q = v(out_q_p) - v(out_q_n)

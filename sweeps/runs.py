@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 WORKERS = 8
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE  = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")
+FIGURE  = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma {NUMBER}\))?")
 ROW     = re.compile(r"row (\w+), ([^:]+): (.*)")
 
 
@@ -103,8 +103,9 @@ def netlist_of(output, core="mixer_core", cells=(), drawn=()):
 def read_outcome(output, bench, corner, status, core="mixer_core", cells=(), drawn=()):
     """One run's figures, or its failure with the reason signoff gave."""
     lines = output.splitlines()
-    prefix = f"{bench} {corner}: "
-    printed = [line.removeprefix(prefix) for line in lines if line.startswith(prefix)]
+    # settings (tmax=20p) and 'mismatch' may stand between the corner and the colon
+    prefix = re.compile(rf"{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: ")
+    printed = [line[match.end():] for line in lines if (match := prefix.match(line))]
     missed = [match.group(1) for match in map(ROW.fullmatch, lines)
               if match and match.group(2).startswith("missed")]
     outcome = Outcome(bench, corner, missed=missed, netlist=netlist_of(output, core, cells, drawn))
@@ -139,10 +140,14 @@ class Job:
     cwd:       Path = ROOT
     schematic: bool = False
     core:      str  = "mixer_core"
+    at:        str  = ""
+    samples:   int | None = None
 
     def command(self):
         words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
                  "--out", str(self.out), "-j", "1"]
+        words += ["--at", self.at] * bool(self.at)
+        words += ["--samples", str(self.samples)] * (self.samples is not None)
         return words + ["--schematic"] * self.schematic
 
 

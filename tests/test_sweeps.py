@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_sweeps.py: signoff output parsing and sweep arithmetic
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from sweeps import crossings, degeneration
-from sweeps.runs import Outcome, Unreadable, config_cells, netlist_of, parse_figures, read_outcome, rst_table
+from sweeps.runs import Job, Outcome, Unreadable, config_cells, netlist_of, parse_figures, read_outcome, rst_table
 
 MIX_OUTPUT = """\
 mix tt: if_gain_db=7.2468, if_purity_db=90.725, gate_mean_mv=-0.0056102
@@ -530,3 +532,32 @@ def test_record_needs_every_run(tmp_path, monkeypatch, run):
     with pytest.raises(KeyError):
         crossings.write_record(results, corner_sets, "abc1234")
     assert not (tmp_path / "crossings.rst").exists()
+
+
+# ------------------------------------------------------------------------------
+# Settings and samples
+# ------------------------------------------------------------------------------
+SAMPLED = """\
+iq_mismatch tt tolerance=0.0001 mismatch: irr_db=48.113..58.306(sigma 7.21), gate_mean_mv=-1.7733..0.06621(sigma 1.06)
+row iq_image_rejection_mismatch, met on the schematic: 48.113 dB (at least 30) at tt tolerance=0.0001 sample 1
+"""
+
+
+def test_sampled_line_with_a_setting_is_read():
+    outcome = read_outcome(SAMPLED, "iq_mismatch", "tt", 0)
+    assert outcome.least("irr_db") == 48.113
+    assert outcome.greatest("irr_db") == 58.306
+    assert outcome.least("gate_mean_mv") == -1.7733
+
+
+def test_setting_of_another_corner_is_not_read():
+    outcome = read_outcome(SAMPLED, "iq_mismatch", "t", 0)
+    assert outcome.failed
+
+
+def test_job_passes_setting_and_samples():
+    job = Job("iq_mismatch", "tt", "signoff/mixer_iq.toml", Path("x"), at="tolerance=1e-4", samples=8)
+    words = job.command()
+    assert words[words.index("--at") + 1] == "tolerance=1e-4"
+    assert words[words.index("--samples") + 1] == "8"
+    assert "--at" not in Job("mix", "tt", "signoff/mixer.toml", Path("x")).command()
