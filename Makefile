@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -61,6 +61,10 @@ crossings: layout
 # IIP3, IIP2 and mismatch benches at each step and tolerance (extracted cores): doc/steps.rst
 steps: layout
 	$(PYTHON) -m sweeps.steps
+
+# IIP2 bound of 20 fixed-seed mismatch samples at tt (extracted cores): doc/iip2_mismatch.rst
+iip2-mismatch: layout
+	$(PYTHON) -m sweeps.iip2_mismatch
 
 # IF output and gain against input level at tt (extracted core): doc/compression.rst and .png
 plot-compression: layout
