@@ -40,8 +40,10 @@ Xcore rf_p rf_n lo_p lo_n if_p if_n tail_bias hg 0 mixer_core
 
 * Next stage
 * The kit load resistors of mixer_loads
-XRLp  vdd if_p 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLn  vdd if_n 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLp1 vdd mid_p 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
+XRLp2 mid_p if_p 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
+XRLn1 vdd mid_n 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
+XRLn2 mid_n if_n 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
 
 .control
 set num_threads=1

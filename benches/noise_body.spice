@@ -44,11 +44,11 @@ Xmix  vdd mix_emf_p mix_emf_n mix_out_p mix_out_n gain_path
 * ------------------------------------------------------------------------------
 * Poly resistor noise check
 * ------------------------------------------------------------------------------
-* A load-sized res_high_po against an ideal resistor that is set to its
+* One unit of the load against an ideal resistor that is set to its
 * resistance at the corner before the check runs
 Vrl    rl_top 0 1
-XRL    rl_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLN   rl_noise 0 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRL    rl_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
+XRLN   rl_noise 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
 Rideal rl_ideal 0 6k
 
 .control

@@ -23,7 +23,8 @@ Xnext out_p out_n next_stage
 * Same kit device and size as in mixer_loads and mixer_core, so each reads the
 * corner's resistance. tests/test_bench_copies.py keeps the sizes equal.
 Vrl   rl_top 0 1
-XRL   rl_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRL1  rl_top rl_mid 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
+XRL2  rl_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.735
 Vrs   rs_top 0 1
 XRS   rs_top 0 0 sky130_fd_pr__res_high_po w=2.85 l=3.9
 

@@ -9,14 +9,14 @@
 * same per-channel gain. One array of ten units, dummy at each end, in the
 * common-centroid order D Ip In Qp Qn Qn Qp In Ip D, each load's two units
 * mirrored about the centre.
-XRLip1 vdd    mid_ip vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLip2 mid_ip if_i_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLin1 vdd    mid_in vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLin2 mid_in if_i_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLqp1 vdd    mid_qp vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLqp2 mid_qp if_q_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLqn1 vdd    mid_qn vss sky130_fd_pr__res_high_po w=1.41 l=24.7
-XRLqn2 mid_qn if_q_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLip1 vdd    mid_i_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLip2 mid_i_p if_i_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLin1 vdd    mid_i_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLin2 mid_i_n if_i_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLqp1 vdd    mid_q_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLqp2 mid_q_p if_q_p vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLqn1 vdd    mid_q_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
+XRLqn2 mid_q_n if_q_n vss sky130_fd_pr__res_high_po w=1.41 l=24.7
 
 * Dummies, both ends on vdd
 XRD1   vdd    vdd    vss sky130_fd_pr__res_high_po w=1.41 l=24.7
@@ -29,11 +29,5 @@ XCFip if_i_p vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCFin if_i_n vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCFqp if_q_p vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCFqn if_q_n vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-
-* Estimated wire loads
-CW_if_i_p if_i_p vss 8f
-CW_if_i_n if_i_n vss 8f
-CW_if_q_p if_q_p vss 8f
-CW_if_q_n if_q_n vss 8f
 
 .ends iq_loads

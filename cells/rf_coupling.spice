@@ -13,10 +13,4 @@ XCN   out_n in_n sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XRP   out_p bias vss sky130_fd_pr__res_high_po w=0.35 l=21
 XRN   out_n bias vss sky130_fd_pr__res_high_po w=0.35 l=21
 
-* Estimated wire loads, bottom plates included
-CW_in_p  in_p  vss 60f
-CW_in_n  in_n  vss 60f
-CW_out_p out_p vss 5f
-CW_out_n out_n vss 5f
-
 .ends rf_coupling

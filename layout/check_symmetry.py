@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# check_symmetry.py: p/n balance figures of an extracted core
+# check_symmetry.py: p/n balance figures of an extracted block
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mixmeas.errors import MeasurementError  # noqa: E402
-from mixmeas.symmetry import figures, read_balance  # noqa: E402
+from mixmeas.symmetry import LEAVES, figures, leaf_figures, read_balance  # noqa: E402
 
 
 def main(arguments):
@@ -22,7 +22,7 @@ def main(arguments):
         return 1
     try:
         result = read_balance(Path(netlist), arguments[0])
-        values = figures(result)
+        values = leaf_figures(result) if arguments[0] in LEAVES else figures(result)
     except MeasurementError as error:
         print(f"check_symmetry: {error}", file=sys.stderr)
         return 1
@@ -32,6 +32,8 @@ def main(arguments):
         print(f"note: {stem} totals {p:.3f} and {n:.3f} fF")
     for (first, second), coupling in result["couplings"].items():
         print(f"note: {first} into {second} {coupling:+.3f} fF")
+    for (first, second), coupling in result["mirrors"].items():
+        print(f"note: {first} and {second} mirror couplings differ by {coupling:.3f} fF")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0

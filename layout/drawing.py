@@ -15,6 +15,8 @@ OUTPUT = ROOT / "build" / "gds"
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
+DNWELL = (64, 18)
+NWELL = (64, 20)
 TAP = (65, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -26,7 +28,9 @@ VIA1 = (68, 44)
 M2 = (69, 20)
 VIA2 = (69, 44)
 M3 = (70, 20)
-TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5)}
+VIA3 = (70, 44)
+M4 = (71, 20)
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 
 def grid(value):
@@ -103,6 +107,11 @@ class Drawing:
             self.square(M2, x, y, 0.37)
         self.square(M3, x, y, 0.33)
 
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.square(M3, x, y, 0.4)
+        self.square(M4, x, y, 0.4)
+
     def stub(self, x, y0, y1):
         self.box(M2, x - 0.16, y0, x + 0.16, y1)
 
@@ -121,22 +130,22 @@ class Drawing:
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
-def guard_ring(draw, x0, y0, x1, y1, width=0.45):
-    """p-tap ring on vss, its inner edge at x0, y0, x1, y1."""
+def guard_ring(draw, x0, y0, x1, y1, width=0.45, implant=PSDM):
+    """Tap ring, p-tap on vss unless implant is NSDM, its inner edge at x0, y0, x1, y1."""
     sides = [(x0 - width, y0 - width, x1 + width, y0),
              (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1),
              (x1, y0, x1 + width, y1)]
     for side in sides:
-        tap_strip(draw, *side)
+        tap_strip(draw, *side, implant=implant)
 
 
-def tap_strip(draw, bx0, by0, bx1, by1, pitch=0.5):
-    """p-tap bar with its contacts up to metal 1."""
+def tap_strip(draw, bx0, by0, bx1, by1, pitch=0.5, implant=PSDM):
+    """Tap bar (p-tap unless implant is NSDM) with its contacts up to metal 1."""
     draw.box(TAP, bx0, by0, bx1, by1)
     draw.box(LI, bx0, by0, bx1, by1)
     draw.box(M1, bx0, by0, bx1, by1)
-    draw.box(PSDM, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+    draw.box(implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
     horizontal = bx1 - bx0 > by1 - by0
     length = (bx1 - bx0) if horizontal else (by1 - by0)
     count = int((length - 0.5) // pitch) + 1

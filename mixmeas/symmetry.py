@@ -12,9 +12,19 @@ from .wavefile import read_lines
 # differential coupling among themselves is not an imbalance
 TRANSCONDUCTOR = ("rf", "src", "drain")
 
+# Pairs of one signal path in a leaf: a coupling capacitor's two plates, and a
+# load's mid and IF nets. Their differential coupling is part of the path, so
+# it is held as mirror couplings instead (path_mismatch_ff).
+PATHS = {"in": "coupling", "out": "coupling", "mid": "if", "mid_i": "if_i", "mid_q": "if_q"}
+
 # Single nets whose coupling into every pair is held as a pair's is. hg lies
 # on the switch between the source nets, so its edges reach them directly.
 NEIGHBOURS = ("hg",)
+
+# The drawn leaves and their single nets: vdd holds a load's far ends and its
+# filter's bottom plates, bias joins a coupling cell's two gate resistors
+LEAVES = {"mixer_loads": ("vdd",), "iq_loads": ("vdd",), "rf_coupling": ("bias",),
+          "lo_coupling": ("bias",), "iq_lo_coupling": ("bias",)}
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?[a-z]*$")
@@ -90,14 +100,15 @@ def pairs(nets):
 
 
 def pair_class(stem):
-    return "transconductor" if stem in TRANSCONDUCTOR else stem
+    return "transconductor" if stem in TRANSCONDUCTOR else PATHS.get(stem, stem)
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 def total(coupling, net):
-    return sum(farads for key, farads in coupling.items() if net in key)
+    # to the extractor's own resolution, so that a mirror image's equal sums compare equal
+    return round(sum(farads for key, farads in coupling.items() if net in key), 6)
 
 
 def between(coupling, first, second):
@@ -119,6 +130,17 @@ def single_coupling(coupling, net, victim):
     """Net coupling in fF of one single net into a pair, C(s, v_p) - C(s, v_n)."""
     p, n = victim
     return between(coupling, net, p) - between(coupling, net, n)
+
+
+def mirror_coupling(coupling, first, second):
+    """Worst difference in fF between a pair's couplings and their mirror images.
+
+    C(a_p, b_p) against C(a_n, b_n), and C(a_p, b_n) against C(a_n, b_p): both
+    are zero when the n side is the p side's mirror image.
+    """
+    (ap, an), (bp, bn) = first, second
+    return max(abs(between(coupling, ap, bp) - between(coupling, an, bn)),
+               abs(between(coupling, ap, bn) - between(coupling, an, bp)))
 
 
 def mismatch(first, second):
@@ -165,10 +187,12 @@ def balance(lines, neighbours=NEIGHBOURS):
             if percent > worst_junction[0]:
                 worst_junction = (percent, stem)
 
-    couplings = {}
+    couplings, mirrors = {}, {}
     for first, second in combinations(sorted(found), 2):
         if pair_class(first) != pair_class(second):
             couplings[(first, second)] = differential_coupling(coupling, found[first], found[second])
+        else:
+            mirrors[(first, second)] = mirror_coupling(coupling, found[first], found[second])
     for net in neighbours:
         if total(coupling, net) <= 0:
             raise MeasurementError(f"neighbour {net} has no wiring capacitance")
@@ -176,9 +200,9 @@ def balance(lines, neighbours=NEIGHBOURS):
             couplings[(net, stem)] = single_coupling(coupling, net, found[stem])
     worst_coupling = max(couplings.items(), key=lambda item: abs(item[1]),
                          default=((None, None), 0.0))
-    return {"totals": totals, "couplings": couplings, "worst_femtofarads": worst_femtofarads,
-            "worst_percent": worst_percent, "worst_junction": worst_junction,
-            "worst_coupling": worst_coupling}
+    return {"totals": totals, "couplings": couplings, "mirrors": mirrors,
+            "worst_femtofarads": worst_femtofarads, "worst_percent": worst_percent,
+            "worst_junction": worst_junction, "worst_coupling": worst_coupling}
 
 
 def figures(result, aggressor="lo", victim="if"):
@@ -199,6 +223,27 @@ def figures(result, aggressor="lo", victim="if"):
     }
 
 
+def leaf_figures(result):
+    """Printed figures of a leaf, which has no LO, no transistors and pairs of one path.
+
+    Every leaf holds at least one pair of one path, so none of its figures is a
+    vacuous zero.
+    """
+    mirrors = [value for (first, second), value in result["mirrors"].items()
+               if pair_class(first) != "transconductor"]
+    if not mirrors:
+        raise MeasurementError("no two pairs of one signal path to mirror")
+    if not result["couplings"]:
+        raise MeasurementError("no coupling into a pair to hold")
+    return {
+        "total_mismatch_ff":  result["worst_femtofarads"][0],
+        "total_mismatch_pct": result["worst_percent"][0],
+        "coupling_ff":        abs(result["worst_coupling"][1]),
+        "path_mismatch_ff":   max(mirrors),
+    }
+
+
 def read_balance(path, cell):
-    """balance of one subcircuit of a netlist file."""
-    return balance(subcircuit_lines("\n".join(read_lines(path, MeasurementError)), cell))
+    """balance of one subcircuit of a netlist file, with the cell's own single nets."""
+    lines = subcircuit_lines("\n".join(read_lines(path, MeasurementError)), cell)
+    return balance(lines, LEAVES.get(cell, NEIGHBOURS))

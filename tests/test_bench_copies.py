@@ -22,14 +22,18 @@ def instance_sizes(path, name):
 
 
 @pytest.mark.parametrize("deck, bench_name, cell, cell_name", [
-    ("tails.sp", "XRL",  "mixer_loads", "XRLp"),
-    ("tails.sp", "XRL",  "mixer_loads", "XRLn"),
+    ("tails.sp", "XRL1", "mixer_loads", "XRLp1"),
+    ("tails.sp", "XRL2", "mixer_loads", "XRLp2"),
+    ("tails.sp", "XRL1", "mixer_loads", "XRLn1"),
+    ("tails.sp", "XRL2", "mixer_loads", "XRLn2"),
     ("tails.sp", "XRS",  "mixer_core",  "XRS"),
-    ("noise_body.spice", "XRL",  "mixer_loads", "XRLp"),
-    ("noise_body.spice", "XRLN", "mixer_loads", "XRLp"),
+    ("noise_body.spice", "XRL",  "mixer_loads", "XRLp1"),
+    ("noise_body.spice", "XRLN", "mixer_loads", "XRLp1"),
     ("headroom.sp", "XMC", "mixer_core", "XM1"),
-    ("core.sp", "XRLp", "mixer_loads", "XRLp"),
-    ("core.sp", "XRLn", "mixer_loads", "XRLn"),
+    ("core.sp", "XRLp1", "mixer_loads", "XRLp1"),
+    ("core.sp", "XRLp2", "mixer_loads", "XRLp2"),
+    ("core.sp", "XRLn1", "mixer_loads", "XRLn1"),
+    ("core.sp", "XRLn2", "mixer_loads", "XRLn2"),
     ("core.sp", "XMR", "bias_gen", "XMR"),
 ])
 def test_copy_matches_cell(deck, bench_name, cell, cell_name):
