@@ -7,7 +7,7 @@
 + out_i_p out_i_n out_q_p out_q_n
 Xbias  vdd iref en tail_bias sink_bias rf_bias lo_bias vss          bias_gen
 Xrfin  rf_p rf_n rfg_p rfg_n rf_bias vss                            rf_coupling
-Xqbias lo_bias rf_bias quad_bias vss                                iq_gate_bias
+Xqbias vdd en tail_bias lo_bias rf_bias quad_bias vss             iq_gate_bias
 Xcore  rfg_p rfg_n gate_i_p gate_i_n gate_q_p gate_q_n
 +      if_i_p if_i_n if_q_p if_q_n tail_bias hg vss                 mixer_iq_core
 Xload  vdd if_i_p if_i_n if_q_p if_q_n vss                          iq_loads
