@@ -383,3 +383,57 @@ either side, so no pair of levels within the bench's floor margin gives a
 second-order slope. The IIP2 taken at -30 dBm with the whole bin counted as
 IM2 is +84.6 dBm, against the +50 dBm row, but the bench does not state it
 because its slope check fails. The row stays in signoff/pending.
+
+The iip2 row now takes that figure as what it is, a lower bound: the whole
+1.5 MHz bin at -30 dBm is counted as IM2, and only the IF tones' slope is
+checked (1 dB per dB within 0.1), so that compression cannot raise it.
+Section 4 of the datasheet gives the bound and doc/iip2_mismatch.rst the
+IIP2 with mismatch, where the IM2 is real.
+
+21. Load units with their own contact heads
+===========================================
+
+Each 6 kohm load was split into two series units for the D A B B A D array.
+Two units of half the 24.7 um length gave 6.11 kohm, 4.7 % high, because each
+unit brings its own contact heads. Units of 11.735 um give the single
+resistor's 5.83 kohm at tt. The benches' resistor copies (tails, core and the
+noise bench's resistor check) follow the unit.
+
+22. Mid nets of a one-row load array
+====================================
+
+In one D A B B A D row the p and n units cannot have the same neighbours,
+and the extracted mid nets of mixer_loads came out 3.4 % apart, over the
+2 % pair_balance row. Units at a 5 um pitch with a vss shield (local
+interconnect and metal 1) between every two, and mid tracks drawn across the
+whole row, bring it to 0.7 %. In iq_loads the order puts In beside Qp twice
+and Ip never beside Qn, and the mid nets coupled 0.15 fF across channels
+through the metal 2 stubs. A second track shield did not change it, and
+metal 2 vss shields between the stubs brought it to 0.03 fF.
+
+23. Metal 3 area at a resistor head
+===================================
+
+The via stack at each coupling resistor's head failed the metal 3 minimum
+area rule (met3.6). A 0.6 um metal 3 square at each stack clears it.
+
+24. quad_bias from a loaded tap
+===============================
+
+The I/Q quads' bias came from the tap of a 366 and 183 kohm divider between
+lo_bias and rf_bias, with about 9 pF on it (its decoupling and four 2 pF LO
+couplings through their gate resistors). After power-down, which holds both
+lines and so the tap at vdd, it was still 20 mV from settled 6 us after en
+at tt. A lower divider fed from the replica lines cannot be faster than the
+replicas' own source resistance (about 80 and 50 kohm at tt), and a divider
+with a feed and sink of its own moved rf_bias by tens of millivolts through
+their mirror error. The tap now drives a PMOS source follower (lvt, four 2/2
+fingers), whose gate is set one Vgs under the tap by a matched diode finger
+at a quarter of its current, with the diode's current returned to the tap by
+a mirror unit. Feed and sink built from one unit shape cut the tap error from
+120 mV (a first try with unlike devices) to under 25 nA, 3 mV. The standard
+PMOS, with a Vgs near 1.1 V, left the level shift's sink in triode, which the
+lvt device avoids. quad_bias then lies within 4 mV of the divider's level at
+five corners and settles within 5 mV in 1.64 us at tt and 2.14 us at ss,
+85 C, 1.62 V, resistors high, from a scratch deck with the LO and RF on (I/Q
+supply current 382.65 uA at tt, power-down 0.46 to 2.41 nA).
