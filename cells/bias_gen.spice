@@ -55,10 +55,6 @@ XCR2  lo_cut en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 XCRF  rf_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCLO  lo_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* Estimated wire loads
-CW_tail tail_bias vss 20f
-CW_sink sink_bias vss 20f
-
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
