@@ -37,10 +37,18 @@ plots: gmid
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-# the drawn cores, from one gdstk script and Magic's device generators
+# every drawn block, each from its gdstk script and Magic's device generators
 layout: $(STAMP)
 	$(PYTHON) layout/mixer_core.py mixer_core
 	$(PYTHON) layout/mixer_core.py mixer_iq_core
+	$(PYTHON) layout/loads.py mixer_loads
+	$(PYTHON) layout/loads.py iq_loads
+	$(PYTHON) layout/coupling.py rf_coupling
+	$(PYTHON) layout/coupling.py lo_coupling
+	$(PYTHON) layout/coupling.py iq_lo_coupling
+	$(PYTHON) layout/if_follower.py
+	$(PYTHON) layout/bias_gen.py
+	$(PYTHON) layout/iq_gate_bias.py
 
 # committed pictures of the drawn cores
 plot-layout: layout
@@ -100,25 +108,45 @@ check: gmid test layout signoff
 mix: layout
 	signoff sim $(CONFIG) mix --corner tt --out $(BUILD)/mix_tt
 
+# ------------------------------------------------------------------------------
+# Sign-off schedule
+# ------------------------------------------------------------------------------
+# Cores of each configuration, out of eight. The drawn blocks' configurations
+# are short and run first, up to one a core. The two top levels then run side
+# by side on eight cores, or one after the other with every core when the
+# machine has fewer, so that no bench nears its time limit.
+NPROC   := $(shell nproc)
+SHORT   := mixer_core mixer_iq_core mixer_loads iq_loads if_follower bias_gen \
+           rf_coupling lo_coupling iq_lo_coupling iq_gate_bias
+LONG    := mixer:5 mixer_iq:3
+LOGS    := $(BUILD)/logs
+
 # the open items first, since signoff prints only the rows among them; then
-# every configuration in signoff/, whole. The configurations run side by side,
-# because each ends on a few long single runs, and each log is printed whole
-# once all are done. The two top levels take five cores each and the short
-# core configurations two. Beyond that the benches' time limits could be
-# reached by sharing the machine's eight cores.
+# every configuration in signoff/, whole, each log printed once all are done
 signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@mkdir -p $(BUILD)/logs && rm -f $(BUILD)/logs/*.log $(BUILD)/logs/*.status
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    case $$name in *_core) cores=2 ;; *) cores=5 ;; esac; \
-	    ( signoff run -j $$cores $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cat $(BUILD)/logs/$$name.log; \
-	    [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
+	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.log $(LOGS)/*.status
+	@missing=$$(for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    case " $(SHORT) $(foreach entry,$(LONG),$(firstword $(subst :, ,$(entry)))) " in \
+	    *" $$name "*) ;; *) echo $$name ;; esac; done); \
+	    [ -z "$$missing" ] || { echo "no cores set for: $$missing" >&2; exit 1; }
+	@printf '%s\n' $(SHORT) | xargs -P $(NPROC) -I {} sh -c \
+	    'signoff run -j 1 signoff/{}.toml > $(LOGS)/{}.log 2>&1; echo $$? > $(LOGS)/{}.status'
+	@if [ $(NPROC) -ge 8 ]; then \
+	    for entry in $(LONG); do name=$${entry%%:*}; cores=$${entry##*:}; \
+	        ( signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
+	          echo $$? > $(LOGS)/$$name.status ) & \
+	    done; wait; \
+	else \
+	    for entry in $(LONG); do name=$${entry%%:*}; \
+	        signoff run -j $(NPROC) signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
+	        echo $$? > $(LOGS)/$$name.status; \
+	    done; \
+	fi
+	@status=0; for name in $(SHORT) $(foreach entry,$(LONG),$(firstword $(subst :, ,$(entry)))); do \
+	    cat $(LOGS)/$$name.log; \
+	    [ "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 clean:

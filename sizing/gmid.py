@@ -45,9 +45,9 @@ DEVICES = (
     Device("nfet_01v8", w=6.0,  l=1.0,  vsb=(0.0,),            extra_vds=(0.15, 0.25), use="tail, sink and reference"),
     Device("nfet_01v8", w=5.0,  l=0.5,  vsb=(0.0,),            extra_vds=(),           use="deep-n-well follower"),
     Device("pfet_01v8", w=8.0,  l=1.0,  vsb=(0.0,),            extra_vds=(),           use="replica feed mirror"),
-    Device("nfet_01v8", w=1.5,  l=2.0,  vsb=(0.0,),            extra_vds=(),           use="quad bias feed and level shift sink"),
-    Device("pfet_01v8", w=2.0,  l=2.0,  vsb=(0.0,),            extra_vds=(),           use="quad bias feed mirror"),
-    Device("pfet_01v8_lvt", w=2.0, l=2.0, vsb=(0.0,),            extra_vds=(),           use="quad bias follower and level shift"),
+    Device("nfet_01v8", w=3.0,  l=4.0,  vsb=(0.0,),            extra_vds=(),           use="quad bias feed and level shift sink"),
+    Device("pfet_01v8", w=4.0,  l=4.0,  vsb=(0.0,),            extra_vds=(),           use="quad bias feed mirror"),
+    Device("pfet_01v8_lvt", w=3.0, l=3.0, vsb=(0.0,),            extra_vds=(),           use="quad bias follower and level shift"),
 )
 
 # Replica drops and switches, left out of the tables. The replica drops run in
