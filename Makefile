@@ -102,7 +102,7 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # whole build, tests and sign-off, as CI runs them
-check: gmid test layout signoff
+check: gmid layout test signoff
 
 # one bench at one corner while designing
 mix: layout

@@ -10,6 +10,20 @@ Xcore  rfg_p rfg_n gate_p gate_n if_p if_n tail_bias hg vss         mixer_core
 Xload  vdd if_p if_n vss                                            mixer_loads
 Xfolp  vdd if_p out_p sink_bias vss                                 if_follower
 Xfoln  vdd if_n out_n sink_bias vss                                 if_follower
+
+* Estimated wire loads
+* Tracks between the drawn blocks at 0.1 fF per um, from the floor plan of
+* layout/floorplan.py, the longer of each pair on both of its nets
+CW_gate_n       gate_n       vss 30.4f
+CW_gate_p       gate_p       vss 30.4f
+CW_if_n         if_n         vss 16.2f
+CW_if_p         if_p         vss 16.2f
+CW_lo_bias      lo_bias      vss 14.2f
+CW_rf_bias      rf_bias      vss 6.6f
+CW_rfg_n        rfg_n        vss 20.9f
+CW_rfg_p        rfg_p        vss 20.9f
+CW_sink_bias    sink_bias    vss 8.8f
+CW_tail_bias    tail_bias    vss 14.7f
 .ends mixer_path
 
 .subckt mixer vdd vss iref en hg rf_p rf_n lo_p lo_n out_p out_n

@@ -15,6 +15,27 @@ Xfolip vdd if_i_p out_i_p sink_bias vss                             if_follower
 Xfolin vdd if_i_n out_i_n sink_bias vss                             if_follower
 Xfolqp vdd if_q_p out_q_p sink_bias vss                             if_follower
 Xfolqn vdd if_q_n out_q_n sink_bias vss                             if_follower
+
+* Estimated wire loads
+* Tracks between the drawn blocks at 0.1 fF per um, from the floor plan of
+* layout/floorplan.py, the longest of each pair and of its other channel's
+* pair on all four nets
+CW_en           en           vss 4.3f
+CW_gate_i_n     gate_i_n     vss 44.9f
+CW_gate_i_p     gate_i_p     vss 44.9f
+CW_gate_q_n     gate_q_n     vss 44.9f
+CW_gate_q_p     gate_q_p     vss 44.9f
+CW_if_i_n       if_i_n       vss 24.8f
+CW_if_i_p       if_i_p       vss 24.8f
+CW_if_q_n       if_q_n       vss 24.8f
+CW_if_q_p       if_q_p       vss 24.8f
+CW_lo_bias      lo_bias      vss 4.9f
+CW_quad_bias    quad_bias    vss 26.6f
+CW_rf_bias      rf_bias      vss 15.3f
+CW_rfg_n        rfg_n        vss 23.1f
+CW_rfg_p        rfg_p        vss 23.1f
+CW_sink_bias    sink_bias    vss 31.7f
+CW_tail_bias    tail_bias    vss 13.5f
 .ends mixer_iq_path
 
 .subckt mixer_iq vdd vss iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
