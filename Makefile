@@ -50,10 +50,11 @@ layout: $(STAMP)
 	$(PYTHON) layout/bias_gen.py
 	$(PYTHON) layout/iq_gate_bias.py
 
-# committed pictures of the drawn cores
+# committed pictures of the drawn cores and the sheet of the other blocks
 plot-layout: layout
 	$(PYTHON) layout/plot_core.py mixer_core
 	$(PYTHON) layout/plot_core.py mixer_iq_core
+	$(PYTHON) layout/plot_leaves.py
 
 # ------------------------------------------------------------------------------
 # Sweeps too long for CI, recorded in doc/
