@@ -21,6 +21,7 @@ from mixmeas.noise import (  # noqa: E402
     thermal_ratio,
     thermal_ratio_note,
     with_core,
+    with_leaves,
 )
 from mixmeas.rawfile import read_noise_run  # noqa: E402
 from mixmeas.wavefile import read_wave  # noqa: E402
@@ -40,8 +41,8 @@ OTHER_QUAD_FLICKER_SHARE = 0.0
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
-# The core's own devices join these groups by role, read from the run's
-# netlist, because an extracted core numbers its devices.
+# The core's and the leaves' own devices join these groups by role, read from
+# the run's netlist, because a drawn cell numbers its devices.
 CORE = "xdut.xcore"
 CORE_ROLES = {
     "rf_pair":      ("rf_pair",),
@@ -57,23 +58,44 @@ FRONT_END = {
     "rf_pair":        (),
     "degeneration":   (),
     "tails":          (),
-    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*",
-                       "xdut.xbias.xcr1.*"),
+    "front_bias":     (),
 }
 
 
 def back_end(name):
     """Groups read at one channel's output. The other channel's back end stays apart."""
+    return {
+        "loads":          (),
+        "followers":      (),
+        "sinks":          (),
+        "back_bias":      (),
+        "quads":          (),
+        "bias_reference": (),
+        "power_down":     (),
+        "other_channel":  (f"xdut.xfol{OTHER[name]}[pn].*",),
+    }
+
+
+def leaf_roles(name):
+    """Roles that each group of one channel takes from the leaves."""
     other = OTHER[name]
     return {
-        "loads":          (f"xdut.xload.xrl{name}*", "xdut.xload.xrd*"),
-        "followers":      (f"xdut.xfol{name}[pn].xmf.*",),
-        "sinks":          (f"xdut.xfol{name}[pn].xms.*",),
-        "back_bias":      ("xdut.xbias.xrs.*",),
-        "quads":          ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xbias.xcr2.*", "xdut.xqbias.*"),
-        "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
-        "power_down":     ("xdut.xbias.xin[pn].*", "xdut.xbias.xsw[tsrlf].*"),
-        "other_channel":  (f"xdut.xload.xrl{other}*", f"xdut.xfol{other}[pn].*"),
+        "bias_gen":     (("xdut.xbias",), {
+            "front_bias":     ("tail_line", "rf_feed", "rf_replica"),
+            "back_bias":      ("sink_line",),
+            "quads":          ("lo_feed", "lo_replica"),
+            "bias_reference": ("reference", "feed_sink", "feed_diode", "dummies"),
+            "power_down":     ("power_down",),
+        }),
+        "iq_gate_bias": (("xdut.xqbias",), {"quads": ("divider", "mirror", "follower", "power_down", "dummies")}),
+        "iq_loads":     (("xdut.xload",), {
+            "loads":          (f"load_{name}_p", f"load_{name}_n", "dummies"),
+            "other_channel":  (f"load_{other}_p", f"load_{other}_n"),
+        }),
+        "if_follower":  ((f"xdut.xfol{name}p", f"xdut.xfol{name}n"), {
+            "followers":      ("follower",),
+            "sinks":          ("sink", "dummies"),
+        }),
     }
 
 
@@ -87,7 +109,9 @@ def quad_patterns(roles, name):
 
 
 def channel_figures(folder, name, roles, wave):
-    front_end, back = with_core(FRONT_END, roles, CORE_ROLES), with_core(back_end(name), roles, CORE_ROLES)
+    netlist = folder / "cells.spice"
+    front_end, back = (with_leaves(with_core(groups, roles, CORE_ROLES), netlist, leaf_roles(name))
+                       for groups in (FRONT_END, back_end(name)))
     groups = {**front_end, **back, **NEXT_STAGE, **ISOLATED}
 
     output = read_noise_run(folder / f"noise_{name}_if.raw", IF_FREQUENCY)

@@ -26,6 +26,7 @@ from mixmeas.noise import (  # noqa: E402
     thermal_ratio,
     thermal_ratio_note,
     with_core,
+    with_leaves,
 )
 
 IF_FREQUENCY       = 2e6                    # Hz
@@ -34,13 +35,27 @@ SIDEBANDS          = (403e6, 399e6)         # Hz
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
-# The core's own devices join these groups by role, read from the run's
-# netlist, because an extracted core numbers its devices.
+# The core's and the leaves' own devices join these groups by role, read from
+# the run's netlist, because a drawn cell numbers its devices.
 CORE_ROLES = {
     "rf_pair":      ("rf_pair",),
     "degeneration": ("degeneration", "hg_switch"),
     "tails":        ("tails", "dummies"),
     "quad":         ("quad",),
+}
+LEAF_ROLES = {
+    "bias_gen":    (("xdut.xbias",), {
+        "front_bias":     ("tail_line", "rf_feed", "rf_replica"),
+        "back_bias":      ("sink_line",),
+        "quad":           ("lo_feed", "lo_replica"),
+        "bias_reference": ("reference", "feed_sink", "feed_diode", "dummies"),
+        "power_down":     ("power_down",),
+    }),
+    "mixer_loads": (("xdut.xload",), {"loads": ("load_p", "load_n", "dummies")}),
+    "if_follower": (("xdut.xfolp", "xdut.xfoln"), {
+        "followers":      ("follower",),
+        "sinks":          ("sink", "dummies"),
+    }),
 }
 
 # Read at the core's IF ports at both sidebands and referred to the IF output
@@ -50,20 +65,19 @@ FRONT_END = {
     "rf_pair":        (),
     "degeneration":   (),
     "tails":          (),
-    "front_bias":     ("xdut.xbias.xrt.*", "xdut.xbias.xmp1.*", "xdut.xbias.xmrf.*", "xdut.xbias.xmr1.*",
-                       "xdut.xbias.xcr1.*"),
+    "front_bias":     (),
 }
 
 # Read at the IF output. The held quad and the bias reference, which feeds
 # every line, reach the output there without conversion.
 BACK_END = {
-    "loads":          ("xdut.xload.*",),
-    "followers":      ("xdut.xfol[pn].xmf.*",),
-    "sinks":          ("xdut.xfol[pn].xms.*",),
-    "back_bias":      ("xdut.xbias.xrs.*",),
-    "quad":           ("xdut.xbias.xmp2.*", "xdut.xbias.xmlo.*", "xdut.xbias.xmr2.*", "xdut.xbias.xcr2.*"),
-    "bias_reference": ("xdut.xbias.xmr.*", "xdut.xbias.xmf.*", "xdut.xbias.xmp0.*"),
-    "power_down":     ("xdut.xbias.xin[pn].*", "xdut.xbias.xsw[tsrlf].*"),
+    "loads":          (),
+    "followers":      (),
+    "sinks":          (),
+    "back_bias":      (),
+    "quad":           (),
+    "bias_reference": (),
+    "power_down":     (),
 }
 
 # Outside the mixer's noise
@@ -71,8 +85,10 @@ NEXT_STAGE = {"next_stage": ("xnext.*",), "mode_pins": ("xmode.*",)}
 
 
 def figures(folder):
-    roles = read_core_devices(folder / "cells.spice")
-    front_end, back_end = with_core(FRONT_END, roles, CORE_ROLES), with_core(BACK_END, roles, CORE_ROLES)
+    netlist = folder / "cells.spice"
+    roles = read_core_devices(netlist)
+    front_end, back_end = (with_leaves(with_core(groups, roles, CORE_ROLES), netlist, LEAF_ROLES)
+                           for groups in (FRONT_END, BACK_END))
     groups = {**front_end, **back_end, **NEXT_STAGE, **ISOLATED}
 
     output = read_noise_run(folder / "noise_if.raw", IF_FREQUENCY)

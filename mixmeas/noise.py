@@ -7,6 +7,7 @@ import numbers
 from dataclasses import dataclass
 
 from .errors import MeasurementError
+from .netlist import read_leaf_devices
 from .rawfile import check_density
 
 BOLTZMANN             = 1.380649e-23    # J/K
@@ -173,11 +174,26 @@ ISOLATED = {
 }
 
 
+def with_cell(groups, roles, cell_roles, instances):
+    """Groups with a cell's devices added by role, under each of its instances."""
+    return {name: patterns + tuple(f"{instance}.{element}.*" for instance in instances
+                                   for role in cell_roles.get(name, ()) for element in roles[role])
+            for name, patterns in groups.items()}
+
+
 def with_core(groups, roles, core_roles, core="xdut.xcore"):
     """Groups with the core's devices added by role."""
-    return {name: patterns + tuple(f"{core}.{element}.*"
-                                   for role in core_roles.get(name, ()) for element in roles[role])
-            for name, patterns in groups.items()}
+    return with_cell(groups, roles, core_roles, (core,))
+
+
+def with_leaves(groups, netlist, leaves):
+    """Groups with every leaf's devices added by role, read from the run's netlist.
+
+    leaves maps a cell to its instances and to the roles that each group takes.
+    """
+    for cell, (instances, cell_roles) in leaves.items():
+        groups = with_cell(groups, read_leaf_devices(netlist, cell), cell_roles, instances)
+    return groups
 
 
 def held_parts(run, groups):

@@ -12,7 +12,7 @@ import numpy as np
 from mixmeas.errors import MeasurementError
 from mixmeas.spectrum import tone
 from mixmeas.wavefile import read_wave
-from mixmeas.netlist import device_role, subcircuit_lines
+from mixmeas.netlist import device_role, leaf_roles, subcircuit_lines
 
 from .equations import BOLTZMANN
 from .parameters import ModelError, parse_printed
@@ -165,8 +165,13 @@ class Blocks:
         return run("passives.sp", text, self.folder / "passives", ["rs_ohm", "rl_ohm"])
 
     def follower(self, if_volts):
-        """Differential follower gain at 2 MHz into the next stage, and its gm."""
-        text = fill("follower.sp", self.values(IF_V=f"{if_volts:.6f}"))
+        """Differential follower gain at 2 MHz into the next stage, and the gm of each role's fingers."""
+        roles = cell_roles(self.netlist.read_text(), "if_follower")
+        gms = {role: [f"@m.xfolp.{element.name}.{MOS}[gm]" for element in roles[role]]
+               for role in ("follower", "sink")}
+        text = fill("follower.sp", self.values(
+            IF_V=f"{if_volts:.6f}", SAVES=" ".join(gms["follower"] + gms["sink"]),
+            FOLLOWER_GM=" + ".join(gms["follower"]), SINK_GM=" + ".join(gms["sink"])))
         return run("follower.sp", text, self.folder / "follower",
                    ["follower_transfer", "follower_gm_ms", "sink_gm_ms", "out_mv", "sink_bias_mv"])
 
@@ -255,27 +260,30 @@ class Blocks:
         """Input-referred density times gm over 4kT of each device kind at its bias."""
         if_volts = core["if_mv"] / 1000
         out_volts = follower["out_mv"] / 1000
+        leaf = cell_roles(self.netlist.read_text(), "if_follower")
         kinds = {
-            # kind: (device line, {net: (role of the copy's terminal, volts)}, frequency)
-            "rf": (side(self.devices, "rf_pair", "rf_p")[0].fields,
+            # kind: (device lines, {net: (role of the copy's terminal, volts)}, frequency)
+            "rf": ([side(self.devices, "rf_pair", "rf_p")[0].fields],
                    {"drain_p": ("d", core["drain_mv"] / 1000), "rf_p": ("g", core["rfg_mv"] / 1000),
                     "src_p": ("s", core["src_mv"] / 1000), "vss": ("b", 0.0)}, 403e6),
-            "tail": (side(self.devices, "tails", "src_p")[0].fields,
+            "tail": ([side(self.devices, "tails", "src_p")[0].fields],
                      {"src_p": ("d", core["src_mv"] / 1000), "tail_bias": ("g", core["tail_bias_mv"] / 1000),
                       "vss": ("s", 0.0)}, 403e6),
-            "follower": (cell_device(self.netlist.read_text(), "if_follower", "xmf"),
+            "follower": ([element.fields for element in leaf["follower"]],
                          {"vdd": ("d", vdd), "in": ("g", if_volts), "out": ("s", out_volts)}, 2e6),
-            "sink": (cell_device(self.netlist.read_text(), "if_follower", "xms"),
+            "sink": ([element.fields for element in leaf["sink"]],
                      {"out": ("d", out_volts), "sink_bias": ("g", follower["sink_bias_mv"] / 1000),
                       "vss": ("s", 0.0)}, 2e6),
         }
         devices, saves, gms, noises = [], [], [], []
-        for index, (kind, (fields, nets, frequency)) in enumerate(kinds.items()):
-            if set(fields[1:5]) - set(nets):
-                raise ModelError(f"{kind} device {fields[0]} is on nets the noise deck does not bias")
+        for index, (kind, (lines, nets, frequency)) in enumerate(kinds.items()):
             node = {net: f"{role}_{kind}" if role != "b" else "0" for net, (role, _) in nets.items()}
-            terminals = [node[net] for net in fields[1:5]]
-            devices.append(" ".join([f"xn{kind}", *terminals, *fields[5:]]))
+            copies = []
+            for finger, fields in enumerate(lines):
+                if set(fields[1:5]) - set(nets):
+                    raise ModelError(f"{kind} device {fields[0]} is on nets the noise deck does not bias")
+                copies.append(f"xn{kind}" if len(lines) == 1 else f"xn{kind}_{finger}")
+                devices.append(" ".join([copies[-1], *(node[net] for net in fields[1:5]), *fields[5:]]))
             for net, (role, volts) in nets.items():
                 if role == "g":
                     devices.append(f"Vg_{kind} g_{kind} 0 dc {volts:.6f} ac 1")
@@ -285,9 +293,9 @@ class Blocks:
                     devices.append(f"Vs_{kind} s_{kind} 0 {volts:.6f}")
                 elif role == "s":
                     devices.append(f"Vs_{kind} s_{kind} 0 0")
-            gm = f"@m.xn{kind}.{MOS}[gm]"
-            saves.append(gm)
-            gms += [f"let gm_{kind} = {gm}", f"echo \"gm_{kind} = $&gm_{kind}\""]
+            probes = [f"@m.{copy}.{MOS}[gm]" for copy in copies]
+            saves += probes
+            gms += [f"let gm_{kind} = {' + '.join(probes)}", f"echo \"gm_{kind} = $&gm_{kind}\""]
             noises += [f"noise v(d_{kind}) vg_{kind} lin 1 {frequency:.6e} {frequency:.6e}",
                        f"let input_{kind} = noise{index + 1}.inoise_spectrum",
                        f"echo \"input_{kind} = $&input_{kind}\""]
@@ -390,17 +398,12 @@ def scale_degeneration(netlist_text, scale, cell="mixer_core"):
     return "\n".join(lines) + "\n"
 
 
-def cell_device(netlist_text, cell, name):
-    """Fields of one device of another cell in the netlist."""
+def cell_roles(netlist_text, cell):
+    """Kit devices of a leaf by role, found by their nets, every finger kept."""
     try:
-        lines = subcircuit_lines(netlist_text, cell)
+        return leaf_roles(netlist_text, cell)
     except MeasurementError as error:
         raise ModelError(str(error)) from None
-    for line in lines:
-        fields = tuple(line.split())
-        if fields[0] == name:
-            return fields
-    raise ModelError(f"no {name} in {cell}")
 
 
 def read_columns(path, names):

@@ -12,6 +12,8 @@ from mixmeas.iqnetlist import iq_core_devices
 from test_rawfile import mos, plain, poly, write_raw
 
 ROOT    = Path(__file__).resolve().parents[1]
+LEAVES  = ROOT / "tests" / "cases" / "leaves_extracted.spice"
+LOAD_P  = {"i": "x1", "q": "x5"}                # one unit of each channel's p load in LEAVES
 KT0_100 = 4 * 1.380649e-23 * 290.0 * 100.0     # V^2/Hz
 TINY    = 1e-40                                 # V^2/Hz
 GAINS   = {"i": 2.0, "q": 1.5}
@@ -72,18 +74,18 @@ def vectors_for(name, loads, front, back):
         **mos("xdut.xcore.xm1", front["rf_pair"], 0.0),
         **poly("xdut.xcore.xrs", TINY),
         **mos("xdut.xcore.xmt1", front["tails"], 0.0),
-        **poly("xdut.xbias.xrt", TINY),
-        **poly(f"xdut.xload.xrl{name}p1", loads),
-        **poly(f"xdut.xload.xrl{other}p1", back.get("other_channel", 0.0)),
-        **mos(f"xdut.xfol{name}p.xmf", back.get("followers", 0.0), 0.0),
-        **mos(f"xdut.xfol{name}p.xms", back.get("sinks", 0.0), 0.0),
-        **mos(f"xdut.xfol{other}p.xmf", 0.0, 0.0),
-        **mos(f"xdut.xfol{other}p.xms", 0.0, 0.0),
-        **poly("xdut.xbias.xrs", TINY),
+        **poly("xdut.xbias.x22", TINY),
+        **poly(f"xdut.xload.{LOAD_P[name]}", loads),
+        **poly(f"xdut.xload.{LOAD_P[other]}", back.get("other_channel", 0.0)),
+        **mos(f"xdut.xfol{name}p.x0", back.get("followers", 0.0), 0.0),
+        **mos(f"xdut.xfol{name}p.x9", back.get("sinks", 0.0), 0.0),
+        **mos(f"xdut.xfol{other}p.x0", 0.0, 0.0),
+        **mos(f"xdut.xfol{other}p.x9", 0.0, 0.0),
+        **poly("xdut.xbias.x24", TINY),
         **mos(own_quad, back.get("quad_thermal", 0.0) / 2, back.get("own_flicker", 0.0)),
         **mos(other_quad, back.get("quad_thermal", 0.0) / 2, back.get("other_flicker", 0.0)),
-        **mos("xdut.xbias.xmr", TINY, 0.0),
-        **mos("xdut.xbias.xswt", TINY, 0.0),
+        **mos("xdut.xbias.x0", TINY, 0.0),
+        **mos("xdut.xbias.x17", TINY, 0.0),
         **plain("xnxi.rdiff", 5e-18),
         **plain("xmode.ren", TINY),
         **mos("xmix.xdut.xpath.xcore.xm1", 0.0, 0.0),
@@ -108,7 +110,7 @@ def write_iq_run(folder, gate_offsets=(0.0, 0.0), skip=()):
     resistor = {key: 0.0 for key in vectors_for("i", 0.0, quiet_front, {})}
     resistor.update({**poly("xrln", 1e-16), **plain("rideal", 1e-16)})
     write_raw(folder / "noise_resistor.raw", 2e6, resistor)
-    (folder / "cells.spice").write_text((ROOT / "cells" / "mixer_iq_core.spice").read_text())
+    (folder / "cells.spice").write_text((ROOT / "cells" / "mixer_iq_core.spice").read_text() + LEAVES.read_text())
 
     time = grid()
     write_columns(folder / "noise_gain.dat", time, {

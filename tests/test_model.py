@@ -562,3 +562,44 @@ def test_model_figures_refuse_a_failed_run_or_a_bad_log(tmp_path):
     model_log(tmp_path, "tt", "hg_gain_error_db = nan\n")
     with pytest.raises(ReportError, match="nan"):
         model_figures(Outcome("model", "tt", figures={"x": (1.0, 1.0)}), tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Follower runs on a drawn follower
+# ------------------------------------------------------------------------------
+LEAVES = (Path(__file__).resolve().parent / "cases" / "leaves_extracted.spice").read_text()
+
+
+def test_follower_deck_sums_the_gm_of_every_finger(tmp_path, monkeypatch):
+    from test_netlist import EXTRACTED
+    spice = FakeSpice("follower_transfer = 0.9\nfollower_gm_ms = 1.1\nsink_gm_ms = 0.4\nout_mv = 640\n"
+                      "sink_bias_mv = 700\n")
+    monkeypatch.setattr("model.blocks.subprocess.run", spice)
+    blocks_on(tmp_path, EXTRACTED + LEAVES).follower(1.295)
+    deck = spice.decks[0]
+    followers = " + ".join(f"@m.xfolp.x{finger}.msky130_fd_pr__nfet_01v8[gm]" for finger in range(8))
+    sinks = " + ".join(f"@m.xfolp.x{finger}.msky130_fd_pr__nfet_01v8[gm]" for finger in range(9, 18))
+    assert f"let follower_gm_ms = 1000 * ({followers})" in deck
+    assert f"let sink_gm_ms = 1000 * ({sinks})" in deck
+
+
+def test_noise_factor_decks_copy_every_follower_finger(tmp_path, monkeypatch):
+    from test_netlist import EXTRACTED
+    kinds = ("rf", "tail", "follower", "sink")
+    spice = FakeSpice("".join(f"gm_{kind} = 1e-3\ninput_{kind} = 1e-17\n" for kind in kinds))
+    monkeypatch.setattr("model.blocks.subprocess.run", spice)
+    core = {"if_mv": 1295, "drain_mv": 600, "rfg_mv": 1050, "src_mv": 215, "tail_bias_mv": 700}
+    blocks_on(tmp_path, EXTRACTED + LEAVES).noise_factors(core, {"out_mv": 640, "sink_bias_mv": 700}, 1.8, 300)
+    lines = spice.decks[0].splitlines()
+    followers = [line for line in lines if line.startswith("xnfollower_")]
+    sinks = [line for line in lines if line.startswith("xnsink_")]
+    assert len(followers) == 8 and len(sinks) == 9
+    assert all(line.split()[1:5] in (["d_follower", "g_follower", "s_follower", "s_follower"],
+                                     ["s_follower", "g_follower", "d_follower", "s_follower"])
+               for line in followers)
+    assert all("w=5 l=0.5" in line for line in followers)
+    assert all(line.split()[1:5] in (["d_sink", "g_sink", "s_sink", "s_sink"], ["s_sink", "g_sink", "d_sink", "s_sink"])
+               for line in sinks)
+    assert ("let gm_follower = " + " + ".join(f"@m.xnfollower_{finger}.msky130_fd_pr__nfet_01v8[gm]"
+                                              for finger in range(8))) in lines
+    assert [line for line in lines if line.startswith("xnrf ")]

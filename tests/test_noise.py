@@ -20,6 +20,7 @@ from mixmeas import (
 from test_rawfile import good_vectors, mos, plain, poly, write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ROOT / "tests" / "cases" / "leaves_extracted.spice"
 
 KT0_100 = 4 * 1.380649e-23 * 290.0 * 100.0     # V^2/Hz
 
@@ -219,14 +220,14 @@ def held_vectors(front, loads, back, flicker=0.0):
         **mos("xdut.xcore.xm1", front["rf_pair"] - flicker, flicker),
         **poly("xdut.xcore.xrs", 1e-21),
         **mos("xdut.xcore.xmt1", front["tails"], 0.0),
-        **poly("xdut.xbias.xrt", 1e-40),
-        **poly("xdut.xload.xrlp", loads),
-        **mos("xdut.xfolp.xmf", back["followers"], 0.0),
-        **mos("xdut.xfolp.xms", back["sinks"], 0.0),
-        **poly("xdut.xbias.xrs", 1e-40),
+        **poly("xdut.xbias.x22", 1e-40),
+        **poly("xdut.xload.x1", loads),
+        **mos("xdut.xfolp.x0", back["followers"], 0.0),
+        **mos("xdut.xfolp.x9", back["sinks"], 0.0),
+        **poly("xdut.xbias.x24", 1e-40),
         **mos("xdut.xcore.xq1", back["quad"], 0.0),
-        **mos("xdut.xbias.xmr", 1e-40, 0.0),
-        **mos("xdut.xbias.xswt", 1e-40, 0.0),
+        **mos("xdut.xbias.x0", 1e-40, 0.0),
+        **mos("xdut.xbias.x17", 1e-40, 0.0),
         **plain("xnext.rdiff", 5e-18),
         **plain("xmode.ren", 1e-40),
         **mos("xmix.xpath.xcore.xm1", 0.0, 0.0),
@@ -255,7 +256,7 @@ def write_run(folder, extra=None, drop=None, kit=1e-16):
     for side, vectors in ports.items():
         write_raw(folder / f"noise_port_{side}.raw", side * 1e6, vectors)
     write_raw(folder / "noise_resistor.raw", 2e6, isolated_vectors(kit))
-    (folder / "cells.spice").write_text((ROOT / "cells" / "mixer_core.spice").read_text())
+    (folder / "cells.spice").write_text((ROOT / "cells" / "mixer_core.spice").read_text() + LEAVES.read_text())
 
     time = grid()
     write_columns(folder / "noise_gain.dat", time, {
@@ -323,7 +324,7 @@ def test_post_fails_on_a_device_in_no_group(tmp_path, run_post):
 
 
 def test_post_fails_on_a_missing_group(tmp_path, run_post):
-    result = run_post("noise_post.py", write_run(tmp_path, drop="xdut.xfolp.xms"))
+    result = run_post("noise_post.py", write_run(tmp_path, drop="xdut.xfolp.x9"))
     assert result.returncode == 1
     assert "no noise device in group sinks" in result.stderr
 
@@ -353,6 +354,26 @@ def test_post_groups_an_extracted_core_by_role(tmp_path, run_post):
     (tmp_path / "clean").mkdir()
     clean = run_post("noise_post.py", write_run(tmp_path / "clean"))
     assert figures_of(result.stdout)["rf_pair_nv_rthz"] > figures_of(clean.stdout)["rf_pair_nv_rthz"]
+
+
+def test_post_sums_every_finger_of_a_drawn_follower(tmp_path, run_post):
+    fingers = {**mos("xdut.xfolp.x3", 2e-17, 0.0), **mos("xdut.xfoln.x7", 3e-17, 0.0),
+               **mos("xdut.xfoln.x13", 4e-17, 0.0)}
+    result = run_post("noise_post.py", write_run(tmp_path, extra=fingers))
+    assert result.returncode == 0, result.stderr
+    values = figures_of(result.stdout)
+    assert values["followers_nv_rthz"] == pytest.approx(math.sqrt(BACK["followers"] + 5e-17) * 1e9, rel=1e-5)
+    assert values["sinks_nv_rthz"] == pytest.approx(math.sqrt(BACK["sinks"] + 4e-17) * 1e9, rel=1e-5)
+
+
+def test_post_fails_on_a_leaf_device_of_no_role(tmp_path, run_post):
+    folder = write_run(tmp_path)
+    netlist = (folder / "cells.spice").read_text()
+    (folder / "cells.spice").write_text(netlist.replace(".ends if_follower", "X40 out in stray vss "
+                                                        "sky130_fd_pr__nfet_01v8 w=5 l=0.5\n.ends if_follower"))
+    result = run_post("noise_post.py", folder)
+    assert result.returncode == 1
+    assert "x40: nfet on out in stray vss, which no role of if_follower uses" in result.stderr
 
 
 def test_post_fails_without_a_sideband(tmp_path, run_post):

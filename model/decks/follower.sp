@@ -18,10 +18,10 @@ Xnext out_p out_n next_stage
 
 .control
 set num_threads=1
-save all @m.xfolp.xmf.msky130_fd_pr__nfet_01v8[gm] @m.xfolp.xms.msky130_fd_pr__nfet_01v8[gm]
+save all @SAVES@
 op
-let follower_gm_ms = 1000 * @m.xfolp.xmf.msky130_fd_pr__nfet_01v8[gm]
-let sink_gm_ms = 1000 * @m.xfolp.xms.msky130_fd_pr__nfet_01v8[gm]
+let follower_gm_ms = 1000 * (@FOLLOWER_GM@)
+let sink_gm_ms = 1000 * (@SINK_GM@)
 echo "follower_gm_ms = $&follower_gm_ms"
 let out_mv = 1000 * v(out_p)
 let sink_bias_mv = 1000 * v(sink_bias)
