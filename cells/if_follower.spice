@@ -9,13 +9,6 @@
 XMF  vdd in out out sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 +    ad=5.80 as=7.25 pd=4.64 ps=15.80
 
-* P-well to deep n-well junction of the follower's well, about 12 x 8 um
-* Placed as its capacitance at 1.35 V reverse bias (pw2dn cj and cjsw, tt), not
-* as the kit diode. With the kit's pw2dn or pw2nd diode here the transient IF
-* came out staircased and moved with the time step (series resistance near
-* 1e-11 ohm at this area).
-CJ_dnw out vdd 36f
-
 * Sink
 * 9 unit fingers of 6/1 on the sink line, 5 uA a finger as in the tails. 45 uA
 * carries the two-tone IF at -24 dBm into 5 kohm and 1 pF with room to spare.
@@ -23,9 +16,5 @@ CJ_dnw out vdd 36f
 * (ss, 85 C, 1.62 V, resistors high; oppoint bench, doc/crossings.rst).
 XMS  out sink_bias vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=9
 +    ad=8.70 as=8.70 pd=62.90 ps=62.90
-
-* Estimated wire loads
-CW_in  in  vss 5f
-CW_out out vss 15f
 
 .ends if_follower
