@@ -24,6 +24,14 @@ CW_rfg_n        rfg_n        vss 20.9f
 CW_rfg_p        rfg_p        vss 20.9f
 CW_sink_bias    sink_bias    vss 8.8f
 CW_tail_bias    tail_bias    vss 14.7f
+
+* Follower well junction
+* The kit's pw2dn gives about 30 fF at 1.35 V reverse bias for the drawn
+* p-well, and the extraction carries about 10 fF of it, so the rest is
+* estimated here as a fixed capacitor. The kit's diode itself left the
+* transient ill-conditioned (design note 1).
+CJ_out_p          out_p        vdd 20f
+CJ_out_n          out_n        vdd 20f
 .ends mixer_path
 
 .subckt mixer vdd vss iref en hg rf_p rf_n lo_p lo_n out_p out_n

@@ -36,6 +36,16 @@ CW_rfg_n        rfg_n        vss 23.1f
 CW_rfg_p        rfg_p        vss 23.1f
 CW_sink_bias    sink_bias    vss 31.7f
 CW_tail_bias    tail_bias    vss 13.5f
+
+* Follower well junction
+* The kit's pw2dn gives about 30 fF at 1.35 V reverse bias for the drawn
+* p-well, and the extraction carries about 10 fF of it, so the rest is
+* estimated here as a fixed capacitor. The kit's diode itself left the
+* transient ill-conditioned (design note 1).
+CJ_out_i_p        out_i_p      vdd 20f
+CJ_out_i_n        out_i_n      vdd 20f
+CJ_out_q_p        out_q_p      vdd 20f
+CJ_out_q_n        out_q_n      vdd 20f
 .ends mixer_iq_path
 
 .subckt mixer_iq vdd vss iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n
