@@ -20,11 +20,10 @@ class Part:
     schematic: tuple = ()
 
 
-# The oppoint bench's @m probes need device names, so it runs on the schematic
 PARTS = {
     "mixer": Part("sweeps/crossings.toml",
                   ("mix", "tails", "headroom", "oppoint", "powerdown", "wakeup", "hg_mix"),
-                  "mixer_core", ("oppoint",)),
+                  "mixer_core"),
     "iq":    Part("sweeps/crossings_iq.toml",
                   ("iq_mix", "iq_headroom", "iq_powerdown", "iq_wakeup", "iq_hg_mix"),
                   "mixer_iq_core"),
@@ -376,14 +375,16 @@ def write_record(results, corner_sets, commit):
              "the iq_headroom bench the RF pair's saturation margin at each quad's crossing."),
         "",
         wrap("The modes run on both tops. The powerdown bench gives the supply current with en low, the "
-             "wakeup bench the time from en rising until the supply current and the output levels have "
-             "settled, and the hg_mix bench the conversion gain with hg low and with hg high, side by side "
+             "wakeup bench the time from en rising until the supply current, the output levels, the bias "
+             "lines and the IF gain of each 0.5 us window have settled with the RF on, and the hg_mix bench the conversion gain with hg low and with hg high, side by side "
              "in one run. The I/Q pair runs the same benches as iq_powerdown, iq_wakeup and iq_hg_mix."),
         "",
         wrap(f"The figures come from the runs of ``{COMMAND}`` on the circuit of commit {commit}, with "
              f"{netlist_words(results, PARTS['mixer'])} for mixer_core and "
-             f"{netlist_words(results, PARTS['iq'])} for mixer_iq_core. The oppoint bench reads devices "
-             "by name, so it always runs on the schematic. Each run's log is under build/sweeps/crossings."),
+             f"{netlist_words(results, PARTS['iq'])} for mixer_iq_core, and every other block from its "
+             "extraction too. The oppoint bench reads its devices' levels from copies outside the circuit, "
+             "so it runs on the extractions as the other benches do. Each run's log is under "
+             "build/sweeps/crossings."),
         "",
         "1. Corners",
         "==========",

@@ -431,7 +431,7 @@ def test_jobs_cover_both_parts():
     assert crossings.FIRST[:2] == ("iq_hg_mix", "iq_wakeup")
     iq = [job for job in jobs if job.bench.startswith("iq_")]
     assert {(job.config, job.core) for job in iq} == {("sweeps/crossings_iq.toml", "mixer_iq_core")}
-    assert {job.bench for job in jobs if job.schematic} == {"oppoint"}
+    assert not any(job.schematic for job in jobs)
 
 
 @pytest.mark.parametrize("line, netlist", [
