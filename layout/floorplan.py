@@ -92,15 +92,28 @@ def placement(rows, cells):
     return corners
 
 
-def track_lengths(top):
-    """Half-perimeter length of every net that joins two or more blocks, in um."""
+def plan(top):
+    """Instances, their outlines and their lower-left corners."""
     path, subcircuits, rows = PLANS[top]
     placed = instances(path, subcircuits)
     missing = {name for row in rows for name in row} ^ set(placed)
     if missing:
         raise ValueError(f"{top}: the plan and {path} differ in {', '.join(sorted(missing))}")
     cells = {name: outline(cell) for name, (cell, _) in placed.items()}
-    corners = placement(rows, cells)
+    return placed, cells, placement(rows, cells)
+
+
+def plan_size(top):
+    """Width and height of the placed blocks' bounding box, in um."""
+    _, cells, corners = plan(top)
+    width = max(corners[name][0] + cells[name][0] for name in cells)
+    height = max(corners[name][1] + cells[name][1] for name in cells)
+    return width, height
+
+
+def track_lengths(top):
+    """Half-perimeter length of every net that joins two or more blocks, in um."""
+    placed, cells, corners = plan(top)
 
     points = {}
     for name, (cell, nets) in placed.items():
@@ -147,9 +160,11 @@ def main():
     args = parser.parse_args()
     try:
         loads = wire_loads(args.top)
+        width, height = plan_size(args.top)
     except ValueError as error:
         print(f"floorplan: {error}", file=sys.stderr)
         return 1
+    print(f"* plan of {args.top}: {width:.1f} x {height:.1f} um, {width * height:.0f} um2")
     for net, value in loads.items():
         print(f"CW_{net:<12} {net:<12} vss {value:g}f")
     return 0
