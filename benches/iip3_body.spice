@@ -12,7 +12,7 @@ Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
 * Maximum time step, set from the recorded comparison of make steps
-.param tmax = 5p
+.param tmax = 20p
 .csparam tmax = {tmax}
 
 .control
