@@ -119,7 +119,7 @@ mix: layout
 NPROC   := $(shell nproc)
 SHORT   := mixer_core mixer_iq_core mixer_loads iq_loads if_follower bias_gen \
            rf_coupling lo_coupling iq_lo_coupling iq_gate_bias
-LONG    := mixer:5 mixer_iq:3
+LONG    := mixer:4 mixer_iq:4
 LOGS    := $(BUILD)/logs
 
 # the open items first, since signoff prints only the rows among them; then

@@ -277,7 +277,66 @@ worst cross-role coupling (fF)       0.012        0.017
 The first drawn core put lo_p beside if_n, with 2.96 fF of net LO-to-IF
 coupling and 19 % between its IF nets. The LO then reached the output at
 -51.9 dBV, against -119.2 dBV now. The planted dropped via in one tail finger
-(tests/faults/tail_contact.patch) fails LVS. The other blocks are not drawn.
+(tests/faults/tail_contact.patch) fails LVS.
+
+Every other block is drawn too, each by its own script (layout/loads.py,
+layout/coupling.py, layout/if_follower.py, layout/bias_gen.py and
+layout/iq_gate_bias.py) from the same device generators, and signed off alone
+in signoff/CELL.toml with DRC, LVS, extraction and one row on the block at the
+four corners. Both top levels simulate every block from its extraction. The
+table gives the drawing of each block and its own row, from the same sign-off
+run.
+
+==============  ==============================================  ====================================  ====================
+Cell            Drawing and matching                            Row on the block alone                Least to greatest
+==============  ==============================================  ====================================  ====================
+mixer_loads     each load as two series units, D A B B A D,     load impedance at 2 MHz, 4.8 to       4.98 to 6.14 kohm
+                vss shields between units, MIMs side by side    7.2 kohm, both nets within 1 %
+iq_loads        D Ip In Qp Qn Qn Qp In Ip D, metal 2 shields    the same at 9.6 to 14.4 kohm          9.98 to 12.28 kohm
+                between the stubs, four MIMs in one row
+if_follower     follower in its own p-well tapped to out in a   follower gain at 2 MHz from 6 kohm    -2.18 to -1.87 dB
+                deep n-well, sink with dummies outside          into 5 kohm and 1 pF, >= -2.5 dB
+bias_gen        D XMR XMF XMR D of tail units, PMOS mirror in   tail copy's current, 81 to 99 uA      85.0 to 86.8 uA
+                its n-well, the four MIMs in one row
+rf_coupling     MIM pair side by side, bias resistors between   loss at 403 MHz into the RF pair,     0.088 to 0.112 dB
+                them, bottom plates on the source side          at most 0.5 dB
+lo_coupling     as rf_coupling, 1 pF                            loss at 401 MHz into the quad,        0.179 to 0.220 dB
+                                                                at most 1 dB
+iq_lo_coupling  as rf_coupling, 2 pF                            loss into an I/Q quad phase,          0.360 to 0.433 dB
+                                                                at most 1 dB
+iq_gate_bias    twelve resistor units T B T T B T T B T T B T   (lo_bias - quad_bias) over            0.656 to 0.680
+                with dummies, follower O O B O O in its n-well  (lo_bias - rf_bias), 0.65 to 0.69
+==============  ==============================================  ====================================  ====================
+
+The differential blocks (loads and couplings) hold the symmetry of their
+extracted wiring as the cores do: each pair within 2 % (worst 0.85 %, iq_loads),
+at most 0.1 fF from any other net (worst 0.031 fF), and each coupling between
+the in and out pairs equal to its mirror image.
+
+The table gives the area of each block (signoff's LVS figure) and of each top
+level, as the blocks' sum and as the outline of the floor plan of
+layout/floorplan.py, which also gives the top levels' estimated wire loads.
+
+==============================  ==========  ============  =========
+Block                           Area (um2)  In the mixer  In the I/Q pair
+==============================  ==========  ============  =========
+mixer_core                      3048        1             0
+mixer_iq_core                   6110        0             1
+mixer_loads                     2846        1             0
+iq_loads                        5132        0             1
+if_follower                     465         2             4
+bias_gen                        5993        1             1
+rf_coupling                     2866        1             1
+lo_coupling                     1802        1             0
+iq_lo_coupling                  2866        0             2
+iq_gate_bias                    5138        0             1
+sum of the blocks                           17484         32832
+floor plan outline                          29297         58418
+==============================  ==========  ============  =========
+
+.. figure:: leaves.png
+
+   The drawn leaf blocks.
 
 .. figure:: mixer_core.png
 

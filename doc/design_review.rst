@@ -251,3 +251,51 @@ to rf_bias (iq_gate_bias), which gives 7.07 dB and 77.9 dB there and keeps
 the RF pair 220 mV over Vdsat at worst in CI (row iq_rf_headroom, slow_cold)
 and 129 mV at the crossings. The crossing record
 (doc/crossings.rst) covers it.
+
+7. Findings on revision 5
+=========================
+
+Revision 5 of the plan (every block drawn, the CI time, and the IIP2 figure)
+was reviewed against the landed I/Q pair and modes. R5-1 to R5-3 would have
+broken rows that passed once the leaves were drawn, R5-4 concerns CI time
+and R5-5 a wake-up that the row did not see. The figures come from the
+sign-off run named in doc/datasheet.rst, section 4, unless the table names
+another run. The table gives each finding.
+
+=====  ======================================  =========  ==========================================  ==========================================
+Item   Failing case                            Severity   Fix                                         Covered by
+=====  ======================================  =========  ==========================================  ==========================================
+R5-1   Extraction renumbers devices finger     serious    mixmeas/netlist.py finds every leaf device  tests/test_leaf_roles.py feeds extracted-
+       by finger, so the model's block runs,              by its nets and the shape of the circuit,   style leaves (X0, X1 fingers, split
+       the noise groups and the oppoint                   and sums its fingers. The model, the noise  resistors, NET__k pieces) and checks the
+       probes that looked devices up by name              posts and the oppoint bench's copies take   sums (40 um of follower, 54 um of sink).
+       would fail or take one finger.                     their devices from it.                      model, noise, hg_noise, iq_noise and
+                                                                                                      oppoint at tt gave figures identical to
+                                                                                                      those before the change, and every row of
+                                                                                                      both tops now runs on extracted leaves.
+R5-2   A plain capacitor in a leaf fails that  serious    Every CW_ load and the follower's CJ_dnw    The lvs check of each leaf's
+       leaf's LVS.                                        left the leaves. The tops carry the wire    configuration. tests/test_floorplan.py
+                                                          loads of a floor plan of the drawn          holds the typed loads equal to
+                                                          outlines and pins (layout/floorplan.py,     layout/floorplan.py.
+                                                          0.1 fF per um), and 20 fF a follower of
+                                                          well junction, the part that the
+                                                          extraction (about 10 of 30 fF) lacks.
+R5-3   The sink_switch fault reached only the  serious    The patch removes the switch from           The faults check of signoff/mixer.toml,
+       schematic once bias_gen was drawn,                 layout/bias_gen.py as well, with a build    powerdown_current in microamps at every
+       and git apply refused it.                          step in its [[fault]] entry.                corner.
+R5-4   Eight more configurations were not      moderate   The long benches' step and tolerance from   doc/steps.rst (make steps). CI's wall and
+       budgeted in CI.                                    a recorded comparison (IIP3 at 20 ps,       CPU time at each landing.
+                                                          mismatch at reltol 1e-4, IIP2 kept at 5 ps
+                                                          because its bound moved 1.6 to 3.1 dB),
+                                                          the high-gain model comparison as a bench
+                                                          of its own, and one schedule in the
+                                                          Makefile that follows nproc.
+R5-5   quad_bias settled through the           serious    The divider's tap drives a PMOS source      Row iq_wakeup_time, which now waits for
+       divider's 122 kohm and about 9 pF, so              follower (lvt) whose gate is set one Vgs    the bias lines and for the IF gain of each
+       the I/Q gain was still low 3 us after              under the tap by a matched diode finger     0.5 us window with the RF on, at every
+       en at ss, 85 C, 1.62 V, resistors high,            (design note 24). The wake-up rows of both  corner, and the iq_wakeup runs of
+       while the row read 1.20 us.                        tops wait for rf_bias, lo_bias and          doc/crossings.rst at ss, 85 C, 1.62 V,
+                                                          quad_bias within 5 mV and the gain within   resistors high. The divider_ratio row of
+                                                          0.3 dB.                                     signoff/iq_gate_bias.toml holds the
+                                                                                                      level.
+=====  ======================================  =========  ==========================================  ==========================================

@@ -229,8 +229,11 @@ doc/design_notes.rst the failures met on the way.
 
 Two commands set up and run everything on a fresh machine. The first runs the
 mix bench at tt and prints the conversion gain (if_gain_db). The second builds
-the gm/ID tables, passes the tests, draws both cores from their script and
-runs the sign-off of every configuration in signoff/, as CI does.
+the gm/ID tables, draws every block from its script, passes the tests and
+runs the sign-off of every configuration in signoff/, as CI does. The sign-off
+runs the short configurations of the drawn blocks first, one a core, and then
+the two top levels side by side on eight cores, or one after the other with
+every core on a smaller machine (the schedule table in the Makefile).
 
 ```
 make mix
@@ -244,8 +247,8 @@ The project needs these tools on the machine:
 | signoff  | sign-off of every row over the corners, and the faults  |
 | ngspice  | every bench and the gm/ID tables                        |
 | sky130A  | the PDK, under $PDK_ROOT                                |
-| Magic    | device generators for the drawn cores, DRC and extraction |
-| netgen   | LVS of the drawn cores                                  |
+| Magic    | device generators for the drawn blocks, DRC and extraction |
+| netgen   | LVS of the drawn blocks                                 |
 | python3  | measurement package, tests, sizing (NumPy, Matplotlib, gdstk) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
@@ -255,11 +258,13 @@ These targets run work too long for CI and record it in doc/.
 
 | Target                  | Work                                                         |
 |-------------------------|--------------------------------------------------------------|
-| make layout             | draws both cores into build/gds                              |
-| make plot-layout        | redraws doc/mixer_core.png and doc/mixer_iq_core.png         |
+| make layout             | draws every block into build/gds                             |
+| make plot-layout        | redraws doc/mixer_core.png, doc/mixer_iq_core.png and doc/leaves.png |
 | make plots              | redraws doc/gmid.png from the gm/ID tables                   |
 | make sweep-degeneration | gain, IIP3 and noise figure against D (doc/degeneration.rst) |
 | make crossings          | shortest benches of both tops at the crossings (doc/crossings.rst) |
+| make steps              | long benches at each step and tolerance (doc/steps.rst)      |
+| make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst) |
 | make model-report       | model against the benches at tt, and its records (doc/model.rst) |
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
 | make plot-spectrum      | IF spectrum at tt (doc/spectrum.png)                         |
@@ -272,10 +277,10 @@ These targets run work too long for CI and record it in doc/.
 |-----------|-----------------------------------------------------------------|
 | cells     | one hand-written SPICE subcircuit a block, and the top levels   |
 | benches   | ngspice testbenches and their post scripts                      |
-| mixmeas   | tone extraction, IIP2, IIP3, image rejection, noise figure and wiring symmetry |
+| mixmeas   | tone extraction, IIP2, IIP3, image rejection, noise figure, wake-up, device roles and wiring symmetry |
 | sizing    | gm/ID table generator and its plot                              |
-| layout    | gdstk script of both drawn cores, its symmetry command and plot |
-| sweeps    | degeneration sweep and crossing runs                            |
+| layout    | gdstk script of each drawn block, the floor plan, the symmetry command and plots |
+| sweeps    | degeneration sweep, crossing runs, step comparison and IIP2 with mismatch |
 | model     | model of gain, offset and noise, its block decks, bench and report |
 | plots     | datasheet plots from transistor runs                            |
 | signoff   | sign-off configurations, the limits' copy and the pending list  |
