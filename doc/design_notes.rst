@@ -437,3 +437,37 @@ lvt device avoids. quad_bias then lies within 4 mV of the divider's level at
 five corners and settles within 5 mV in 1.64 us at tt and 2.14 us at ss,
 85 C, 1.62 V, resistors high, from a scratch deck with the LO and RF on (I/Q
 supply current 382.65 uA at tt, power-down 0.46 to 2.41 nA).
+
+25. Follower gate riser into the well ring
+==========================================
+
+At the follower's first LVS, in and out were one net. The via riser on the
+follower's gate strap reached 0.03 um into the p-well tap ring, which is on
+out. A device-to-ring margin of 0.8 um in place of 0.5 um clears it.
+
+26. Quad bias divider ratio at the slow corner
+==============================================
+
+With its resistors cut into units and the first sizes, iq_gate_bias read a
+divider_ratio of 0.6483 at slow_cold on the schematic, under the 0.65 floor.
+Two causes were found. First, the kit models an nf=4 instance differently
+from four separate fingers at ss and ff (not at tt), and Magic extracts
+single fingers, so schematic and layout disagree there. Second, two real
+errors: the level shift's sink ran with its drain 0.1 to 0.4 V below the
+mirror's, and at l = 2 um it fell 3 % short, so the tap current return pushed
+about 28 nA into the tap (+3.4 mV at fast_hot), and the follower's drain sat
+0.5 V below its diode's, a 3.5 mV offset at ss_hot_low. The mirror at
+l = 4 um (3/4 NMOS and 4/4 PMOS fingers) and the follower and its diode at
+l = 3 um (3/3 lvt fingers) bring the extracted ratio to 0.656 to 0.680, for
+about 1 uA more feed. Three other variants were run first (the mirror at
+l = 4 um alone, every device at l = 4 um, and an NMOS diode on the
+follower's drain).
+
+27. A track that only a stub created
+====================================
+
+With the sink-line switch deleted (the planted sink_switch fault), the bias
+block's layout script stopped, because only that switch's stub gave the
+sink_bias track its span. The line resistor and capacitor connections now
+set the span too, so the patched script draws and the fault reaches the
+extracted netlist.
