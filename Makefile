@@ -113,13 +113,15 @@ mix: layout
 # Sign-off schedule
 # ------------------------------------------------------------------------------
 # Cores of each configuration, out of eight. The drawn blocks' configurations
-# are short and run first, up to one a core. The two top levels then run side
-# by side on eight cores, or one after the other with every core when the
-# machine has fewer, so that no bench nears its time limit.
+# are short and run first, together. The two top levels then run side by side
+# on eight cores, the I/Q pair's with more for its 40 mismatch transients, or
+# one after the other with every core when the machine has fewer, so that no
+# bench nears its time limit.
 NPROC   := $(shell nproc)
-SHORT   := mixer_core mixer_iq_core mixer_loads iq_loads if_follower bias_gen \
-           rf_coupling lo_coupling iq_lo_coupling iq_gate_bias
-LONG    := mixer:4 mixer_iq:4
+SHORT   := mixer_core:3 mixer_iq_core:3 mixer_loads:1 iq_loads:1 if_follower:1 \
+           bias_gen:1 rf_coupling:1 lo_coupling:1 iq_lo_coupling:1 iq_gate_bias:1
+LONG    := mixer:3 mixer_iq:5
+NAMES   := $(foreach entry,$(SHORT) $(LONG),$(firstword $(subst :, ,$(entry))))
 LOGS    := $(BUILD)/logs
 
 # the open items first, since signoff prints only the rows among them; then
@@ -129,11 +131,13 @@ signoff: layout
 	@cat signoff/pending
 	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.log $(LOGS)/*.status
 	@missing=$$(for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    case " $(SHORT) $(foreach entry,$(LONG),$(firstword $(subst :, ,$(entry)))) " in \
-	    *" $$name "*) ;; *) echo $$name ;; esac; done); \
+	    case " $(NAMES) " in *" $$name "*) ;; *) echo $$name ;; esac; done); \
 	    [ -z "$$missing" ] || { echo "no cores set for: $$missing" >&2; exit 1; }
-	@printf '%s\n' $(SHORT) | xargs -P $(NPROC) -I {} sh -c \
-	    'signoff run -j 1 signoff/{}.toml > $(LOGS)/{}.log 2>&1; echo $$? > $(LOGS)/{}.status'
+	@for entry in $(SHORT); do name=$${entry%%:*}; cores=$${entry##*:}; \
+	    [ $$cores -le $(NPROC) ] || cores=$(NPROC); \
+	    ( signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(LOGS)/$$name.status ) & \
+	done; wait
 	@if [ $(NPROC) -ge 8 ]; then \
 	    for entry in $(LONG); do name=$${entry%%:*}; cores=$${entry##*:}; \
 	        ( signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
@@ -145,7 +149,7 @@ signoff: layout
 	        echo $$? > $(LOGS)/$$name.status; \
 	    done; \
 	fi
-	@status=0; for name in $(SHORT) $(foreach entry,$(LONG),$(firstword $(subst :, ,$(entry)))); do \
+	@status=0; for name in $(NAMES); do \
 	    cat $(LOGS)/$$name.log; \
 	    [ "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
