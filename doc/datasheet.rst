@@ -83,11 +83,11 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
-otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in a run
-of ``make signoff`` on the working tree at commit b9ac140, whose cells, layout
-script and benches are those of this release, with mixer_core simulated from
-the extraction of its layout and the other blocks from their netlists (source
-"extracted core").
+otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in the run
+of ``.ci/run`` on a clean clone of commit 5dc9d53, whose cells, layout scripts
+and benches are those of this release, with every block simulated from the
+extraction of its layout and the wire loads between blocks estimated from the
+floor plan (source "extracted").
 
 The table lists every figure of the specification and of the project's own
 rows, with its least, typical (tt) and greatest value over the corners.
@@ -95,30 +95,45 @@ rows, with its least, typical (tt) and greatest value over the corners.
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 Figure                    Least       Typical     Greatest    Limit       Source            Run
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
-Conversion gain (dB)      5.29        6.92        7.99        >= 2        extracted core    mix bench, sign-off run
-IF purity (dB)            86.4        91.2        98.2        >= 30       extracted core    mix bench, sign-off run
-IIP3 (dBm)                -5.30       -4.57       -4.26       >= -12      extracted core    iip3 bench, sign-off run
-IIP2 (dBm)                            not measured            >= +50      extracted core    iip2 bench, design note 20
-LO at the output (dBV)    -120.8      -119.2      -117.8      <= -80      extracted core    mix bench, sign-off run
-Supply current (uA)                   285                     <= 600      extracted core    current bench, sign-off run
-Power (mW)                            0.513                   <= 0.55     extracted core    current bench, sign-off run
-Tail error (%)            -8.1        -5.4        -3.2        +/- 15      extracted core    tails bench, sign-off run
-Offset (mV)               -7.30                   8.84        +/- 30      extracted core    offset bench, 40 samples
-Model gain error (dB)     0.42        0.51        0.51        +/- 1       model             model bench, sign-off run
-DSB noise figure (dB)                 19.7                    <= 20       extracted core    noise bench, estimate
-RF pair margin (mV)       122         174         232         >= 50       extracted core    headroom bench, sign-off run
-Core gain (dB)            8.13        9.13        10.06       >= 6.5      extracted core    core bench, mixer_core.toml
+Conversion gain (dB)      5.21        6.83        7.94        >= 2        extracted         mix bench, sign-off run
+IF purity (dB)            85.7        90.6        97.3        >= 30       extracted         mix bench, sign-off run
+IIP3 (dBm)                -5.24       -4.49       -4.17       >= -12      extracted         iip3 bench, sign-off run
+IIP2, lower bound (dBm)               +85.2                   >= +50      extracted         iip2 bench, sign-off run
+IIP2, mismatch (dBm)      @IIP2_WORST@  @IIP2_MEDIAN@                     extracted         make iip2-mismatch, 20 samples
+LO at the output (dBV)    -121.3      -119.9      -118.6      <= -80      extracted         mix bench, sign-off run
+Supply current (uA)                   285                     <= 600      extracted         current bench, sign-off run
+Power (mW)                            0.513                   <= 0.55     extracted         current bench, sign-off run
+Tail error (%)            -7.3        -5.4        -3.8        +/- 15      extracted         tails bench, sign-off run
+Offset (mV)               -9.94                   12.18       +/- 30      extracted         offset bench, 40 samples
+Model gain error (dB)     0.43        0.51        0.51        +/- 1       model             model bench, sign-off run
+DSB noise figure (dB)                 19.7                    <= 20       extracted         noise bench, estimate
+RF pair margin (mV)       122         174         232         >= 50       extracted         headroom bench, sign-off run
+Core gain (dB)            8.12        9.13        10.06       >= 6.5      extracted core    core bench, mixer_core.toml
 Input 1 dB compression                -14.8 dBm                           extracted core    make plot-compression
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 
 The offset, noise figure, supply current, power and IIP2 rows are held at tt
-alone. The RF pair margin (Vds over Vdsat with both quad gates at lo_bias),
-IIP2 and the LO at the output (differential 401 MHz at -40 dBm RF) are rows
-of the project's own. The core gain row belongs to the drawn core's own
-sign-off, signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same
-run. The compression point comes from the sweep recorded in
-doc/compression.rst (commit d9e3e15 with the model and IIP2 work not yet
-committed, extracted core).
+alone. The offset is the mean less and plus 3 sigma of 40 samples. The RF
+pair margin (Vds over Vdsat with both quad gates at lo_bias), IIP2 and the LO
+at the output (differential 401 MHz at -40 dBm RF) are rows of the project's
+own. The core gain row belongs to the drawn core's own sign-off,
+signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same run. The
+compression point comes from the sweep recorded in doc/compression.rst
+(commit d9e3e15 with the model and IIP2 work not yet committed, extracted
+core, the other blocks from their netlists). The offset rose from 8.84 to
+12.18 mV at 3 sigma when the followers, loads and bias block came from their
+extractions, which draw mismatch finger by finger.
+
+The iip2 row is a lower bound. Without mismatch the 1.5 MHz bin holds higher
+even orders and the simulator's floor rather than a second-order product, so
+the whole bin is counted as IM2, with the IF tones held to 1 dB per dB
+(design note 20). With mismatch the IM2 is real: ``make iip2-mismatch`` runs
+the same bench on 20 fixed-seed samples at tt and records each in
+doc/iip2_mismatch.rst (commit 5dc9d53, every block extracted). The steps and
+tolerances of the long benches come from the comparison recorded in
+doc/steps.rst: the IIP3 benches moved by 0.003 dB at most from 5 to 20 ps and
+run at 20 ps, the mismatch transients moved by 0.018 dB from reltol 1e-5 to
+1e-4, while the IIP2 bound moved by 1.6 to 3.1 dB and stays at 5 ps.
 
 The iip2 bench puts its tones at 403 and 404.5 MHz over a 2 us window after
 1.5 us of settling, so that IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz lie on

@@ -99,125 +99,95 @@ hold the quads drive the gates from it.
 
 ## 2. Results
 
-Every figure below comes from `signoff run` of the four configurations in a
-run of `make signoff` on the working tree at commit b9ac140, whose cells,
-layout script and benches are those of this release. The cores are simulated from
-the extraction of their layouts and the other blocks from their SPICE
-netlists, so signoff labels each row of the models configurations "met on the
-schematic". Gain is the differential IF amplitude over the differential
-source EMF, and input power is the power available from the 100 ohm source.
-The rows are held at tt, slow_cold and fast_hot, and at ss_hot_low (ss, 85 C,
-1.62 V, resistors and capacitors low), the mixer's crossing of lowest gain,
-which the project adds as a corner of its own.
+Every figure below comes from `signoff run` of the twelve configurations in
+signoff/ in the run of `.ci/run` on a clean clone of commit 5dc9d53, whose
+cells, layout scripts and benches are those of this release. Every block is
+drawn, and both top levels simulate every block from the extraction of its
+layout (signoff's "configured netlists"), with the wire loads between blocks
+and the rest of the follower well's junction estimated at the top level.
+Gain is the differential IF amplitude over the differential source EMF, and
+input power is the power available from the 100 ohm source. The rows are
+held at tt, slow_cold and fast_hot, and at ss_hot_low (ss, 85 C, 1.62 V,
+resistors and capacitors low), the crossing of lowest gain, which the project
+adds as a corner of its own. Every configuration ended SIGNOFF PASS.
 
 The table lists every row of the mixer, the specification's and the project's
 own.
 
-| Row                | Bench     | Worst figure (corner)                   | Range over corners   | Limit            | Status        |
-|--------------------|-----------|-----------------------------------------|----------------------|------------------|---------------|
-| function_tt        | mix       | 6.92 dB (tt)                            | tt only              | at least 2 dB    | met           |
-| function           | mix       | 86.4 dB purity (slow_cold)              | 86.4 to 98.2 dB      | at least 30 dB   | met           |
-| conversion_gain    | mix       | 5.29 dB (ss_hot_low)                    | 5.29 to 7.99 dB      | at least 2 dB    | met           |
-| iip3               | iip3      | -5.30 dBm (slow_cold)                   | -5.30 to -4.26 dBm   | at least -12 dBm | met           |
-| supply_current     | current   | 285 uA (tt)                             | tt only              | at most 600 uA   | met           |
-| power              | current   | 0.513 mW (tt)                           | tt only              | at most 0.55 mW  | met (stretch) |
-| tail_current       | tails     | -8.1 % (slow_cold)                      | -8.1 to -3.2 %       | within 15 %      | met           |
-| offset             | offset    | 8.84 mV, mean plus 3 sigma of 40 (tt)   | -7.30 to 8.84 mV     | at most 30 mV    | met           |
-| model_agreement    | model     | 0.51 dB (tt)                            | 0.42 to 0.51 dB      | within 1 dB      | met           |
-| noise_figure       | noise     | 19.65 dB DSB (tt)                       | tt only              | at most 20 dB    | met (stretch) |
-| rf_headroom        | headroom  | 122 mV (slow_cold)                      | 122 to 232 mV        | at least 50 mV   | met           |
-| iip2               | iip2      | not measured, +84.6 dBm taken at -30 dBm | tt only             | at least +50 dBm | pending       |
-| lo_leakage         | mix       | -117.8 dBV (fast_hot)                   | -120.8 to -117.8 dBV | at most -80 dBV  | met           |
-| powerdown_current  | powerdown | 1.82 nA (fast_hot)                      | 0.25 to 1.82 nA      | at most 1000 nA  | met           |
-| wakeup_time        | wakeup    | 1.12 us (slow_cold)                     | 0.82 to 1.12 us      | at most 3 us     | met           |
-| hg_gain            | hg_mix    | 1.99 dB step (ss_hot_low)               | 1.99 to 2.94 dB      | at least 1.5 dB  | met           |
-| hg_iip3            | hg_iip3   | -9.05 dBm (slow_cold)                   | -9.05 to -6.89 dBm   | at least -12 dBm | met           |
-| hg_noise_figure    | hg_noise  | 17.9 dB DSB (tt)                        | tt only              | at most 18.5 dB  | met (stretch) |
-| hg_model_agreement | model     | 0.63 dB (tt)                            | 0.50 to 0.63 dB      | within 1 dB      | met           |
+@MIXER_TABLE@
 
-Every row from rf_headroom down is the project's own. rf_headroom is
-the RF pair's Vds over Vdsat with both quad gates at lo_bias. iip2 takes tones
-at 403 and 404.5 MHz, -30 dBm each, so that IM2 and both IM3 products fall on
-bins of their own. lo_leakage is the differential 401 MHz at the output at
--40 dBm RF. The noise figure is estimated from held .noise runs and referred
-through the transient gain, because ngspice has no periodic noise analysis.
-The model row compares the Python model of model/, fed by block runs at each
-corner, with one transistor transient of the whole circuit. The planted tail
-slip (tests/faults/tail_slip.patch) fails tail_current at every corner, and
-the planted quad fault (tests/faults/quad_swap.patch) collapses the
-transistor gain while the model holds, so it fails model_agreement.
+Every row from rf_headroom down is the project's own. rf_headroom is the RF
+pair's Vds over Vdsat with both quad gates at lo_bias. iip2 is a lower bound:
+with tones at 403 and 404.5 MHz, -30 dBm each, the whole 1.5 MHz bin is
+counted as IM2, and the IF tones must grow 1 dB per dB from -34 dBm so that
+compression cannot raise it. Without mismatch that bin holds higher even
+orders and the simulator's floor rather than a second-order product
+(doc/design_notes.rst, note 20). IIP2 with mismatch, where the IM2 is real, is
+in doc/iip2_mismatch.rst. lo_leakage is the differential 401 MHz at the
+output at -40 dBm RF. The noise figures are estimated from held .noise runs
+and referred through the transient gain, because ngspice has no periodic
+noise analysis. The model rows compare the Python model of model/, fed by
+block runs at each corner, with one transistor transient of the whole
+circuit. The planted tail slip (tests/faults/tail_slip.patch) fails
+tail_current at every corner, and the planted quad fault
+(tests/faults/quad_swap.patch) collapses the transistor gain while the model
+holds, so it fails model_agreement.
 
 The mode rows hold the power-down and high-gain modes (doc/datasheet.rst,
 section 11). powerdown_current is the supply current with en low at the end
 of a transient that starts in power-down, with the reference fed from a
-supply of its own and the LO stopped. wakeup_time runs from the en edge until
-the supply current stays within 1 % and both output levels within 5 mV of
-their settled values. hg_gain is the gain with hg high less that with hg
-low, from two copies of the mixer in one run. hg_model_agreement holds the
-model, which takes the switch as one more resistance in parallel with RS,
-against a transistor transient with hg high. The planted fault
-tests/faults/sink_switch.patch drops the switch that pulls sink_bias to vss
-and fails powerdown_current at every corner.
-
-In that run every other row of both top levels was met. The iip2 run
-reached its time limit on a machine shared with two other jobs, and the
-verdicts of signoff/mixer.toml and signoff/mixer_iq.toml were FAIL for that
-and because signoff/pending still listed the mode rows that the run met.
-Both are mended in this release. Run alone (`signoff sim signoff/mixer.toml
-iip2 --corner tt`, commit 07d01a3), the iip2 bench refuses its figure: the
-1.5 MHz bin grows 3.40 dB per dB between -34 and -30 dBm, outside its
-second-order slope check, and two more attempts gave 2.92 and 2.89 dB per dB
-(doc/design_notes.rst, note 20). Counting the whole bin as IM2 gives
-+84.6 dBm at -30 dBm, but the row is not met until the bench states it, and
-it stands in signoff/pending, so signoff/mixer.toml ends SIGNOFF OPEN.
-signoff/mixer_core.toml and signoff/mixer_iq_core.toml ended SIGNOFF PASS.
+supply of its own and the LO stopped. wakeup_time runs from the en edge, with
+the RF on at -40 dBm, until the supply current stays within 1 %, both output
+levels and the rf_bias and lo_bias lines within 5 mV of their settled values,
+and the IF gain of each 0.5 us window within 0.3 dB. hg_gain is the gain with
+hg high less that with hg low, from two copies of the mixer in one run. The
+planted fault tests/faults/sink_switch.patch drops the switch that pulls
+sink_bias to vss, from the schematic and the drawn bias block alike, and fails
+powerdown_current at every corner.
 
 The I/Q pair's rows are all the project's own (signoff/mixer_iq.toml). The
 table lists them.
 
-| Row                         | Bench        | Worst figure (corner)                    | Range over corners | Limit            | Status           |
-|-----------------------------|--------------|------------------------------------------|--------------------|------------------|------------------|
-| iq_gain                     | iq_mix       | 5.68 dB (ss_hot_low)                     | 5.68 to 8.63 dB    | at least 2 dB    | met              |
-| iq_image_rejection          | iq_mix       | 66.7 dB (fast_hot)                       | 66.7 to 69.9 dB    | at least 40 dB   | met              |
-| iq_image_rejection_mismatch | iq_mismatch  | 39.3 dB, worst of 40 (tt)                | 39.3 to 83.9 dB    | at least 30 dB   | met              |
-| iq_iip3                     | iq_iip3      | -6.12 dBm (slow_cold)                    | -6.12 to -4.95 dBm | at least -12 dBm | met              |
-| iq_supply_current           | iq_current   | 375 uA, 0.676 mW (tt)                    | tt only            | at most 390 uA   | met              |
-| iq_offset_i                 | iq_offset    | -12.70 mV, mean less 3 sigma of 40 (tt)  | -12.70 to 12.48 mV | at most 30 mV    | met              |
-| iq_offset_q                 | iq_offset    | -18.37 mV, mean less 3 sigma of 40 (tt)  | -18.37 to 17.46 mV | at most 30 mV    | met              |
-| iq_rf_headroom              | iq_headroom  | 218 mV (slow_cold)                       | 218 to 305 mV      | at least 50 mV   | met              |
-| iq_noise_figure             | iq_noise     | 23.8 dB DSB (tt)                         | tt only            | at most 20 dB    | missed (stretch) |
-| iq_powerdown_current        | iq_powerdown | 2.45 nA (fast_hot)                       | 0.36 to 2.45 nA    | at most 1000 nA  | met              |
-| iq_wakeup_time              | iq_wakeup    | 1.20 us (slow_cold)                      | 0.88 to 1.20 us    | at most 3 us     | met              |
-| iq_hg_gain                  | iq_hg_mix    | 2.03 dB step (ss_hot_low)                | 2.03 to 3.01 dB    | at least 1.5 dB  | met              |
+@IQ_TABLE@
 
 Each channel's gain and IIP3 are printed and held separately. The image
 rejection is that of an ideal quadrature combiner after the pair, from the I
 and Q phasors at 2 MHz of one transient. The mismatch row holds every one of
 40 fixed-seed samples. The offset rows average the output over the four held
-states of the two quads. The noise figure misses its stretch row and is
-listed in signoff/pending. The planted Q-swap fault (tests/faults/q_swap.patch)
-crosses the Q quad's LO inputs at the top level and fails iq_image_rejection
-at every corner. The mode rows are those of the mixer.
+states of the two quads. The wake-up row also waits for quad_bias, which a
+PMOS follower of its divider now drives (doc/design_notes.rst, note 24). The
+noise figure misses its stretch row and is listed in signoff/pending. The
+planted Q-swap fault (tests/faults/q_swap.patch) crosses the Q quad's LO
+inputs at the top level and fails iq_image_rejection at every corner.
 
-The drawn cores have their own sign-off. signoff/mixer_core.toml passes DRC,
-LVS and extraction, its core_gain row (the core alone between real source
-impedances and its load resistors) gives 8.13 to 10.06 dB against 6.5 dB, and
-the planted dropped via (tests/faults/tail_contact.patch) fails LVS.
-signoff/mixer_iq_core.toml passes DRC, LVS and extraction, and its
-iq_core_gain row gives 8.76 to 10.40 dB against 6.5 dB. Both hold the symmetry
-of the extracted wiring: each p/n pair's capacitance within 2 %, its junction
-areas within 1 %, and at most 0.1 fF of net differential coupling into it
-from any other pair (worst 0.52 % of pair imbalance and 0.017 fF of coupling).
+Every block has its own sign-off, signoff/CELL.toml: DRC in both of the kit's
+decks, LVS, extraction and one row on the block alone at the four corners. The
+table lists them.
+
+@BLOCK_TABLE@
+
+The differential blocks hold the symmetry of their extracted wiring: each
+p/n pair's capacitance within 2 %, at most 0.1 fF of net differential
+coupling into it from any other pair, and in the cores the junction areas
+within 1 % (worst 0.85 % of pair imbalance, iq_loads, and 0.031 fF of
+coupling). The planted dropped via (tests/faults/tail_contact.patch) fails
+the core's LVS. doc/datasheet.rst, section 9, gives each block's drawing and
+area: 17 484 um2 of blocks for the mixer and 32 832 um2 for the I/Q pair, in
+floor plans of 29 297 and 58 418 um2.
 
 ![Drawn core](doc/mixer_core.png)
 
 ![Drawn I/Q core](doc/mixer_iq_core.png)
 
+![Drawn leaf blocks](doc/leaves.png)
+
 The degeneration factor was chosen from a sweep of RS (doc/degeneration.rst,
 schematic): D = 1.35 at tt keeps about 2 dB over both the 4 dB gain target
 and the -8 dBm IIP3 target at every corner. The crossings of process,
 temperature and resistor corner at 1.62 V are in doc/crossings.rst for both
-tops (extracted cores). No crossing misses a row or comes close to one. The I/Q pair's lowest channel gain there is 5.67 dB (ss_hot_low), and its lowest image rejection 65.3 dB (ff, -20 C, 1.62 V, resistors low).
+tops, with the cores extracted and the other blocks from their netlists
+(commit 783375a). No crossing missed a row or came close to one there. That
+record was not rerun with every block extracted (signoff/pending).
 
 doc/datasheet.rst gives every figure with its source and run, the choice of
 D, the noise method, the model and the I/Q pair. signoff/pending lists every
