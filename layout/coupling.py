@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import M1, M2, M3, M4, OUTPUT, Drawing, generate, guard_ring, write
+from drawing import M1, M2, M3, M4, OUTPUT, Drawing, generate, guard_ring, head_pads, top_plate, write
 
 # MIM side and bias resistor (w, l) of each cell, in um
 CAP_SIDE = {"rf_coupling": 31.5, "lo_coupling": 22.2, "iq_lo_coupling": 31.5}
@@ -38,24 +38,6 @@ def device_list(cell):
         "coupling": ("sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}"),
         "bias": ("sky130_fd_pr__res_high_po_0p35", f"w {width} l {length} guard 0"),
     }
-
-
-def boxes(cell, layer):
-    return sorted((tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1]))
-                  for p in cell.get_polygons(layer=layer[0], datatype=layer[1]))
-
-
-def top_plate(cap):
-    """The widest metal 4 of a MIM cell, its top plate."""
-    return max(boxes(cap, M4), key=lambda box: box[2] - box[0])
-
-
-def head_pads(resistor):
-    """Bottom and top metal 1 head pads of a resistor."""
-    pads = sorted(boxes(resistor, M1), key=lambda box: box[1])
-    if len(pads) != 2:
-        raise ValueError(f"bias resistor has {len(pads)} metal 1 pads, not 2")
-    return pads
 
 
 def flipped(box, flip):

@@ -128,6 +128,25 @@ class Drawing:
                                       x_reflection=mirror))
 
 
+def boxes(cell, layer):
+    """Bounding boxes (x0, y0, x1, y1) of a cell's shapes on one layer, sorted."""
+    return sorted((tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1]))
+                  for p in cell.get_polygons(layer=layer[0], datatype=layer[1]))
+
+
+def top_plate(cap):
+    """The widest metal 4 of a MIM cell, its top plate."""
+    return max(boxes(cap, M4), key=lambda box: box[2] - box[0])
+
+
+def head_pads(resistor):
+    """Bottom and top metal 1 head pads of a resistor."""
+    pads = sorted(boxes(resistor, M1), key=lambda box: box[1])
+    if len(pads) != 2:
+        raise ValueError(f"resistor has {len(pads)} metal 1 pads, not 2")
+    return pads
+
+
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------

@@ -4,8 +4,7 @@
 # ------------------------------------------------------------------------------
 import gdstk
 
-from drawing import (DNWELL, M1, M2, M3, NSDM, NWELL, OUTPUT, Drawing, generate, grid, guard_ring, terminals,
-                     write)
+from drawing import (DNWELL, M1, M2, M3, NSDM, NWELL, OUTPUT, Drawing, generate, guard_ring, terminals, write)
 
 CELL = "if_follower"
 

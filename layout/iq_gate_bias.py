@@ -7,8 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import (LVTN, M1, M2, M3, M4, NSDM, NWELL, OUTPUT, PSDM, Drawing, generate, guard_ring,
-                     tap_strip, terminals, write)
+from drawing import (LVTN, M1, M2, M3, M4, NSDM, NWELL, OUTPUT, PSDM, Drawing, boxes, generate, guard_ring,
+                     head_pads, tap_strip, terminals, top_plate, write)
 
 CELL = "iq_gate_bias"
 
@@ -91,23 +91,6 @@ def device_list():
         "unit": ("sky130_fd_pr__res_high_po_0p35", f"w {UNIT[0]} l {UNIT[1]} guard 0"),
         "decoupling": ("sky130_fd_pr__cap_mim_m3_1", f"w {CAP_SIDE} l {CAP_SIDE}"),
     }
-
-
-def boxes(cell, layer):
-    return sorted((tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1]))
-                  for p in cell.get_polygons(layer=layer[0], datatype=layer[1]))
-
-
-def head_pads(unit):
-    """Bottom and top metal 1 head pads of a resistor unit."""
-    pads = sorted(boxes(unit, M1), key=lambda box: box[1])
-    if len(pads) != 2:
-        raise ValueError(f"resistor unit has {len(pads)} metal 1 pads, not 2")
-    return pads
-
-
-def top_plate(cap):
-    return max(boxes(cap, M4), key=lambda box: box[2] - box[0])
 
 
 def bottom_plate(cap):
@@ -281,7 +264,6 @@ def build(output=OUTPUT):
     riser_x = {net: divider_right + 1.2 + index * RISER_PITCH for index, net in enumerate(RISERS)}
     rows_left = max(riser_x.values()) + 1.5
 
-    reach = {}
     bands = []
 
     # feed row: XNL and XNS, sources on vss

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import LI, M1, M2, M3, M4, MCON, OUTPUT, Drawing, generate, grid, guard_ring, write
+from drawing import LI, M1, M2, M3, M4, MCON, OUTPUT, Drawing, generate, guard_ring, head_pads, top_plate, write
 
 # Resistor units, left to right, as (bottom net, top net). Each load is two
 # series units at mirrored slots, joined by its mid net over the top; the IF
@@ -63,24 +63,6 @@ def device_list(cell):
         "unit": ("sky130_fd_pr__res_high_po_1p41", f"w {width} l {length} guard 0"),
         "filter": ("sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}"),
     }
-
-
-def boxes(cell, layer):
-    return sorted((tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1]))
-                  for p in cell.get_polygons(layer=layer[0], datatype=layer[1]))
-
-
-def head_pads(unit):
-    """Bottom and top metal 1 head pads of a resistor unit."""
-    pads = sorted(boxes(unit, M1), key=lambda box: box[1])
-    if len(pads) != 2:
-        raise ValueError(f"resistor unit has {len(pads)} metal 1 pads, not 2")
-    return pads
-
-
-def top_plate(cap):
-    """The widest metal 4 of a MIM cell, its top plate."""
-    return max(boxes(cap, M4), key=lambda box: box[2] - box[0])
 
 
 # ------------------------------------------------------------------------------
