@@ -99,7 +99,6 @@ Conversion gain (dB)      5.21        6.83        7.94        >= 2        extrac
 IF purity (dB)            85.7        90.6        97.3        >= 30       extracted         mix bench, sign-off run
 IIP3 (dBm)                -5.24       -4.49       -4.17       >= -12      extracted         iip3 bench, sign-off run
 IIP2, lower bound (dBm)               +85.2                   >= +50      extracted         iip2 bench, sign-off run
-IIP2, mismatch (dBm)      @IIP2_WORST@  @IIP2_MEDIAN@                     extracted         make iip2-mismatch, 20 samples
 LO at the output (dBV)    -121.3      -119.9      -118.6      <= -80      extracted         mix bench, sign-off run
 Supply current (uA)                   285                     <= 600      extracted         current bench, sign-off run
 Power (mW)                            0.513                   <= 0.55     extracted         current bench, sign-off run
@@ -128,8 +127,10 @@ The iip2 row is a lower bound. Without mismatch the 1.5 MHz bin holds higher
 even orders and the simulator's floor rather than a second-order product, so
 the whole bin is counted as IM2, with the IF tones held to 1 dB per dB
 (design note 20). With mismatch the IM2 is real: ``make iip2-mismatch`` runs
-the same bench on 20 fixed-seed samples at tt and records each in
-doc/iip2_mismatch.rst (commit 5dc9d53, every block extracted). The steps and
+the same bench on 20 fixed-seed samples at tt and records each sample in
+doc/iip2_mismatch.rst, with the median and worst. That record has not been
+made yet (signoff/pending), because each run takes about 10 CPU-minutes at
+the 5 ps step with every block extracted. The steps and
 tolerances of the long benches come from the comparison recorded in
 doc/steps.rst: the IIP3 benches moved by 0.003 dB at most from 5 to 20 ps and
 run at 20 ps, the mismatch transients moved by 0.018 dB from reltol 1e-5 to
@@ -200,11 +201,11 @@ Flicker of the transconductor at 2 MHz, which the quad moves to the LO's
 harmonics, is printed apart and left out. The kit's poly resistors are noisy
 in .noise (the bench checks this).
 
-At tt the bench gives 38.1 nV/rtHz at the output and 19.7 dB DSB (sign-off
-run of section 4). The RF pair gives 26.1, RS 13.8, the tails 12.6, the loads
-11.0, the followers 11.1, the sinks 8.7, and the held quad with the lo_bias
-replica that feeds its gates 9.1 nV/rtHz. The model gives 19.4 dB, with the
-quad left out (doc/model.rst).
+At tt the bench gives 38.1 nV/rtHz at the output and 19.72 dB DSB (sign-off
+run of section 4, every block extracted). The RF pair gives 26.0, RS 13.7,
+the tails 12.6, the loads 11.0, the followers 11.1, the sinks 8.7, and the
+held quad with the lo_bias replica that feeds its gates 9.1 nV/rtHz. The
+model bench gives 19.49 dB at tt in the same run, with the quad left out.
 
 7. Model
 ========
@@ -224,8 +225,9 @@ drain nodes in anti-phase, with the drain_p switching pair and its mirror
 image. gm, RS and the drain loss are therefore predicted by the equation and
 not absorbed into the switching factor. The model bench runs these and one
 transistor transient of the whole circuit, and the model_agreement row holds
-the difference within 1 dB. In the sign-off run the model reads 0.42 to
-0.51 dB high over the four corners. Section 11 gives the model with hg high.
+the difference within 1 dB. In the sign-off run the model reads 0.43 to
+0.51 dB high over the four corners (7.35 against 6.83 dB at tt). Section 11
+gives the model with hg high, a bench of its own (hg_model).
 
 A copy of the netlist with RS three times longer (``make model-report``,
 doc/model.rst) moves the transistor gain by -2.74 dB and the model gain by
@@ -238,7 +240,8 @@ the residue of the held average, and the transistors give 8.1 mV.
 The planted fault tests/faults/quad_swap.patch uncrosses the quad's outputs
 on the drain_n side. The transistor gain collapses while the model, which
 takes the quad as two copies of the drain_p pair, stays near 7.2 dB, so
-model_agreement fails by 42.4 to 74.0 dB over the corners.
+model_agreement fails by 40.2 to 74.7 dB over the corners (sign-off run,
+every block extracted).
 
 8. Offset
 =========
@@ -246,11 +249,10 @@ model_agreement fails by 42.4 to 74.0 dB over the corners.
 The offset row averages the differential output over the two held quad
 states, so tail, RF pair and quad mismatch cancel to first order. Load,
 follower and sink mismatch remain. Over 40 fixed-seed mismatch samples at tt
-the sign-off run gives a mean of 0.77 mV and a sample sigma of 2.69 mV, so
-the row's two ends, the mean less and plus 3 sigma, are -7.30 and 8.84 mV
-against 30 mV. The model's block draws give 5.7e-3 sigma of dR/R for a load
-pair and 1.29 mV sigma for a follower pair with its sinks, hence 7.9 mV at
-3 sigma. The extracted core holds each finger as its own device, whose
+the sign-off run gives a mean of 1.12 mV and a sample sigma of 3.69 mV, so
+the row's two ends, the mean less and plus 3 sigma, are -9.94 and 12.18 mV
+against 30 mV. The model bench's block draws give 7.09 mV at 3 sigma at tt in
+the same run. The extracted blocks hold each finger as its own device, whose
 mismatch draw is larger than that of the schematic's multi-finger device
 (doc/design_notes.rst, note 11), so the second-order residue of the held
 average is larger than the model's first-order terms.
@@ -400,24 +402,24 @@ out_q_p, out_q_n  output     641 mV (377 to 916 mV)       Q channel, as I
 ================  =========  ===========================  ===========================================
 
 Each figure below comes from ``signoff run signoff/mixer_iq.toml`` and
-``signoff run signoff/mixer_iq_core.toml`` in the run of ``make signoff`` of
-section 4, with mixer_iq_core simulated from the extraction of its layout and
-the other blocks from their netlists. The corners are those of section 3. The
-table gives each figure with its least, typical (tt) and greatest value.
+``signoff run signoff/mixer_iq_core.toml`` in the sign-off run of section 4,
+with every block simulated from the extraction of its layout. The corners are
+those of section 3. The table gives each figure with its least, typical (tt)
+and greatest value.
 
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 Figure                        Least       Typical     Greatest    Limit       Source            Run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
-Channel gain (dB)             5.68        7.60        8.63        >= 2        extracted core    iq_mix bench, sign-off run
-Image rejection (dB)          66.7        69.0        69.9        >= 40       extracted core    iq_mix bench, sign-off run
-Image rejection, 40 (dB)      39.3                    83.9        >= 30       extracted core    iq_mismatch bench, 40 samples
-IIP3 (dBm)                    -6.12       -5.32       -4.95       >= -12      extracted core    iq_iip3 bench, sign-off run
-Supply current (uA)                       375                     <= 390      extracted core    iq_current bench, sign-off run
-Power (mW)                                0.676                               extracted core    iq_current bench, sign-off run
-Offset, I (mV)                -12.70                  12.48       +/- 30      extracted core    iq_offset bench, 40 samples
-Offset, Q (mV)                -18.37                  17.46       +/- 30      extracted core    iq_offset bench, 40 samples
-RF pair margin (mV)           218         305         305         >= 50       extracted core    iq_headroom bench, sign-off run
-DSB noise figure (dB)                     23.8                    <= 20       extracted core    iq_noise bench, estimate
+Channel gain (dB)             5.59        7.49        8.55        >= 2        extracted         iq_mix bench, sign-off run
+Image rejection (dB)          67.3        68.0        69.5        >= 40       extracted         iq_mix bench, sign-off run
+Image rejection, 40 (dB)      38.1                    63.9        >= 30       extracted         iq_mismatch bench, 40 samples
+IIP3 (dBm)                    -6.05       -5.24       -4.84       >= -12      extracted         iq_iip3 bench, sign-off run
+Supply current (uA)                       385                     <= 390      extracted         iq_current bench, sign-off run
+Power (mW)                                0.693                               extracted         iq_current bench, sign-off run
+Offset, I (mV)                -17.21                  15.32       +/- 30      extracted         iq_offset bench, 40 samples
+Offset, Q (mV)                -16.25                  18.80       +/- 30      extracted         iq_offset bench, 40 samples
+RF pair margin (mV)           211         306         306         >= 50       extracted         iq_headroom bench, sign-off run
+DSB noise figure (dB)                     23.9                    <= 20       extracted         iq_noise bench, estimate
 Core gain (dB)                8.76        9.75        10.40       >= 6.5      extracted core    iq_core bench, mixer_iq_core.toml
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 
@@ -425,9 +427,10 @@ Every row is of the project's own. The channel gain, IIP3 and image rejection
 rows are held at every corner, the mismatch and offset rows at tt with 40
 fixed-seed samples, and the supply current and noise figure at tt. The RF
 pair margin is taken with one quad at its crossing and the other held, where
-the held device carries most of the side current. The channel gain meets the project's 4 dB target at every corner, the worst
-mismatch sample keeps 9.3 dB over its 30 dB row, and the power stays under
-the 0.70 mW target. The supply current includes the 10 uA reference, and the
+the held device carries most of the side current. The channel gain meets the
+project's 4 dB target at every corner, the worst mismatch sample keeps 8.1 dB
+over its 30 dB row, and the power stays under the 0.70 mW target. The quad
+bias follower of iq_gate_bias adds about 10 uA to the pair's 375 uA. The supply current includes the 10 uA reference, and the
 two rejection rows and the offset rows take both channels. The crossings of
 doc/crossings.rst give at least 5.67 dB of channel gain and 65.3 dB of image
 rejection.
@@ -441,7 +444,7 @@ the wanted tone the Q output leads the I output by 90 degrees. That sign is
 fixed in mixmeas/iq.py, so a Q channel of the wrong sign reads as negative
 rejection. The planted fault tests/faults/q_swap.patch crosses the Q quad's
 LO inputs at the top level, leaves both channels' gain as it was, and fails
-iq_image_rejection at every corner (-66.8 to -69.9 dB). Without mismatch a quarter
+iq_image_rejection at every corner (-67.3 to -69.1 dB). Without mismatch a quarter
 period maps the I quad onto the Q quad, so only the layout limits the nominal
 rejection. The mismatch row runs the transient on a 1 us window (0.5 us of
 settling and one IF period) for each of 40 samples.
@@ -472,19 +475,19 @@ it would be about 19.8 dB.
 Two CMOS pins set the mode of both tops. en high runs the circuit and en low
 powers it down. hg high selects the high-gain mode, which trades linearity
 for gain and noise at the edge of the link's range. The figures below come
-from the sign-off runs of sections 4 and 10, with the cores extracted. The
+from the sign-off runs of sections 4 and 10, with every block extracted. The
 table gives each mode at tt, with the worst value over the corners in
 parentheses where the row is held at every corner.
 
 =======================  ==============  ==================  ===================  ===============  ==============
 Mode                     Supply current  Gain (dB)           IIP3 (dBm)           DSB NF (dB)      Wake-up (us)
 =======================  ==============  ==================  ===================  ===============  ==============
-run (en high, hg low)    285 uA          6.92 (5.29)         -4.57 (-5.30)        19.7             1.00 (1.12)
-high gain (hg high)      as run          9.48 (7.28)         -7.92 (-9.05)        17.9
-power-down (en low)      0.33 nA         none                none                 none
-I/Q pair, run            375 uA          7.60 (5.68)         -5.32 (-6.12)        23.8             1.05 (1.20)
-I/Q pair, high gain      as run          +2.64 step (2.03)
-I/Q pair, power-down     0.47 nA
+run (en high, hg low)    285 uA          6.83 (5.21)         -4.49 (-5.24)        19.7             1.60 (1.69)
+high gain (hg high)      as run          9.40 (7.22)         -7.84 (-9.00)        18.0
+power-down (en low)      0.36 nA         none                none                 none
+I/Q pair, run            385 uA          7.49 (5.59)         -5.24 (-6.05)        23.9             1.80 (1.94)
+I/Q pair, high gain      as run          +2.64 step (2.04)
+I/Q pair, power-down     0.53 nA
 =======================  ==============  ==================  ===================  ===============  ==============
 
 The supply currents in the table count the 10 uA reference, except in
@@ -494,8 +497,8 @@ from the hg_mix bench, whose row holds the step over the default mode. The
 high-gain supply current was not run apart. It is given as that of the
 default mode, because the switch joins two nodes at the same DC level. The
 wake-up row is held at every
-corner, the power-down rows too (0.25 to 1.82 nA for the mixer and 0.36 to
-2.45 nA for the I/Q pair, fast_hot highest).
+corner, the power-down rows too (0.27 to 1.85 nA for the mixer and 0.41 to 2.54 nA
+for the I/Q pair, fast_hot highest).
 
 Power-down. With en low, bias_gen switches off every branch. An inverter of
 two 1/0.5 devices makes en_b, and NMOS switches on en_b pull tail_bias and
@@ -512,13 +515,17 @@ sleeps with the receiver, and keep the RF tone. With the LO running, the
 pumped current through the quad's coupling reads within 1 nA either way.
 
 The wakeup benches start in power-down from the operating point and raise en
-through 1 kohm with a 1 ns edge, with the LO running and no RF. The figure is
-the time from the edge after which the supply current stays within 1 % and
-every output level within 5 mV of its settled value, all averaged over one LO
-period. The settled values are the means of the run's last 0.5 us, and the
-measurement refuses a run whose level still drifts there. The lines' charge
-no longer sets the time. The tail line's RC filter from iref does, and the
-supply current settles last.
+through 1 kohm with a 1 ns edge after one IF period, with the LO running and
+the RF at -40 dBm. The figure is the time from the edge after which the
+supply current stays within 1 %, every output level and the gate-bias lines
+(rf_bias, lo_bias, and quad_bias in the I/Q pair) within 5 mV, and the IF
+gain of each 0.5 us window within 0.3 dB of their settled values. The
+current and the bias lines are averaged over one LO period, the output levels
+over one IF period, and a window's gain counts at the window's end. The
+settled values are the means of the run's last 0.5 us, and the measurement
+refuses a run that still drifts there. At tt the mixer's supply current
+settles in 1.02 us, the output levels in 1.35 us, the gain in 1.15 us and
+rf_bias last, in 1.60 us.
 
 .. figure:: wakeup.png
 
@@ -528,17 +535,17 @@ supply current settles last.
 High gain. With hg high an NMOS switch of five 4/0.15 fingers across RS
 shorts it, so D falls from 1.35 to 1.025 at tt. The switch measures 45 ohm
 at tt and 74 ohm at ss_hot_low in the model's block run, in parallel with
-RS. The gain step is 2.56 dB at tt and 1.99 dB at worst (ss_hot_low), where
+RS. The gain step is 2.56 dB at tt and 2.00 dB at worst (ss_hot_low), where
 D is lowest and the switch weakest, against the 1.5 dB row and the project's
-1.8 dB target. IIP3 falls to -9.05 dBm at worst (slow_cold), and the noise
-figure to 17.9 dB at tt, because the tail and RS noise reach the output
+1.8 dB target. IIP3 falls to -9.00 dBm at worst (slow_cold), and the noise
+figure to 17.96 dB at tt, because the tail and RS noise reach the output
 scaled by ((D - 1)/D) squared. Its five fingers give each source net three
 diffusion columns, and off the switch adds 11 fF of wiring to each source
 net, which leaves the default mode's rows as they were (mix gain 6.92 against
 6.91 dB at tt). The model takes the switch as one more resistance from its
-own block run and reruns the commutation with the switch on, and reads 0.50
-to 0.63 dB above the transistors with hg high (row hg_model_agreement). Its
-gain step lies within 0.16 dB of the transistors' at every corner.
+own block run and reruns the commutation with the switch on, and reads 0.51
+to 0.64 dB above the transistors with hg high (row hg_model_agreement, bench
+hg_model).
 
 The mode rows are of the project's own. The table lists them over the
 corners.
@@ -546,21 +553,26 @@ corners.
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 Figure                        Least       Typical     Greatest    Limit       Source            Run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
-Power-down current (nA)       0.25        0.33        1.82        <= 1000     extracted core    powerdown bench, sign-off run
-Wake-up time (us)             0.82        1.00        1.12        <= 3        extracted core    wakeup bench, sign-off run
-High-gain step (dB)           1.99        2.56        2.94        >= 1.5      extracted core    hg_mix bench, sign-off run
-High-gain IIP3 (dBm)          -9.05       -7.92       -6.89       >= -12      extracted core    hg_iip3 bench, sign-off run
-High-gain DSB NF (dB)                     17.9                    <= 18.5     extracted core    hg_noise bench, estimate
-High-gain model error (dB)    0.50        0.63        0.63        +/- 1       model             model bench, sign-off run
-I/Q power-down current (nA)   0.36        0.47        2.45        <= 1000     extracted core    iq_powerdown bench, sign-off run
-I/Q wake-up time (us)         0.88        1.05        1.20        <= 3        extracted core    iq_wakeup bench, sign-off run
-I/Q high-gain step (dB)       2.03        2.64        3.01        >= 1.5      extracted core    iq_hg_mix bench, sign-off run
+Power-down current (nA)       0.27        0.36        1.85        <= 1000     extracted         powerdown bench, sign-off run
+Wake-up time (us)             1.51        1.60        1.69        <= 3        extracted         wakeup bench, sign-off run
+High-gain step (dB)           2.00        2.56        2.95        >= 1.5      extracted         hg_mix bench, sign-off run
+High-gain IIP3 (dBm)          -9.00       -7.84       -6.81       >= -12      extracted         hg_iip3 bench, sign-off run
+High-gain DSB NF (dB)                     17.96                   <= 18.5     extracted         hg_noise bench, estimate
+High-gain model error (dB)    0.51        0.64        0.64        +/- 1       model             hg_model bench, sign-off run
+I/Q power-down current (nA)   0.41        0.53        2.54          <= 1000     extracted         iq_powerdown bench, sign-off run
+I/Q wake-up time (us)         1.66        1.80        1.94          <= 3        extracted         iq_wakeup bench, sign-off run
+I/Q high-gain step (dB)       2.04        2.64        3.03          >= 1.5      extracted         iq_hg_mix bench, sign-off run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 
 The mode benches were also run at the eleven crossings of doc/crossings.rst,
 through the job pool of sweeps/crossings.py (``signoff sim`` of
-sweeps/crossings.toml and sweeps/crossings_iq.toml, extracted cores, working
-tree at commit 07d01a3), but the record itself was not rerun with them. Over
+sweeps/crossings.toml and sweeps/crossings_iq.toml, extracted cores and the
+other blocks from their netlists, working tree at commit 07d01a3, before the
+wake-up figure waited for the bias lines and the gain), but the record itself
+was not rerun with them. With every block extracted, the I/Q pair's wake-up at
+ss, 85 C, 1.62 V, resistors high is 2.27 us, set by the bias lines, with the
+gain of each channel settled within 0.3 dB after 1.31 us (``signoff sim
+sweeps/crossings_iq.toml iq_wakeup --corner ss_hot_high``, commit 5dc9d53). Over
 those crossings and the four corners the power-down current stays within
 0.24 to 2.25 nA (mixer) and 0.36 to 3.01 nA (I/Q pair), the wake-up within
 0.79 to 1.23 us and 0.86 to 1.31 us (ff, 85 C, 1.62 V, resistors high,
@@ -570,23 +582,18 @@ ss_hot_low lowest.
 The planted fault tests/faults/sink_switch.patch drops the switch that pulls
 sink_bias to vss. sink_bias then follows iref through its line resistor, and
 iref, no longer drawn down by the sink line, rises to 0.45 to 0.55 V. The
-follower sinks conduct, and powerdown_current reads 3.4 to 7.0 uA, so the
-row fails at every corner.
+follower sinks conduct, and powerdown_current reads 3.38 to 7.08 uA with the drawn
+bias block, so the row fails at every corner.
 
 12. Open items
 ==============
 
-Every row of the specification, and every row of the project but iip2, is
-met in the sign-off run. Its verdicts for signoff/mixer.toml and
-signoff/mixer_iq.toml were FAIL because signoff/pending still listed the mode
-rows that the run met, and because the iip2 run reached its time limit on a
-shared machine. Both are mended in this release. The iip2 bench, run alone,
-refuses its figure because the 1.5 MHz bin grows 2.9 to 3.4 dB per dB between
--34 and -30 dBm (design note 20). Counting the whole bin as IM2 gives
-+84.6 dBm at -30 dBm against +50 dBm, and the row stays in signoff/pending.
-The I/Q pair's noise figure misses its 20 dB stretch row (section 10), only
-the two cores are drawn, and doc/crossings.rst was not rerun with the mode
-benches (section 11). The noise
-model leaves out the held quad and its lo_bias replica (9.1 nV/rtHz of 38.1 at
-tt), and the model's IIP3 leaves out the quad and the followers.
-signoff/pending lists what is open.
+Every row of the specification and of the project is met in the sign-off run
+of section 4, with every block drawn and extracted, and every configuration
+in signoff/ ends SIGNOFF PASS. The I/Q pair's noise figure misses its 20 dB
+stretch row (section 10). The crossings record (doc/crossings.rst) has not
+been rerun with every block extracted, the IIP2 record with mismatch
+(doc/iip2_mismatch.rst) has not been made, and CI takes longer than its aim
+(section 4). The noise model leaves out the held quad and its lo_bias replica
+(9.1 nV/rtHz of 38.1 at tt), and the model's IIP3 leaves out the quad and
+the followers. signoff/pending lists what is open.

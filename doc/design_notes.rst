@@ -387,8 +387,9 @@ because its slope check fails. The row stays in signoff/pending.
 The iip2 row now takes that figure as what it is, a lower bound: the whole
 1.5 MHz bin at -30 dBm is counted as IM2, and only the IF tones' slope is
 checked (1 dB per dB within 0.1), so that compression cannot raise it.
-Section 4 of the datasheet gives the bound and doc/iip2_mismatch.rst the
-IIP2 with mismatch, where the IM2 is real.
+The bound reads +85.2 dBm at tt with every block extracted. ``make
+iip2-mismatch`` records the IIP2 with mismatch, where the IM2 is real, in
+doc/iip2_mismatch.rst (not yet run).
 
 21. Load units with their own contact heads
 ===========================================
@@ -471,3 +472,15 @@ block's layout script stopped, because only that switch's stub gave the
 sink_bias track its span. The line resistor and capacitor connections now
 set the span too, so the patched script draws and the fault reaches the
 extracted netlist.
+
+28. Transients with every block extracted
+=========================================
+
+With every leaf simulated from its extraction, each finger and dummy is a
+device of its own (a follower went from two instances to 19, and the I/Q top
+to about 1.5 times its devices), and the transients of both tops took about
+twice as long as with the cores alone extracted. The IIP3 benches at 20 ps
+and the mismatch transients at reltol 1e-4 (doc/steps.rst) did not make up
+for it, and CI took 74.5 minutes on 8 cores. The 40 iq_mismatch samples
+alone took about 86 run-minutes. The step and tolerance of the mix-type
+transients, and the mismatch window, are the next to compare.

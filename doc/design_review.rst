@@ -299,3 +299,14 @@ R5-5   quad_bias settled through the           serious    The divider's tap driv
                                                           0.3 dB.                                     signoff/iq_gate_bias.toml holds the
                                                                                                       level.
 =====  ======================================  =========  ==========================================  ==========================================
+
+In that run every configuration ended SIGNOFF PASS. The iq_wakeup_time row
+read 1.66 to 1.94 us over the four corners, waiting for quad_bias, and the I/Q
+pair's wake-up at ss, 85 C, 1.62 V, resistors high was 2.27 us, with each
+channel's gain within 0.3 dB after 1.31 us. The wakeup_time row read 1.51 to
+1.69 us, rf_bias settling last. The sink_switch fault read 3.38 to 7.08 uA with the
+drawn bias block. model_agreement read 0.43 to 0.51 dB and hg_model_agreement
+0.51 to 0.64 dB with every leaf extracted. CI took 74.5 minutes on 8 cores, with the cores busy for about 69 of
+them, over the 30 minute and 200 CPU-minute aims, because
+the extracted leaves hold every finger and dummy as a device of its own, so
+R5-4 stays open in signoff/pending.

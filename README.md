@@ -4,8 +4,8 @@ A double-balanced active down-conversion mixer in SKY130 for the 402 to 405 MHz
 band of an implant and wearable receiver, and an I/Q pair built on the same
 transconductor. RF at 403 MHz and LO at 401 MHz give a 2 MHz IF. Both run from
 one 1.8 V rail (1.62 to 1.98 V) from -20 to 85 C. The mixer draws 285 uA
-(0.51 mW) at tt and the I/Q pair 375 uA (0.676 mW). Both sleep at a few nA
-with en low and wake in under 1.2 us, and hg high trades IIP3 for 2 to 3 dB
+(0.51 mW) at tt and the I/Q pair 385 uA (0.693 mW). Both sleep at a few nA
+with en low and wake in under 2 us, and hg high trades IIP3 for 2 to 3 dB
 more gain and less noise.
 
 The transconductor is an NMOS pair with split tails. Each source has its own
@@ -34,7 +34,9 @@ edges. Each channel has loads of twice the mixer's resistance (12 kohm) and
 its own two followers, so its gain and output level match the mixer's. The
 I/Q quads have longer fingers than the mixer's quad, their own 2 pF LO
 coupling, and a gate bias two thirds of the way from lo_bias down to rf_bias
-(iq_gate_bias), which keeps the held quad devices out of triode.
+(iq_gate_bias), which keeps the held quad devices out of triode. A PMOS
+follower drives quad_bias from the divider's tap, so it settles quickly after
+power-down.
 
 ```
                           ┌─► quad I ─► iq_loads ─► if_follower x2 ─► out_i_p/out_i_n
@@ -93,9 +95,10 @@ I/Q core (not part of the project or of CI).
 | out_q_p, out_q_n | output    | 641 mV (377 to 916 mV)             | Q channel IF, as I                             |
 
 mixer_iq_path is the pair without its LO couplings. Its quad gates
-(gate_i_p, gate_i_n, gate_q_p, gate_q_n) are pins, and quad_bias (1.133 V at
-tt, 1.134 to 1.200 V) is brought out in place of lo_bias, so the benches that
-hold the quads drive the gates from it.
+(gate_i_p, gate_i_n, gate_q_p, gate_q_n) are pins, and quad_bias (1.138 V at
+tt, 1.138 to 1.204 V, settled in the iq_wakeup runs of the sign-off run) is
+brought out in place of lo_bias, so the benches that hold the quads drive the
+gates from it.
 
 ## 2. Results
 
@@ -114,7 +117,27 @@ adds as a corner of its own. Every configuration ended SIGNOFF PASS.
 The table lists every row of the mixer, the specification's and the project's
 own.
 
-@MIXER_TABLE@
+| Row                | Bench     | Worst figure (corner)               | Range over corners   | Limit                       | Status        |
+|--------------------|-----------|-------------------------------------|----------------------|-----------------------------|---------------|
+| function_tt        | mix       | 6.83 dB (tt)                        | tt only              | at least 2 dB               | met           |
+| function           | mix       | 85.7 dB (slow_cold)                 | 85.7 to 97.3 dB      | at least 30 dB              | met           |
+| conversion_gain    | mix       | 5.21 dB (ss_hot_low)                | 5.21 to 7.94 dB      | at least 2 dB               | met           |
+| iip3               | iip3      | -5.24 dBm (slow_cold)               | -5.24 to -4.17 dBm   | at least -12 dBm            | met           |
+| supply_current     | current   | 285.2 uA (tt)                       | tt only              | at most 600 uA              | met           |
+| power              | current   | 0.513 mW (tt)                       | tt only              | at most 0.55 mW             | met (stretch) |
+| tail_current       | tails     | -7.30 % (slow_cold)                 | -7.30 to -3.76 %     | at least -15, at most 15 %  | met           |
+| offset             | offset    | 12.18 mV (tt, 3sigma of 40 samples) | -9.94 to 12.18 mV    | at least -30, at most 30 mV | met           |
+| model_agreement    | model     | 0.512 dB (tt)                       | 0.427 to 0.512 dB    | at least -1, at most 1 dB   | met           |
+| noise_figure       | noise     | 19.72 dB (tt)                       | tt only              | at most 20 dB               | met (stretch) |
+| rf_headroom        | headroom  | 121.8 mV (slow_cold)                | 121.8 to 231.9 mV    | at least 50 mV              | met           |
+| iip2               | iip2      | 85.2 dBm (tt)                       | tt only              | at least 50 dBm             | met           |
+| lo_leakage         | mix       | -118.6 dBV (fast_hot)               | -121.3 to -118.6 dBV | at most -80 dBV             | met           |
+| powerdown_current  | powerdown | 1.85 nA (fast_hot)                  | 0.268 to 1.85 nA     | at most 1000 nA             | met           |
+| wakeup_time        | wakeup    | 1.69 us (slow_cold)                 | 1.51 to 1.69 us      | at most 3 us                | met           |
+| hg_gain            | hg_mix    | 2.00 dB (ss_hot_low)                | 2.00 to 2.95 dB      | at least 1.5 dB             | met           |
+| hg_iip3            | hg_iip3   | -9.00 dBm (slow_cold)               | -9.00 to -6.81 dBm   | at least -12 dBm            | met           |
+| hg_noise_figure    | hg_noise  | 17.96 dB (tt)                       | tt only              | at most 18.5 dB             | met (stretch) |
+| hg_model_agreement | hg_model  | 0.636 dB (slow_cold)                | 0.505 to 0.636 dB    | at least -1, at most 1 dB   | met           |
 
 Every row from rf_headroom down is the project's own. rf_headroom is the RF
 pair's Vds over Vdsat with both quad gates at lo_bias. iip2 is a lower bound:
@@ -122,8 +145,9 @@ with tones at 403 and 404.5 MHz, -30 dBm each, the whole 1.5 MHz bin is
 counted as IM2, and the IF tones must grow 1 dB per dB from -34 dBm so that
 compression cannot raise it. Without mismatch that bin holds higher even
 orders and the simulator's floor rather than a second-order product
-(doc/design_notes.rst, note 20). IIP2 with mismatch, where the IM2 is real, is
-in doc/iip2_mismatch.rst. lo_leakage is the differential 401 MHz at the
+(doc/design_notes.rst, note 20). IIP2 with mismatch, where the IM2 is real,
+is what `make iip2-mismatch` records in doc/iip2_mismatch.rst. That record
+has not been made yet (signoff/pending). lo_leakage is the differential 401 MHz at the
 output at -40 dBm RF. The noise figures are estimated from held .noise runs
 and referred through the transient gain, because ngspice has no periodic
 noise analysis. The model rows compare the Python model of model/, fed by
@@ -148,7 +172,20 @@ powerdown_current at every corner.
 The I/Q pair's rows are all the project's own (signoff/mixer_iq.toml). The
 table lists them.
 
-@IQ_TABLE@
+| Row                         | Bench        | Worst figure (corner)                | Range over corners | Limit                       | Status           |
+|-----------------------------|--------------|--------------------------------------|--------------------|-----------------------------|------------------|
+| iq_gain                     | iq_mix       | 5.59 dB (ss_hot_low)                 | 5.59 to 8.55 dB    | at least 2 dB               | met              |
+| iq_image_rejection          | iq_mix       | 67.3 dB (fast_hot)                   | 67.3 to 69.5 dB    | at least 40 dB              | met              |
+| iq_image_rejection_mismatch | iq_mismatch  | 38.1 dB (tt sample 38)               | 38.1 to 63.9 dB    | at least 30 dB              | met              |
+| iq_iip3                     | iq_iip3      | -6.05 dBm (slow_cold)                | -6.05 to -4.84 dBm | at least -12 dBm            | met              |
+| iq_supply_current           | iq_current   | 384.8 uA (tt)                        | tt only            | at most 390 uA              | met              |
+| iq_offset_i                 | iq_offset    | -17.21 mV (tt, 3sigma of 40 samples) | -17.21 to 15.32 mV | at least -30, at most 30 mV | met              |
+| iq_offset_q                 | iq_offset    | 18.80 mV (tt, 3sigma of 40 samples)  | -16.25 to 18.80 mV | at least -30, at most 30 mV | met              |
+| iq_rf_headroom              | iq_headroom  | 211.2 mV (slow_cold)                 | 211.2 to 306.0 mV  | at least 50 mV              | met              |
+| iq_noise_figure             | iq_noise     | 23.91 dB (tt)                        | 23.90 to 23.91 dB  | at most 20 dB               | missed (stretch) |
+| iq_powerdown_current        | iq_powerdown | 2.54 nA (fast_hot)                   | 0.411 to 2.54 nA   | at most 1000 nA             | met              |
+| iq_wakeup_time              | iq_wakeup    | 1.94 us (slow_cold)                  | 1.66 to 1.94 us    | at most 3 us                | met              |
+| iq_hg_gain                  | iq_hg_mix    | 2.04 dB (ss_hot_low)                 | 2.04 to 3.03 dB    | at least 1.5 dB             | met              |
 
 Each channel's gain and IIP3 are printed and held separately. The image
 rejection is that of an ideal quadrature combiner after the pair, from the I
@@ -164,7 +201,22 @@ Every block has its own sign-off, signoff/CELL.toml: DRC in both of the kit's
 decks, LVS, extraction and one row on the block alone at the four corners. The
 table lists them.
 
-@BLOCK_TABLE@
+| Configuration  | Row                    | Range over corners     | Limit                           | Status |
+|----------------|------------------------|------------------------|---------------------------------|--------|
+| mixer_core     | core_gain              | 8.12 to 10.06 dB       | at least 6.5 dB                 | met    |
+| mixer_iq_core  | iq_core_gain           | 8.76 to 10.40 dB       | at least 6.5 dB                 | met    |
+| mixer_loads    | load_impedance_low     | 4.98 to 6.14 kohm      | at least 4.8, at most 7.2 kohm  | met    |
+| mixer_loads    | load_impedance_high    | 4.98 to 6.14 kohm      | at least 4.8, at most 7.2 kohm  | met    |
+| mixer_loads    | load_match             | 5.38e-05 to 9.68e-05 % | at most 1 %                     | met    |
+| iq_loads       | iq_load_impedance_low  | 9.98 to 12.28 kohm     | at least 9.6, at most 14.4 kohm | met    |
+| iq_loads       | iq_load_impedance_high | 9.98 to 12.28 kohm     | at least 9.6, at most 14.4 kohm | met    |
+| iq_loads       | iq_load_match          | 0.000107 to 0.000196 % | at most 1 %                     | met    |
+| if_follower    | follower_gain          | -2.18 to -1.87 dB      | at least -2.5 dB                | met    |
+| bias_gen       | bias_copy              | 85.0 to 86.8 uA        | at least 81, at most 99 uA      | met    |
+| rf_coupling    | coupling_loss          | 0.0883 to 0.112 dB     | at most 0.5 dB                  | met    |
+| lo_coupling    | coupling_loss          | 0.179 to 0.22 dB       | at most 1 dB                    | met    |
+| iq_lo_coupling | coupling_loss          | 0.36 to 0.433 dB       | at most 1 dB                    | met    |
+| iq_gate_bias   | divider_ratio          | 0.656 to 0.68          | at least 0.65, at most 0.69     | met    |
 
 The differential blocks hold the symmetry of their extracted wiring: each
 p/n pair's capacitance within 2 %, at most 0.1 fF of net differential
@@ -234,7 +286,7 @@ These targets run work too long for CI and record it in doc/.
 | make sweep-degeneration | gain, IIP3 and noise figure against D (doc/degeneration.rst) |
 | make crossings          | shortest benches of both tops at the crossings (doc/crossings.rst) |
 | make steps              | long benches at each step and tolerance (doc/steps.rst)      |
-| make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst) |
+| make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst, not yet recorded) |
 | make model-report       | model against the benches at tt, and its records (doc/model.rst) |
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
 | make plot-spectrum      | IF spectrum at tt (doc/spectrum.png)                         |
