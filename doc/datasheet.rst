@@ -530,7 +530,9 @@ rf_bias last, in 1.60 us.
 .. figure:: wakeup.png
 
    Supply current and output levels after en rises at tt, one-LO-period
-   means (extracted core, ``make plot-wakeup``).
+   means, so the 2 MHz IF of the -40 dBm RF shows on the outputs. The dashed
+   line is the wake-up time, which rf_bias sets (every block extracted,
+   ``make plot-wakeup``).
 
 High gain. With hg high an NMOS switch of five 4/0.15 fingers across RS
 shorts it, so D falls from 1.35 to 1.025 at tt. The switch measures 45 ohm
