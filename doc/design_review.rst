@@ -293,11 +293,10 @@ R5-4   Eight more configurations were not      moderate   The long benches' step
 R5-5   quad_bias settled through the           serious    The divider's tap drives a PMOS source      Row iq_wakeup_time, which now waits for
        divider's 122 kohm and about 9 pF, so              follower (lvt) whose gate is set one Vgs    the bias lines and for the IF gain of each
        the I/Q gain was still low 3 us after              under the tap by a matched diode finger     0.5 us window with the RF on, at every
-       en at ss, 85 C, 1.62 V, resistors high,            (design note 24). The wake-up rows of both  corner, and the iq_wakeup runs of
-       while the row read 1.20 us.                        tops wait for rf_bias, lo_bias and          doc/crossings.rst at ss, 85 C, 1.62 V,
-                                                          quad_bias within 5 mV and the gain within   resistors high. The divider_ratio row of
-                                                          0.3 dB.                                     signoff/iq_gate_bias.toml holds the
-                                                                                                      level.
+       en at ss, 85 C, 1.62 V, resistors                  (design note 24). The wake-up rows of both  corner, and one iq_wakeup run at ss,
+       high, while the row read 1.20 us.                  tops wait for rf_bias, lo_bias and          85 C, 1.62 V, resistors high (2.27 us).
+                                                          quad_bias within 5 mV and the gain within   The divider_ratio row of
+                                                          0.3 dB.                                     signoff/iq_gate_bias.toml holds the level.
 =====  ======================================  =========  ==========================================  ==========================================
 
 In that run every configuration ended SIGNOFF PASS. The iq_wakeup_time row
