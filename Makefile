@@ -124,6 +124,10 @@ LONG    := mixer:3 mixer_iq:5
 NAMES   := $(foreach entry,$(SHORT) $(LONG),$(firstword $(subst :, ,$(entry))))
 LOGS    := $(BUILD)/logs
 
+# one configuration ($$name) on $$cores cores, its log and exit status kept
+RUN     := signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
+           echo $$? > $(LOGS)/$$name.status
+
 # the open items first, since signoff prints only the rows among them; then
 # every configuration in signoff/, whole, each log printed once all are done
 signoff: layout
@@ -135,18 +139,15 @@ signoff: layout
 	    [ -z "$$missing" ] || { echo "no cores set for: $$missing" >&2; exit 1; }
 	@for entry in $(SHORT); do name=$${entry%%:*}; cores=$${entry##*:}; \
 	    [ $$cores -le $(NPROC) ] || cores=$(NPROC); \
-	    ( signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
-	      echo $$? > $(LOGS)/$$name.status ) & \
+	    ( $(RUN) ) & \
 	done; wait
 	@if [ $(NPROC) -ge 8 ]; then \
 	    for entry in $(LONG); do name=$${entry%%:*}; cores=$${entry##*:}; \
-	        ( signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
-	          echo $$? > $(LOGS)/$$name.status ) & \
+	        ( $(RUN) ) & \
 	    done; wait; \
 	else \
-	    for entry in $(LONG); do name=$${entry%%:*}; \
-	        signoff run -j $(NPROC) signoff/$$name.toml > $(LOGS)/$$name.log 2>&1; \
-	        echo $$? > $(LOGS)/$$name.status; \
+	    for entry in $(LONG); do name=$${entry%%:*}; cores=$(NPROC); \
+	        $(RUN); \
 	    done; \
 	fi
 	@status=0; for name in $(NAMES); do \
