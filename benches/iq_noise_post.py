@@ -13,6 +13,7 @@ from mixmeas.iqnetlist import read_iq_core_devices  # noqa: E402
 from mixmeas.mix import check_gate, if_gain_db  # noqa: E402
 from mixmeas.noise import (  # noqa: E402
     ISOLATED,
+    bias_groups,
     flicker_density,
     held_parts,
     nanovolts,
@@ -80,13 +81,7 @@ def leaf_roles(name):
     """Roles that each group of one channel takes from the leaves."""
     other = OTHER[name]
     return {
-        "bias_gen":     (("xdut.xbias",), {
-            "front_bias":     ("tail_line", "rf_feed", "rf_replica"),
-            "back_bias":      ("sink_line",),
-            "quads":          ("lo_feed", "lo_replica"),
-            "bias_reference": ("reference", "feed_sink", "feed_diode", "dummies"),
-            "power_down":     ("power_down",),
-        }),
+        "bias_gen":     (("xdut.xbias",), bias_groups("quads")),
         "iq_gate_bias": (("xdut.xqbias",), {"quads": ("divider", "mirror", "follower", "power_down", "dummies")}),
         "iq_loads":     (("xdut.xload",), {
             "loads":          (f"load_{name}_p", f"load_{name}_n", "dummies"),

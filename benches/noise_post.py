@@ -20,6 +20,7 @@ from mixmeas import (  # noqa: E402
 )
 from mixmeas.noise import (  # noqa: E402
     ISOLATED,
+    bias_groups,
     held_parts,
     nanovolts,
     refer_front_end,
@@ -44,13 +45,7 @@ CORE_ROLES = {
     "quad":         ("quad",),
 }
 LEAF_ROLES = {
-    "bias_gen":    (("xdut.xbias",), {
-        "front_bias":     ("tail_line", "rf_feed", "rf_replica"),
-        "back_bias":      ("sink_line",),
-        "quad":           ("lo_feed", "lo_replica"),
-        "bias_reference": ("reference", "feed_sink", "feed_diode", "dummies"),
-        "power_down":     ("power_down",),
-    }),
+    "bias_gen":    (("xdut.xbias",), bias_groups("quad")),
     "mixer_loads": (("xdut.xload",), {"loads": ("load_p", "load_n", "dummies")}),
     "if_follower": (("xdut.xfolp", "xdut.xfoln"), {
         "followers":      ("follower",),

@@ -186,6 +186,18 @@ def with_core(groups, roles, core_roles, core="xdut.xcore"):
     return with_cell(groups, roles, core_roles, (core,))
 
 
+def bias_groups(quad_group):
+    """Noise groups of bias_gen's roles. The lo_bias replica and its feed go
+    with the quad, whose gates they bias, under the name quad_group."""
+    return {
+        "front_bias":     ("tail_line", "rf_feed", "rf_replica"),
+        "back_bias":      ("sink_line",),
+        quad_group:       ("lo_feed", "lo_replica"),
+        "bias_reference": ("reference", "feed_sink", "feed_diode", "dummies"),
+        "power_down":     ("power_down",),
+    }
+
+
 def with_leaves(groups, netlist, leaves):
     """Groups with every leaf's devices added by role, read from the run's netlist.
 
