@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps steps-transients iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -70,6 +70,10 @@ crossings: layout
 # IIP3, IIP2 and mismatch benches at each step and tolerance (extracted cores): doc/steps.rst
 steps: layout
 	$(PYTHON) -m sweeps.steps
+
+# Tolerance and step of the other transients that rows read: doc/steps_transients.rst
+steps-transients: layout
+	$(PYTHON) -m sweeps.steps --set transients
 
 # IIP2 bound of 20 fixed-seed mismatch samples at tt (extracted cores): doc/iip2_mismatch.rst
 iip2-mismatch: layout

@@ -19,9 +19,13 @@ Xnext out_p out_n next_stage
 Xlow  vdd low_emf_p low_emf_n low_out_p low_out_n mode_copy high_gain=0
 Xhigh vdd high_emf_p high_emf_n high_out_p high_out_n mode_copy high_gain=1
 
+* Relative tolerance, set from the recorded comparison of make steps-transients
+.param tolerance = 1e-5
+.csparam tolerance = {tolerance}
+
 .control
 set num_threads=1
-option reltol=1e-5
+option reltol=$&tolerance
 save v(low_out_p) v(low_out_n) v(low_emf_p) v(low_emf_n)
 +    v(high_out_p) v(high_out_n) v(high_emf_p) v(high_emf_n)
 +    v(xlow.xdut.gate_p) v(xlow.xdut.gate_n) v(xhigh.xdut.gate_p) v(xhigh.xdut.gate_n)

@@ -14,11 +14,14 @@ Xnext out_p out_n next_stage
 * Maximum time step, set from the recorded comparison of make steps
 .param tmax = 20p
 .csparam tmax = {tmax}
+* Relative tolerance, from the recorded comparison of make steps-transients
+.param tolerance = 1e-5
+.csparam tolerance = {tolerance}
 
 .control
 set num_threads=1
 * IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
-option reltol=1e-5
+option reltol=$&tolerance
 save v(out_p) v(out_n) v(emf_p) v(emf_n)
 set wr_singlescale
 set wr_vecnames
@@ -34,7 +37,7 @@ wrdata iip3_low.dat out emf
 alterparam rf_two_tone amplitude = 28.218m
 reset
 * reset returns reltol to its default, so it is set again
-option reltol=1e-5
+option reltol=$&tolerance
 tran 50p 1.5u 0.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)

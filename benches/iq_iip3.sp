@@ -15,11 +15,14 @@ Xnxq  out_q_p out_q_n next_stage
 * Maximum time step, set from the recorded comparison of make steps
 .param tmax = 20p
 .csparam tmax = {tmax}
+* Relative tolerance, from the recorded comparison of make steps-transients
+.param tolerance = 1e-5
+.csparam tolerance = {tolerance}
 
 .control
 set num_threads=1
 * IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
-option reltol=1e-5
+option reltol=$&tolerance
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 set wr_singlescale
 set wr_vecnames
@@ -36,7 +39,7 @@ wrdata iq_iip3_low.dat out_i out_q emf
 alterparam rf_two_tone amplitude = 28.218m
 reset
 * reset returns reltol to its default, so it is set again
-option reltol=1e-5
+option reltol=$&tolerance
 tran 50p 1.5u 0.5u $&tmax
 linearize
 let out_i = v(out_i_p) - v(out_i_n)

@@ -15,6 +15,9 @@ Xnxq  out_q_p out_q_n next_stage
 * Relative tolerance, set from the recorded comparison of make steps
 .param tolerance = 1e-4
 .csparam tolerance = {tolerance}
+* Maximum time step, from the recorded comparison of make steps-transients
+.param tmax = 25p
+.csparam tmax = {tmax}
 
 .control
 set num_threads=1
@@ -23,7 +26,7 @@ save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 +    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n)
 
 * One 2 MHz period after 0.5 us of settling is all that the IF phasors need
-tran 50p 1.0u 0.5u 25p
+tran 50p 1.0u 0.5u $&tmax
 linearize
 let out_i  = v(out_i_p) - v(out_i_n)
 let out_q  = v(out_q_p) - v(out_q_n)

@@ -12,9 +12,13 @@ Xdut  vdd 0 iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out
 Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 
+* Relative tolerance, set from the recorded comparison of make steps-transients
+.param tolerance = 1e-5
+.csparam tolerance = {tolerance}
+
 .control
 set num_threads=1
-option reltol=1e-5
+option reltol=$&tolerance
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 +    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n) v(xdut.xpath.sink_bias)
 tran 50p 1.5u 0.5u 25p

@@ -15,13 +15,17 @@ Xdut  vdd 0 iref en hg rf_p rf_n lo_i_p lo_i_n lo_q_p lo_q_n out_i_p out_i_n out
 Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 
+* Maximum time step, set from the recorded comparison of make steps-transients
+.param tmax = 25p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 save i(vdd) v(en) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 + v(xdut.xpath.rf_bias) v(xdut.xpath.lo_bias) v(xdut.quad_bias)
 
 * Starts from the operating point with en low
-tran 25p 4.6u 0 25p
+tran 25p 4.6u 0 $&tmax
 linearize
 let idd = -i(vdd)
 let emf = v(emf_p) - v(emf_n)

@@ -11,9 +11,13 @@ Xrf   emf_p emf_n rf_p rf_n rf_source
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
+* Relative tolerance, set from the recorded comparison of make steps-transients
+.param tolerance = 1e-5
+.csparam tolerance = {tolerance}
+
 .control
 set num_threads=1
-option reltol=1e-5
+option reltol=$&tolerance
 save v(out_p) v(out_n) v(emf_p) v(emf_n) v(xdut.gate_p) v(xdut.gate_n) v(xdut.xpath.if_p) v(xdut.xpath.if_n)
 tran 50p 1.5u 0.5u 25p
 linearize

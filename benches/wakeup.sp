@@ -14,12 +14,16 @@ Xrf   emf_p emf_n rf_p rf_n rf_source
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
+* Maximum time step, set from the recorded comparison of make steps-transients
+.param tmax = 25p
+.csparam tmax = {tmax}
+
 .control
 set num_threads=1
 save i(vdd) v(en) v(out_p) v(out_n) v(emf_p) v(emf_n) v(xdut.xpath.rf_bias) v(xdut.lo_bias)
 
 * Starts from the operating point with en low
-tran 25p 4.6u 0 25p
+tran 25p 4.6u 0 $&tmax
 linearize
 let idd = -i(vdd)
 let emf = v(emf_p) - v(emf_n)

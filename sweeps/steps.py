@@ -6,142 +6,191 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 from sweeps.runs import ROOT, WORKERS, Job, Unreadable, circuit_commit, rst_table, run_one, wrap
 
 BUILD   = ROOT / "build" / "sweeps" / "steps"
-RECORD  = ROOT / "doc" / "steps.rst"
-COMMAND = "make steps"
 CORNERS = ("tt", "slow_cold")
 SAMPLES = 8                 # mismatch samples a setting, the first of the bench's fixed seeds
+MIXER   = "signoff/mixer.toml"
+IQ      = "signoff/mixer_iq.toml"
 
 
 @dataclass(frozen=True)
 class Study:
+    bench:     str
     config:    str
     parameter: str
     settings:  tuple        # finest first
-    figures:   tuple        # least of each, in dB or dBm
-    allowed:   float        # dB that the coarsest setting kept may move a figure
+    figures:   dict         # least of each: the move allowed to the coarsest setting kept
     corners:   tuple = CORNERS
     samples:   int | None = None
+    unit:      str = "dB"
 
 
-# The figure of a setting is compared with the finest setting's at the same corner
-STUDIES = {
-    "iip3":        Study("signoff/mixer.toml", "tmax", ("5p", "10p", "20p"), ("iip3_dbm",), 0.1),
-    "hg_iip3":     Study("signoff/mixer.toml", "tmax", ("5p", "10p", "20p"), ("iip3_dbm",), 0.1),
-    "iip2":        Study("signoff/mixer.toml", "tmax", ("5p", "10p", "20p"),
-                         ("iip2_dbm", "iip3_lower_dbm", "iip3_upper_dbm"), 0.1),
-    "iq_iip3":     Study("signoff/mixer_iq.toml", "tmax", ("5p", "10p", "20p"), ("iip3_dbm",), 0.1),
-    "iq_mismatch": Study("signoff/mixer_iq.toml", "tolerance", ("1e-5", "1e-4"), ("irr_db",), 0.5,
+@dataclass(frozen=True)
+class StudySet:
+    command: str
+    record:  Path
+    title:   str
+    studies: dict
+
+
+# The IIP3, IIP2 and mismatch benches: 0.1 dB, and 0.5 dB for image rejection
+LONG = StudySet("make steps", ROOT / "doc" / "steps.rst", "Step and tolerance of long benches", {
+    "iip3":        Study("iip3", MIXER, "tmax", ("5p", "10p", "20p"), {"iip3_dbm": 0.1}),
+    "hg_iip3":     Study("hg_iip3", MIXER, "tmax", ("5p", "10p", "20p"), {"iip3_dbm": 0.1}),
+    "iip2":        Study("iip2", MIXER, "tmax", ("5p", "10p", "20p"),
+                         {"iip2_dbm": 0.1, "iip3_lower_dbm": 0.1, "iip3_upper_dbm": 0.1}),
+    "iq_iip3":     Study("iq_iip3", IQ, "tmax", ("5p", "10p", "20p"), {"iip3_dbm": 0.1}),
+    "iq_mismatch": Study("iq_mismatch", IQ, "tolerance", ("1e-5", "1e-4"), {"irr_db": 0.5},
                          corners=("tt",), samples=SAMPLES),
-}
+})
+
+# Every other transient that a row reads, with the same allowances. A gain, a
+# level or a purity in dB may move 0.1 dB, and the wake-up time 20 ns, a
+# hundredth of the figure.
+TRANSIENTS = StudySet("make steps-transients", ROOT / "doc" / "steps_transients.rst",
+                      "Step and tolerance of the other transients", {
+    "mix":                   Study("mix", MIXER, "tolerance", ("1e-5", "1e-4"),
+                                   {"if_gain_db": 0.1, "if_purity_db": 0.1, "lo_leakage_dbv": 0.1}),
+    "hg_mix":                Study("hg_mix", MIXER, "tolerance", ("1e-5", "1e-4"), {"gain_step_db": 0.1}),
+    "iip3 tolerance":        Study("iip3", MIXER, "tolerance", ("1e-5", "1e-4"), {"iip3_dbm": 0.1}),
+    "hg_iip3 tolerance":     Study("hg_iip3", MIXER, "tolerance", ("1e-5", "1e-4"), {"iip3_dbm": 0.1}),
+    "wakeup":                Study("wakeup", MIXER, "tmax", ("25p", "50p", "100p"), {"wakeup_us": 0.02},
+                                   unit="us"),
+    "iq_mix":                Study("iq_mix", IQ, "tolerance", ("1e-5", "1e-4"),
+                                   {"if_gain_db": 0.1, "irr_db": 0.5}),
+    "iq_hg_mix":             Study("iq_hg_mix", IQ, "tolerance", ("1e-5", "1e-4"), {"gain_step_db": 0.1}),
+    "iq_iip3 tolerance":     Study("iq_iip3", IQ, "tolerance", ("1e-5", "1e-4"), {"iip3_dbm": 0.1}),
+    "iq_wakeup":             Study("iq_wakeup", IQ, "tmax", ("25p", "50p", "100p"), {"wakeup_us": 0.02},
+                                   unit="us"),
+    "iq_mismatch tmax":      Study("iq_mismatch", IQ, "tmax", ("25p", "50p"), {"irr_db": 0.5},
+                                   corners=("tt",), samples=SAMPLES),
+})
+
+SETS = {"long": LONG, "transients": TRANSIENTS}
 
 
-def jobs():
-    """Every setting of every study at its corners, the slowest settings first."""
+def jobs(studies):
+    """Every setting of every study at its corners, the slowest settings first, by study name."""
     found = []
-    for bench, study in STUDIES.items():
+    for name, study in studies.items():
         for corner in study.corners:
-            for setting in study.settings:
-                found.append(Job(bench, corner, study.config, BUILD / f"{bench}_{corner}_{setting}",
-                                 core="mixer_iq_core" if bench.startswith("iq_") else "mixer_core",
-                                 at=f"{study.parameter}={setting}", samples=study.samples))
-    order = {setting: index for study in STUDIES.values() for index, setting in enumerate(study.settings)}
-    return sorted(found, key=lambda job: order[job.at.split("=")[1]])
+            for index, setting in enumerate(study.settings):
+                folder = BUILD / f"{name.replace(' ', '_')}_{corner}_{setting}"
+                job = Job(study.bench, corner, study.config, folder,
+                          core="mixer_iq_core" if study.config == IQ else "mixer_core",
+                          at=f"{study.parameter}={setting}", samples=study.samples)
+                found.append((index, name, job))
+    return [(name, job) for _, name, job in sorted(found, key=lambda item: item[0])]
 
 
-def moves(results, bench, corner):
-    """Each setting's largest move of any figure from the finest setting, in dB."""
-    study = STUDIES[bench]
-    finest = results[(bench, corner, study.settings[0])]
-    found = {}
-    for setting in study.settings:
-        outcome = results[(bench, corner, setting)]
-        found[setting] = max(abs(outcome.least(name) - finest.least(name)) for name in study.figures)
-    return found
+def moves(results, studies, name, corner):
+    """Each setting's move of each figure from the finest setting, in the figure's unit."""
+    study = studies[name]
+    finest = results[(name, corner, study.settings[0])]
+    return {setting: {figure: abs(results[(name, corner, setting)].least(figure) - finest.least(figure))
+                      for figure in study.figures}
+            for setting in study.settings}
 
 
-def chosen(results, bench):
+def largest(move):
+    return max(move.values())
+
+
+def chosen(results, studies, name):
     """The coarsest setting whose figures move less than allowed at every corner."""
-    study = STUDIES[bench]
+    study = studies[name]
     kept = study.settings[0]
     for setting in study.settings[1:]:
-        if all(moves(results, bench, corner)[setting] < study.allowed for corner in study.corners):
+        if all(moves(results, studies, name, corner)[setting][figure] < allowed
+               for corner in study.corners for figure, allowed in study.figures.items()):
             kept = setting
         else:
             break
     return kept
 
 
-def write_record(results, seconds, commit):
+def write_record(chosen_set, results, seconds, commit):
+    studies = chosen_set.studies
+    record = chosen_set.record.relative_to(ROOT)
+    rule = "=" * len(chosen_set.title)
     text = [
         ".. " + "-" * 76,
-        ".. steps.rst  step and tolerance of the long benches (generated by sweeps/steps.py)",
+        f".. {record.name}  {chosen_set.title.lower()} (generated by sweeps/steps.py)",
         ".. " + "-" * 76,
         "",
-        "==================================",
-        "Step and tolerance of long benches",
-        "==================================",
+        rule,
+        chosen_set.title,
+        rule,
         "",
-        wrap(f"Written by ``{COMMAND}`` on commit {commit}. Each long bench of signoff/mixer.toml "
-             "and signoff/mixer_iq.toml was run through ``signoff sim`` at each setting of its maximum "
-             "time step (tmax) or relative tolerance, with the netlists that the configurations name. "
-             f"The mismatch bench ran its first {SAMPLES} fixed-seed samples at each tolerance, and "
+        wrap(f"Written by ``{chosen_set.command}`` on commit {commit}. Each bench named below was run "
+             "through ``signoff sim`` at each setting of its maximum time step (tmax) or relative "
+             "tolerance, with the netlists that the configurations name and every other setting at "
+             "its deck's value. "
+             f"A mismatch bench ran its first {SAMPLES} fixed-seed samples at each setting, and "
              "its figure is the worst image rejection of those samples. A setting is kept when every "
-             "figure moves by less than the allowed amount from the finest setting at every corner. "
+             "figure moves by less than its allowance from the finest setting at every corner, and "
+             "no coarser setting is tried once one is refused. "
              "Run times are wall times with up to eight runs side by side."),
         "",
     ]
-    for number, (bench, study) in enumerate(STUDIES.items(), start=1):
-        title = f"{number}. {bench}"
+    for number, (name, study) in enumerate(studies.items(), start=1):
+        title = f"{number}. {name}"
+        allowances = ", ".join(f"{figure} {allowed} {'dB' if figure.endswith(('_db', '_dbm', '_dbv')) else study.unit}"
+                               for figure, allowed in study.figures.items())
         rows = []
         for corner in study.corners:
-            move = moves(results, bench, corner)
+            move = moves(results, studies, name, corner)
             for setting in study.settings:
-                outcome = results[(bench, corner, setting)]
-                rows.append([corner, setting, *(f"{outcome.least(name):.3f}" for name in study.figures),
-                             f"{move[setting]:.3f}", f"{seconds[(bench, corner, setting)]:.0f}"])
+                outcome = results[(name, corner, setting)]
+                rows.append([corner, setting, *(f"{outcome.least(figure):.3f}" for figure in study.figures),
+                             f"{largest(move[setting]):.3f}", f"{seconds[(name, corner, setting)]:.0f}"])
         text += [title, "=" * len(title), "",
-                 wrap(f"The figures of {bench} at each {study.parameter}, and the largest move of any "
-                      f"figure from the finest setting. At most {study.allowed} dB is allowed, and "
-                      f"{chosen(results, bench)} is kept."),
+                 wrap(f"The figures of the {study.bench} bench of {study.config} at each "
+                      f"{study.parameter}, and the largest move of any figure from the finest "
+                      f"setting. Allowed: {allowances}. {chosen(results, studies, name)} is kept."),
                  "",
-                 rst_table(["Corner", study.parameter, *study.figures, "Move (dB)", "Time (s)"], rows),
+                 rst_table(["Corner", study.parameter, *study.figures, "Move", "Time (s)"], rows),
                  ""]
-    RECORD.write_text("\n".join(text))
+    chosen_set.record.write_text("\n".join(text))
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="step and tolerance comparison of the long benches")
+    parser.add_argument("--set", choices=sorted(SETS), default="long", help="which studies, and their record")
     parser.add_argument("--workers", type=int, default=WORKERS, help="signoff sim runs at a time")
-    workers = parser.parse_args(arguments).workers
+    options = parser.parse_args(arguments)
+    chosen_set = SETS[options.set]
+    studies = chosen_set.studies
     commit = circuit_commit()
     seconds = {}
 
-    def work(job):
-        key = (job.bench, job.corner, job.at.split("=")[1])
+    def work(item):
+        name, job = item
+        key = (name, job.corner, job.at.split("=")[1])
         started = time.monotonic()
         outcome = run_one(job)
         seconds[key] = time.monotonic() - started
-        print(f"{job.bench} {job.corner} {job.at}: {'failed' if outcome.failed else 'done'}", flush=True)
+        print(f"{name} {job.corner} {job.at}: {'failed' if outcome.failed else 'done'}", flush=True)
         return key, outcome
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = dict(pool.map(work, jobs()))
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        results = dict(pool.map(work, jobs(studies)))
     failed = [f"{' '.join(key)}: {outcome.failure}" for key, outcome in results.items() if outcome.failed]
     if failed:
         print("steps: runs failed:\n  " + "\n  ".join(failed), file=sys.stderr)
         return 1
     try:
-        write_record(results, seconds, commit)
+        write_record(chosen_set, results, seconds, commit)
     except Unreadable as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
-    for bench, study in STUDIES.items():
-        print(f"{bench}: {study.parameter} = {chosen(results, bench)}")
-    print(f"{RECORD.relative_to(ROOT)} written")
+    for name, study in studies.items():
+        print(f"{name}: {study.parameter} = {chosen(results, studies, name)}")
+    print(f"{chosen_set.record.relative_to(ROOT)} written")
     return 0
 
 
