@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps steps-transients iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
+.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps steps-transients steps-settling iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -74,6 +74,10 @@ steps: layout
 # Tolerance and step of the other transients that rows read: doc/steps_transients.rst
 steps-transients: layout
 	$(PYTHON) -m sweeps.steps --set transients
+
+# Settling time of the mismatch bench before its window: doc/steps_settling.rst
+steps-settling: layout
+	$(PYTHON) -m sweeps.steps --set settling
 
 # IIP2 bound of 20 fixed-seed mismatch samples at tt (extracted cores): doc/iip2_mismatch.rst
 iip2-mismatch: layout

@@ -18,6 +18,9 @@ Xnxq  out_q_p out_q_n next_stage
 * Maximum time step, from the recorded comparison of make steps-transients
 .param tmax = 25p
 .csparam tmax = {tmax}
+* Settling time before the window, from the recorded comparison of make steps-settling
+.param settle = 500n
+.csparam settle = {settle}
 
 .control
 set num_threads=1
@@ -25,8 +28,9 @@ option reltol=$&tolerance
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 +    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n)
 
-* One 2 MHz period after 0.5 us of settling is all that the IF phasors need
-tran 50p 1.0u 0.5u $&tmax
+* One 2 MHz period after the settling time is all that the IF phasors need
+let stop = settle + 500n
+tran 50p $&stop $&settle $&tmax
 linearize
 let out_i  = v(out_i_p) - v(out_i_n)
 let out_q  = v(out_q_p) - v(out_q_n)

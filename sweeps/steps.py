@@ -70,7 +70,15 @@ TRANSIENTS = StudySet("make steps-transients", ROOT / "doc" / "steps_transients.
                                    corners=("tt",), samples=SAMPLES),
 })
 
-SETS = {"long": LONG, "transients": TRANSIENTS}
+# The mismatch bench's settling time before its one-period window, with the
+# allowance of its image rejection
+SETTLING = StudySet("make steps-settling", ROOT / "doc" / "steps_settling.rst",
+                    "Settling time of the mismatch bench", {
+    "iq_mismatch settle": Study("iq_mismatch", IQ, "settle", ("500n", "250n", "125n"), {"irr_db": 0.5},
+                                corners=("tt",), samples=SAMPLES),
+})
+
+SETS = {"long": LONG, "transients": TRANSIENTS, "settling": SETTLING}
 
 
 def jobs(studies):
@@ -127,8 +135,8 @@ def write_record(chosen_set, results, seconds, commit):
         rule,
         "",
         wrap(f"Written by ``{chosen_set.command}`` on commit {commit}. Each bench named below was run "
-             "through ``signoff sim`` at each setting of its maximum time step (tmax) or relative "
-             "tolerance, with the netlists that the configurations name and every other setting at "
+             "through ``signoff sim`` at each setting of its maximum time step (tmax), relative "
+             "tolerance or settling time before the window, with the netlists that the configurations name and every other setting at "
              "its deck's value. "
              f"A mismatch bench ran its first {SAMPLES} fixed-seed samples at each setting, and "
              "its figure is the worst image rejection of those samples. A setting is kept when every "

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_steps.py: choice of step and tolerance from the comparison runs
 # ------------------------------------------------------------------------------
+import re
 import tomllib
 
 import pytest
@@ -95,7 +96,25 @@ def test_two_studies_of_one_bench_keep_their_own_folders():
 
 
 def test_every_study_names_a_bench_of_its_configuration():
-    for studies in (LONG, TRANSIENTS):
+    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies):
         for study in studies.values():
             benches = tomllib.loads((steps.ROOT / study.config).read_text())["bench"]
             assert study.bench in {bench["name"] for bench in benches}
+
+
+def deck_text(path):
+    """A deck with the bench files that it includes, as the simulator reads it."""
+    text = (steps.ROOT / path).read_text()
+    for included in re.findall(r"^\.include\s+(benches/\S+)", text, flags=re.M):
+        text += deck_text(included)
+    return text
+
+
+def test_every_study_sets_a_parameter_that_its_deck_uses():
+    # a parameter that the deck never reads would leave every setting equal
+    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies):
+        for study in studies.values():
+            benches = tomllib.loads((steps.ROOT / study.config).read_text())["bench"]
+            deck = deck_text(next(bench["deck"] for bench in benches if bench["name"] == study.bench))
+            assert re.search(rf"^\.param\s+{study.parameter}\s*=", deck, flags=re.M), study
+            assert re.search(rf"\$&{study.parameter}\b", deck), study
