@@ -20,7 +20,7 @@ Xlow  vdd low_emf_p low_emf_n low_out_p low_out_n mode_copy high_gain=0
 Xhigh vdd high_emf_p high_emf_n high_out_p high_out_n mode_copy high_gain=1
 
 * Relative tolerance, set from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+.param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
 .control

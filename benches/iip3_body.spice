@@ -15,12 +15,12 @@ Xnext out_p out_n next_stage
 .param tmax = 20p
 .csparam tmax = {tmax}
 * Relative tolerance, from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+.param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
 .control
 set num_threads=1
-* IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
+* IM3 lies 40 to 56 dB under the IF tones, and moved 0.004 dB at most from 1e-5 to 1e-4
 option reltol=$&tolerance
 save v(out_p) v(out_n) v(emf_p) v(emf_n)
 set wr_singlescale

@@ -18,7 +18,7 @@ Xnxq  out_q_p out_q_n next_stage
 .param high_gain = 0
 
 * Relative tolerance, set from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+.param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
 .control

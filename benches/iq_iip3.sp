@@ -16,12 +16,12 @@ Xnxq  out_q_p out_q_n next_stage
 .param tmax = 20p
 .csparam tmax = {tmax}
 * Relative tolerance, from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+.param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
 .control
 set num_threads=1
-* IM3 lies 40 to 56 dB under the IF tones, so the tolerance is tightened here alone
+* IM3 lies 40 to 56 dB under the IF tones, and moved 0.004 dB at most from 1e-5 to 1e-4
 option reltol=$&tolerance
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 set wr_singlescale

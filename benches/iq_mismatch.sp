@@ -16,7 +16,7 @@ Xnxq  out_q_p out_q_n next_stage
 .param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 * Maximum time step, from the recorded comparison of make steps-transients
-.param tmax = 25p
+.param tmax = 50p
 .csparam tmax = {tmax}
 * Settling time before the window, from the recorded comparison of make steps-settling
 .param settle = 500n

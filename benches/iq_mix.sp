@@ -13,7 +13,7 @@ Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 
 * Relative tolerance, set from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+.param tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
 .control

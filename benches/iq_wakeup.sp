@@ -16,7 +16,7 @@ Xnxi  out_i_p out_i_n next_stage
 Xnxq  out_q_p out_q_n next_stage
 
 * Maximum time step, set from the recorded comparison of make steps-transients
-.param tmax = 25p
+.param tmax = 100p
 .csparam tmax = {tmax}
 
 .control

@@ -15,7 +15,7 @@ Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
 * Maximum time step, set from the recorded comparison of make steps-transients
-.param tmax = 25p
+.param tmax = 100p
 .csparam tmax = {tmax}
 
 .control
