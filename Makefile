@@ -122,13 +122,14 @@ mix: layout
 # ------------------------------------------------------------------------------
 # Cores of each configuration, out of eight. The drawn blocks' configurations
 # are short and run first, together. The two top levels then run side by side
-# on eight cores, the I/Q pair's with more for its 40 mismatch transients, or
-# one after the other with every core when the machine has fewer, so that no
-# bench nears its time limit.
+# on eight cores, four each, since their run-minutes are about equal and each
+# ends in a fault that reruns one bench at four corners in turn; or one after
+# the other with every core when the machine has fewer, so that no bench nears
+# its time limit.
 NPROC   := $(shell nproc)
 SHORT   := mixer_core:3 mixer_iq_core:3 mixer_loads:1 iq_loads:1 if_follower:1 \
            bias_gen:1 rf_coupling:1 lo_coupling:1 iq_lo_coupling:1 iq_gate_bias:1
-LONG    := mixer:3 mixer_iq:5
+LONG    := mixer:4 mixer_iq:4
 NAMES   := $(foreach entry,$(SHORT) $(LONG),$(firstword $(subst :, ,$(entry))))
 LOGS    := $(BUILD)/logs
 

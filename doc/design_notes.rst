@@ -484,3 +484,16 @@ and the mismatch transients at reltol 1e-4 (doc/steps.rst) did not make up
 for it, and CI took 74.5 minutes on 8 cores. The 40 iq_mismatch samples
 alone took about 86 run-minutes. The step and tolerance of the mix-type
 transients, and the mismatch window, are the next to compare.
+
+29. Two copies of the I/Q pair in one transient
+===============================================
+
+iq_hg_mix simulated the I/Q pair in both modes as two whole copies side by
+side. In CI (.ci/run on 5dc9d53) it took 1324 s a run at each corner,
+against 274 s for iq_mix, which is one copy: 74 % of the bench's 30 minute
+limit. At tt next to five other runs the doubled deck took 597 s. The two
+modes now run in turn in one deck (alterparam and reset keep the sample),
+and the low mode's columns join the high mode's on their shared grid, so the
+post and its file are unchanged. The pair took 455 s at tt with the same
+figures as iq_mix (7.489 and 7.496 dB, step 2.636 dB), and 351 s at reltol
+1e-4 in make steps-transients.

@@ -286,6 +286,8 @@ These targets run work too long for CI and record it in doc/.
 | make sweep-degeneration | gain, IIP3 and noise figure against D (doc/degeneration.rst) |
 | make crossings          | shortest benches of both tops at the crossings (doc/crossings.rst) |
 | make steps              | long benches at each step and tolerance (doc/steps.rst)      |
+| make steps-transients   | the other transients at each step and tolerance (doc/steps_transients.rst) |
+| make steps-settling     | the mismatch bench at each settling time (doc/steps_settling.rst) |
 | make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst, not yet recorded) |
 | make model-report       | model against the benches at tt, and its records (doc/model.rst) |
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
