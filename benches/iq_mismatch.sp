@@ -19,7 +19,7 @@ Xnxq  out_q_p out_q_n next_stage
 .param tmax = 50p
 .csparam tmax = {tmax}
 * Settling time before the window, from the recorded comparison of make steps-settling
-.param settle = 500n
+.param settle = 125n
 .csparam settle = {settle}
 
 .control
