@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------------------
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
-from sweeps.runs import ROOT
+from sweeps.runs import ROOT, config_cells
 
 COPIED   = ("cells", "benches", "mixmeas", "signoff")
-GDS      = Path("build/gds/mixer_core.gds")
+CONFIG   = "signoff/mixer.toml"
 DPI      = 90
 PNG_SIZE = 100_000          # bytes
 
@@ -16,16 +17,28 @@ PNG_SIZE = 100_000          # bytes
 # ------------------------------------------------------------------------------
 # Copies of the tree
 # ------------------------------------------------------------------------------
+def layouts(config=CONFIG, root=ROOT):
+    """The layout file of every drawn block of a configuration, as its library names it."""
+    pattern = tomllib.loads((root / config).read_text()).get("library", {}).get("layout", "")
+    _, drawn = config_cells(config, root)
+    if not pattern or not drawn:
+        raise SystemExit(f"{config} names no layout in its library")
+    return [Path(pattern.format(cell=cell)) for cell in drawn]
+
+
 def copy_tree(folder):
-    """A fresh copy of what signoff sim reads, the drawn core included."""
-    if not (ROOT / GDS).is_file():
-        raise SystemExit(f"{GDS} is missing: run make layout first")
+    """A fresh copy of what signoff sim reads, every drawn block's layout included."""
+    drawn = layouts()
+    missing = [str(path) for path in drawn if not (ROOT / path).is_file()]
+    if missing:
+        raise SystemExit(f"{', '.join(missing)} missing: run make layout first")
     if folder.exists():
         shutil.rmtree(folder)
     for name in COPIED:
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / GDS).parent.mkdir(parents=True)
-    shutil.copy(ROOT / GDS, folder / GDS)
+    for path in drawn:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, folder / path)
     return folder
 
 
@@ -39,11 +52,12 @@ def replace_once(path, pattern, value):
     path.write_text(text[:hit.start(1)] + value + text[hit.end(1):])
 
 
-def netlist_label(outcomes):
+def netlist_label(outcomes, config=CONFIG):
     """What signoff said it simulated for mixer_core, alike in every run."""
     said = {outcome.netlist for outcome in outcomes} - {None}
     if said == {"extracted core"}:
-        return "extracted core"
+        cells, drawn = config_cells(config)
+        return "every block extracted" if set(cells) == set(drawn) else "extracted core"
     if said == {"schematic"}:
         return "schematic"
     return "netlists that signoff did not name, or named unlike"
