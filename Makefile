@@ -63,11 +63,11 @@ plot-layout: layout
 sweep-degeneration: $(STAMP)
 	$(PYTHON) -m sweeps.degeneration
 
-# shortest benches of the mixer and the I/Q pair at the crossings (extracted cores): doc/crossings.rst
+# shortest benches of the mixer and the I/Q pair at the crossings (every block extracted): doc/crossings.rst
 crossings: layout
 	$(PYTHON) -m sweeps.crossings
 
-# IIP3, IIP2 and mismatch benches at each step and tolerance (extracted cores): doc/steps.rst
+# IIP3, IIP2 and mismatch benches at each step and tolerance (every block extracted): doc/steps.rst
 steps: layout
 	$(PYTHON) -m sweeps.steps
 
@@ -79,19 +79,19 @@ steps-transients: layout
 steps-settling: layout
 	$(PYTHON) -m sweeps.steps --set settling
 
-# IIP2 bound of 20 fixed-seed mismatch samples at tt (extracted cores): doc/iip2_mismatch.rst
+# IIP2 bound of 20 fixed-seed mismatch samples at tt (every block extracted): doc/iip2_mismatch.rst
 iip2-mismatch: layout
 	$(PYTHON) -m sweeps.iip2_mismatch
 
-# IF output and gain against input level at tt (extracted core): doc/compression.rst and .png
+# IF output and gain against input level at tt (every block extracted): doc/compression.rst and .png
 plot-compression: layout
 	$(PYTHON) -m plots.compression
 
-# IF output spectrum of one mix run at tt (extracted core): doc/spectrum.png
+# IF output spectrum of one mix run at tt (every block extracted): doc/spectrum.png
 plot-spectrum: layout
 	$(PYTHON) -m plots.spectrum
 
-# supply current and output levels after en rises, at tt (extracted core): doc/wakeup.png
+# supply current and output levels after en rises, at tt (every block extracted): doc/wakeup.png
 plot-wakeup: layout
 	signoff sim $(CONFIG) wakeup --corner tt --out $(BUILD)/plots/wakeup > $(BUILD)/plots/wakeup.log
 	$(PYTHON) -m plots.wakeup --run $(BUILD)/plots/wakeup --log $(BUILD)/plots/wakeup.log

@@ -25,6 +25,10 @@ RESISTANCE = 100.0                                  # ohm, differential source
 MIX_LEVELS = (-50, -40, -30, -25, -21, -18, -16, -14, -12, -10, -8, -6.5, -5)     # dBm
 TONE_LOWS  = (-48, -40, -32, -24)                   # dBm a tone, low level of each iip3 run
 TONE_STEP  = 4.0                                    # dB from a run's low level to its high one
+# The sweep's lowest tones put IM3 some 90 dB under the IF tones, where the
+# iip3 bench's reltol of 1e-4 (doc/steps_transients.rst, kept at -30 dBm) left
+# the lower IM3 slope at 2.69 dB/dB at -48 dBm, so the sweep runs at 1e-5
+TONE_TOLERANCE = "1e-5"
 COMPRESSION       = 1.0                             # dB
 LEVEL_TOLERANCE   = 0.05                            # dB, input read back against the level set
 INTERCEPT_AGREE   = 0.01                            # dB, sweep intercept against the printed one
@@ -43,6 +47,7 @@ HIGH_TONE = r"^alterparam rf_two_tone amplitude = (\S+)$"
 PAIR_RUNS = ("iip2_low.dat", "iip2_high.dat")
 PAIR_LOWS = (-48, -34)                              # dBm a tone, lower level of each iip2 run
 LOWER_TONE     = r"^\* Lower level[^\n]*\n(?:\*[^\n]*\n)*alterparam rf_two_tone amplitude = (\S+)$"
+TOLERANCE      = r"^\.param tolerance = (\S+)$"
 REFERENCE_TONE = r"^\* Reference level[^\n]*\nalterparam rf_two_tone amplitude = (\S+)$"
 
 
@@ -96,10 +101,18 @@ def mix_tree(level):
     return folder
 
 
+def netlist_words(label):
+    """What the runs simulated, in the words of the record."""
+    if label == "every block extracted":
+        return "with every block simulated from the extraction of its layout"
+    return f"with the {label} for mixer_core and the other blocks from their SPICE netlists"
+
+
 def tone_tree(low):
     folder = copy_tree(BUILD / f"iip3_{low:g}dBm")
     replace_once(folder / STIMULUS, TWO_TONE, amplitude_text(low))
     replace_once(folder / TONE_DECK, HIGH_TONE, amplitude_text(low + TONE_STEP))
+    replace_once(folder / TONE_DECK, TOLERANCE, TONE_TOLERANCE)
     return folder
 
 
@@ -368,17 +381,18 @@ def write_record(points, runs, pairs, summary, failures, missed, commands, label
         "=" * 39,
         "",
         wrap("The mixer's conversion gain and third-order intermodulation were simulated at tt against the "
-             f"RF input level, with the {label} for mixer_core and the other blocks from their SPICE netlists. "
+             f"RF input level, {netlist_words(label)}. "
              "Input power is the power available from the 100 ohm differential source, taken for each tone "
              "of a two-tone run. Gain is the differential IF amplitude at 2 MHz over the differential "
              "source EMF at 403 MHz, as the mix bench prints it (if_gain_db). The IF output is given in dBV "
              "of the differential peak amplitude."),
         "",
         wrap(f"Every figure comes from the runs of ``{COMMAND}`` on commit {commit}. Each level is a copy of "
-             "the cells, benches, measurement package, signoff folder and drawn core under "
+             "the cells, benches, measurement package, signoff folder and drawn blocks under "
              "build/plots/compression. In the copy the default amplitude of rf_source (mix bench) or of "
              f"rf_two_tone and the alterparam line of {TONE_DECK} (iip3 bench, {TONE_STEP:g} dB between "
-             "its two levels), or both alterparam lines of benches/iip2.sp (iip2 bench, "
+             f"its two levels, and its reltol set to {TONE_TOLERANCE}), or both alterparam lines of "
+             "benches/iip2.sp (iip2 bench, "
              f"{TONE_STEP:g} dB between its lower and its reference level) are changed. The input of each "
              "point is read back from the source EMF in the run's data and must lie within "
              f"{LEVEL_TOLERANCE:g} dB of the level set."),
