@@ -23,7 +23,6 @@ Xnext out_p out_n next_stage
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(emf_p) v(emf_n)
 set wr_singlescale
 set wr_vecnames
 
@@ -32,9 +31,11 @@ set wr_vecnames
 * so the second level lies under the reference, not 6 dB over it as in iip3.
 alterparam rf_two_tone amplitude = 8.9231m
 reset
-* IM2 lies up to 120 dB under the IF tones, so reltol is 1e-5 as in iip3. The
-* option goes after each reset, because reset returns it to its default.
+* IM2 lies up to 120 dB under the IF tones, so reltol is 1e-5. The option and
+* the saved vectors go after each reset, because reset returns reltol to its
+* default and forgets the save list (every node of a 5 ps run took 4 GB)
 option reltol=1e-5
+save v(out_p) v(out_n) v(emf_p) v(emf_n)
 tran 50p 3.5u 1.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)
@@ -45,6 +46,7 @@ wrdata iip2_low.dat out emf
 alterparam rf_two_tone amplitude = 14.142m
 reset
 option reltol=1e-5
+save v(out_p) v(out_n) v(emf_p) v(emf_n)
 tran 50p 3.5u 1.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)

@@ -36,8 +36,10 @@ wrdata iip3_low.dat out emf
 * 6 dB up: -24 dBm a tone
 alterparam rf_two_tone amplitude = 28.218m
 reset
-* reset returns reltol to its default, so it is set again
+* reset returns reltol to its default and forgets the saved vectors, so both
+* are set again
 option reltol=$&tolerance
+save v(out_p) v(out_n) v(emf_p) v(emf_n)
 tran 50p 1.5u 0.5u $&tmax
 linearize
 let out = v(out_p) - v(out_n)

@@ -39,10 +39,13 @@ let gate_i_low = v(xdut.gate_i_p) - v(xdut.gate_i_n)
 let gate_q_low = v(xdut.gate_q_p) - v(xdut.gate_q_n)
 set low = $curplot
 
-* hg high; reset returns reltol to its default, so it is set again
+* hg high; reset returns reltol to its default and forgets the saved vectors,
+* so both are set again
 alterparam high_gain = 1
 reset
 option reltol=$&tolerance
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
++    v(xdut.gate_i_p) v(xdut.gate_i_n) v(xdut.gate_q_p) v(xdut.gate_q_n)
 tran 50p 1.5u 0.5u 25p
 linearize
 let out_i_high  = v(out_i_p) - v(out_i_n)

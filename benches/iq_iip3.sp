@@ -38,8 +38,10 @@ wrdata iq_iip3_low.dat out_i out_q emf
 * 6 dB up: -24 dBm a tone
 alterparam rf_two_tone amplitude = 28.218m
 reset
-* reset returns reltol to its default, so it is set again
+* reset returns reltol to its default and forgets the saved vectors, so both
+* are set again
 option reltol=$&tolerance
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(emf_p) v(emf_n)
 tran 50p 1.5u 0.5u $&tmax
 linearize
 let out_i = v(out_i_p) - v(out_i_n)

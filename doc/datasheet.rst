@@ -128,13 +128,31 @@ even orders and the simulator's floor rather than a second-order product, so
 the whole bin is counted as IM2, with the IF tones held to 1 dB per dB
 (design note 20). With mismatch the IM2 is real: ``make iip2-mismatch`` runs
 the same bench on 20 fixed-seed samples at tt and records each sample in
-doc/iip2_mismatch.rst, with the median and worst. That record has not been
-made yet (signoff/pending), because each run takes about 10 CPU-minutes at
-the 5 ps step with every block extracted. The steps and
-tolerances of the long benches come from the comparison recorded in
-doc/steps.rst: the IIP3 benches moved by 0.003 dB at most from 5 to 20 ps and
-run at 20 ps, the mismatch transients moved by 0.018 dB from reltol 1e-5 to
-1e-4, while the IIP2 bound moved by 1.6 to 3.1 dB and stays at 5 ps.
+doc/iip2_mismatch.rst, with the median and worst. The record of commit
+72f4710 (every block extracted) holds 14 of the 20 samples: IIP2 with
+mismatch is +37.2 dBm at the median and +28.9 dBm at worst (+28.9 to
++54.2 dBm), with the IM2 growing 2.01 to 2.12 dB per dB, so it is a
+second-order product. The out-of-memory killer stopped the other six runs
+(design note 30), and the rerun is open (signoff/pending). IIP2 with
+mismatch therefore lies well under the +50 dBm that the row holds without
+mismatch.
+
+The step, tolerance and settling time of every transient that a row reads
+come from recorded comparisons, each kept at the coarsest setting whose
+figures moved by less than 0.1 dB (0.5 dB for image rejection, 20 ns for a
+wake-up time) from the finest. doc/steps.rst (commit 746c7c3, the cores
+extracted and the other blocks from their netlists): the IIP3 benches moved
+by 0.003 dB at most from 5 to 20 ps and run at 20 ps, the mismatch
+transients moved by 0.018 dB from reltol 1e-5 to 1e-4, and the IIP2 bound
+moved by 1.6 to 3.1 dB and stays at 5 ps. doc/steps_transients.rst (commit
+60c6949, every block extracted, tt and slow_cold): hg_mix, iq_mix, iq_hg_mix
+and the three IIP3 benches run at reltol 1e-4 (0.104 dB at most, on an image
+rejection), both wake-up benches at a 100 ps step (0.001 us at most) and the
+mismatch bench at 50 ps (0.010 dB). The mix bench stays at 1e-5, because its
+purity moved 0.110 dB at slow_cold; the model runs the same deck.
+doc/steps_settling.rst (commit 1ae593e): the mismatch bench settles 125 ns
+before its window in place of 500 ns, which moved the worst of its first
+eight samples by 0.337 dB.
 
 The iip2 bench puts its tones at 403 and 404.5 MHz over a 2 us window after
 1.5 us of settling, so that IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz lie on

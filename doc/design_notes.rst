@@ -497,3 +497,27 @@ and the low mode's columns join the high mode's on their shared grid, so the
 post and its file are unchanged. The pair took 455 s at tt with the same
 figures as iq_mix (7.489 and 7.496 dB, step 2.636 dB), and 351 s at reltol
 1e-4 in make steps-transients.
+
+30. reset forgets the saved vectors
+===================================
+
+The first make iip2-mismatch run (commit 72f4710, eight samples side by side)
+lost 6 of its 20 samples: the kernel's out-of-memory killer stopped their
+ngspice runs (exit code -9) at about 4 GB each. ngspice 45 forgets the save
+list at reset (a three-node deck saved one vector before reset and every
+vector after it), and the iip2 bench resets before each of its two levels,
+so each 5 ps run kept every node of the circuit. The iip3, iq_iip3 and
+iq_hg_mix benches lost their save list the same way for their second run.
+Each of them now repeats its save line after every reset. Saving fewer
+vectors does not change the solution, so the figures stay as they were.
+
+31. Tolerance kept at -30 dBm, refused at -48 dBm
+=================================================
+
+make steps-transients kept reltol 1e-4 for the iip3 bench, whose IM3 moved
+0.002 dB at most from 1e-5 with tones at -30 and -24 dBm. The compression
+sweep runs the same bench from -48 dBm a tone, where IM3 lies some 90 dB
+under the IF tones, and there its post refused the run: the lower IM3 grew
+2.69 dB per dB, outside 3 +/- 0.3. The sweep's copies of the bench now run
+at reltol 1e-5, and the sign-off's rows, which hold the -30 dBm figure,
+keep 1e-4.

@@ -146,8 +146,10 @@ counted as IM2, and the IF tones must grow 1 dB per dB from -34 dBm so that
 compression cannot raise it. Without mismatch that bin holds higher even
 orders and the simulator's floor rather than a second-order product
 (doc/design_notes.rst, note 20). IIP2 with mismatch, where the IM2 is real,
-is what `make iip2-mismatch` records in doc/iip2_mismatch.rst. That record
-has not been made yet (signoff/pending). lo_leakage is the differential 401 MHz at the
+is what `make iip2-mismatch` records in doc/iip2_mismatch.rst: +37.2 dBm at
+the median and +28.9 dBm at worst over 14 of 20 samples at tt (commit
+72f4710), well under the row's +50 dBm without mismatch. The other six runs
+were stopped for lack of memory, and their rerun is open (signoff/pending). lo_leakage is the differential 401 MHz at the
 output at -40 dBm RF. The noise figures are estimated from held .noise runs
 and referred through the transient gain, because ngspice has no periodic
 noise analysis. The model rows compare the Python model of model/, fed by
@@ -288,7 +290,7 @@ These targets run work too long for CI and record it in doc/.
 | make steps              | long benches at each step and tolerance (doc/steps.rst)      |
 | make steps-transients   | the other transients at each step and tolerance (doc/steps_transients.rst) |
 | make steps-settling     | the mismatch bench at each settling time (doc/steps_settling.rst) |
-| make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst, not yet recorded) |
+| make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst) |
 | make model-report       | model against the benches at tt, and its records (doc/model.rst) |
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
 | make plot-spectrum      | IF spectrum at tt (doc/spectrum.png)                         |
