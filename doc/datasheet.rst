@@ -450,8 +450,8 @@ project's 4 dB target at every corner, the worst mismatch sample keeps 8.1 dB
 over its 30 dB row, and the power stays under the 0.70 mW target. The quad
 bias follower of iq_gate_bias adds about 10 uA to the pair's 375 uA. The supply current includes the 10 uA reference, and the
 two rejection rows and the offset rows take both channels. The crossings of
-doc/crossings.rst give at least 5.67 dB of channel gain and 65.3 dB of image
-rejection.
+doc/crossings.rst (commit 09d1181, every block extracted) give at least
+5.59 dB of channel gain and 65.9 dB of image rejection.
 
 The image rejection is that of an ideal quadrature combiner after the pair.
 One transient with RF at 403 MHz gives the I and Q output phasors at 2 MHz,
@@ -584,20 +584,14 @@ I/Q wake-up time (us)         1.66        1.80        1.94          <= 3        
 I/Q high-gain step (dB)       2.04        2.64        3.03          >= 1.5      extracted         iq_hg_mix bench, sign-off run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 
-The mode benches were also run at the eleven crossings of doc/crossings.rst,
-through the job pool of sweeps/crossings.py (``signoff sim`` of
-sweeps/crossings.toml and sweeps/crossings_iq.toml, extracted cores and the
-other blocks from their netlists, working tree at commit 07d01a3, before the
-wake-up figure waited for the bias lines and the gain), but the record itself
-was not rerun with them. With every block extracted, the I/Q pair's wake-up at
-ss, 85 C, 1.62 V, resistors high is 2.27 us, set by the bias lines, with the
-gain of each channel settled within 0.3 dB after 1.31 us (``signoff sim
-sweeps/crossings_iq.toml iq_wakeup --corner ss_hot_high``, commit 5dc9d53). Over
-those crossings and the four corners the power-down current stays within
-0.24 to 2.25 nA (mixer) and 0.36 to 3.01 nA (I/Q pair), the wake-up within
-0.79 to 1.23 us and 0.86 to 1.31 us (ff, 85 C, 1.62 V, resistors high,
-slowest), and the gain step within 1.99 to 3.05 dB and 2.03 to 3.17 dB, with
-ss_hot_low lowest.
+The mode benches also ran at the eleven crossings of doc/crossings.rst (make
+crossings on commit 09d1181, every block extracted, 180 runs, none failed
+and none missed or came close to a row). Over those crossings and the four
+corners the power-down current stays within 0.27 to 2.29 nA (mixer) and 0.40
+to 3.16 nA (I/Q pair), the wake-up within 1.27 to 2.01 us and 1.47 to
+2.27 us, longest at ss, 85 C, 1.62 V, resistors high, where the I/Q pair's
+bias lines settle last, and the gain step within 2.00 to 3.04 dB and 2.04 to
+3.16 dB, with ss_hot_low lowest.
 
 The planted fault tests/faults/sink_switch.patch drops the switch that pulls
 sink_bias to vss. sink_bias then follows iref through its line resistor, and
@@ -611,9 +605,8 @@ bias block, so the row fails at every corner.
 Every row of the specification and of the project is met in the sign-off run
 of section 4, with every block drawn and extracted, and every configuration
 in signoff/ ends SIGNOFF PASS. The I/Q pair's noise figure misses its 20 dB
-stretch row (section 10). The crossings record (doc/crossings.rst) has not
-been rerun with every block extracted, the IIP2 record with mismatch
-(doc/iip2_mismatch.rst) has not been made, and CI takes longer than its aim
-(section 4). The noise model leaves out the held quad and its lo_bias replica
+stretch row (section 10). The IIP2 record with mismatch
+(doc/iip2_mismatch.rst) holds 14 of its 20 samples, and CI takes longer
+than its aim (section 4). The noise model leaves out the held quad and its lo_bias replica
 (9.1 nV/rtHz of 38.1 at tt), and the model's IIP3 leaves out the quad and
 the followers. signoff/pending lists what is open.

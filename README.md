@@ -239,9 +239,11 @@ The degeneration factor was chosen from a sweep of RS (doc/degeneration.rst,
 schematic): D = 1.35 at tt keeps about 2 dB over both the 4 dB gain target
 and the -8 dBm IIP3 target at every corner. The crossings of process,
 temperature and resistor corner at 1.62 V are in doc/crossings.rst for both
-tops, with the cores extracted and the other blocks from their netlists
-(commit 783375a). No crossing missed a row or came close to one there. That
-record was not rerun with every block extracted (signoff/pending).
+tops, with every block extracted (make crossings, commit 09d1181, 180 runs).
+No crossing missed a row or came close to one: the least gain is 5.21 dB
+(5.59 dB a channel for the I/Q pair), both at ss_hot_low, the least image
+rejection 65.9 dB, and the longest wake-up 2.01 us (2.27 us for the I/Q
+pair), both at ss, 85 C, resistors high.
 
 doc/datasheet.rst gives every figure with its source and run, the choice of
 D, the noise method, the model and the I/Q pair. signoff/pending lists every
