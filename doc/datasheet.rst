@@ -84,7 +84,7 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
 otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in the run
-of ``.ci/run`` on a clean clone of commit 5dc9d53, whose cells, layout scripts
+of ``.ci/run`` on a clean clone of commit 828e153, whose cells, layout scripts
 and benches are those of this release, with every block simulated from the
 extraction of its layout and the wire loads between blocks estimated from the
 floor plan (source "extracted").
@@ -97,7 +97,7 @@ Figure                    Least       Typical     Greatest    Limit       Source
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 Conversion gain (dB)      5.21        6.83        7.94        >= 2        extracted         mix bench, sign-off run
 IF purity (dB)            85.7        90.6        97.3        >= 30       extracted         mix bench, sign-off run
-IIP3 (dBm)                -5.24       -4.49       -4.17       >= -12      extracted         iip3 bench, sign-off run
+IIP3 (dBm)                -5.24       -4.49       -4.18       >= -12      extracted         iip3 bench, sign-off run
 IIP2, lower bound (dBm)               +85.2                   >= +50      extracted         iip2 bench, sign-off run
 LO at the output (dBV)    -121.3      -119.9      -118.6      <= -80      extracted         mix bench, sign-off run
 Supply current (uA)                   285                     <= 600      extracted         current bench, sign-off run
@@ -108,7 +108,7 @@ Model gain error (dB)     0.43        0.51        0.51        +/- 1       model 
 DSB noise figure (dB)                 19.7                    <= 20       extracted         noise bench, estimate
 RF pair margin (mV)       122         174         232         >= 50       extracted         headroom bench, sign-off run
 Core gain (dB)            8.12        9.13        10.06       >= 6.5      extracted core    core bench, mixer_core.toml
-Input 1 dB compression                -14.8 dBm                           extracted core    make plot-compression
+Input 1 dB compression                -14.2 dBm                           extracted         make plot-compression
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 
 The offset, noise figure, supply current, power and IIP2 rows are held at tt
@@ -118,8 +118,7 @@ at the output (differential 401 MHz at -40 dBm RF) are rows of the project's
 own. The core gain row belongs to the drawn core's own sign-off,
 signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same run. The
 compression point comes from the sweep recorded in doc/compression.rst
-(commit d9e3e15 with the model and IIP2 work not yet committed, extracted
-core, the other blocks from their netlists). The offset rose from 8.84 to
+(commit 64a1f60, every block extracted). The offset rose from 8.84 to
 12.18 mV at 3 sigma when the followers, loads and bias block came from their
 extractions, which draw mismatch finger by finger.
 
@@ -156,14 +155,16 @@ eight samples by 0.337 dB.
 
 The iip2 bench puts its tones at 403 and 404.5 MHz over a 2 us window after
 1.5 us of settling, so that IM2 at 1.5 MHz and IM3 at 0.5 and 5 MHz lie on
-bins of their own. In the compression sweep the lower and upper IM3 products
-agree within 0.1 dB from -48 to -30 dBm a tone, and the intercept is
--4.48 dBm at -48 dBm and -4.54 dBm at -30 dBm. IM2 lies 53 dB under the lower
-IM3 product at -48 dBm. The lower IM3 product therefore carries no
-second-order product in this circuit, and the intercept does not fall with
-level. The iip3 bench's 403 and 404 MHz tones read -5.65 dBm at -48 dBm,
+bins of their own. In the compression sweep (commit 64a1f60, every block
+extracted) the lower and upper IM3 products of those runs agree within
+0.2 dB from -48 to -30 dBm a tone, and the intercept is -4.39 dBm at -48 dBm
+and -4.46 dBm at -30 dBm. IM2 lies 48 dB under the lower IM3 product at
+-48 dBm, within 12 dB of the floor. The lower IM3 product therefore carries
+no second-order product in this circuit, and the intercept does not fall with
+level. The iip3 bench's 403 and 404 MHz tones read -5.57 dBm at -48 dBm with
+an IM3 slope of 2.70 dB/dB, and -4.48 to -4.66 dBm from -40 to -24 dBm,
 because its 1 us window starts while the bias nodes still settle after the LO
-starts, which matters only at that level.
+starts, which matters only at the lowest level.
 
 .. figure:: corners.png
 
@@ -429,9 +430,9 @@ and greatest value.
 Figure                        Least       Typical     Greatest    Limit       Source            Run
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 Channel gain (dB)             5.59        7.49        8.55        >= 2        extracted         iq_mix bench, sign-off run
-Image rejection (dB)          67.3        68.0        69.5        >= 40       extracted         iq_mix bench, sign-off run
-Image rejection, 40 (dB)      38.1                    63.9        >= 30       extracted         iq_mismatch bench, 40 samples
-IIP3 (dBm)                    -6.05       -5.24       -4.84       >= -12      extracted         iq_iip3 bench, sign-off run
+Image rejection (dB)          67.3        68.0        69.2        >= 40       extracted         iq_mix bench, sign-off run
+Image rejection, 40 (dB)      38.1                    67.6        >= 30       extracted         iq_mismatch bench, 40 samples
+IIP3 (dBm)                    -6.05       -5.24       -4.83       >= -12      extracted         iq_iip3 bench, sign-off run
 Supply current (uA)                       385                     <= 390      extracted         iq_current bench, sign-off run
 Power (mW)                                0.693                               extracted         iq_current bench, sign-off run
 Offset, I (mV)                -17.21                  15.32       +/- 30      extracted         iq_offset bench, 40 samples
@@ -576,7 +577,7 @@ Figure                        Least       Typical     Greatest    Limit       So
 Power-down current (nA)       0.27        0.36        1.85        <= 1000     extracted         powerdown bench, sign-off run
 Wake-up time (us)             1.51        1.60        1.69        <= 3        extracted         wakeup bench, sign-off run
 High-gain step (dB)           2.00        2.56        2.95        >= 1.5      extracted         hg_mix bench, sign-off run
-High-gain IIP3 (dBm)          -9.00       -7.84       -6.81       >= -12      extracted         hg_iip3 bench, sign-off run
+High-gain IIP3 (dBm)          -9.00       -7.84       -6.80       >= -12      extracted         hg_iip3 bench, sign-off run
 High-gain DSB NF (dB)                     17.96                   <= 18.5     extracted         hg_noise bench, estimate
 High-gain model error (dB)    0.51        0.64        0.64        +/- 1       model             hg_model bench, sign-off run
 I/Q power-down current (nA)   0.41        0.53        2.54          <= 1000     extracted         iq_powerdown bench, sign-off run

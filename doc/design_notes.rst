@@ -521,3 +521,17 @@ under the IF tones, and there its post refused the run: the lower IM3 grew
 2.69 dB per dB, outside 3 +/- 0.3. The sweep's copies of the bench now run
 at reltol 1e-5, and the sign-off's rows, which hold the -30 dBm figure,
 keep 1e-4.
+
+32. CI over its time with every block extracted
+===============================================
+
+With the step, tolerance and settling time of doc/steps_transients.rst and
+doc/steps_settling.rst, the I/Q modes run in turn and four cores for each
+top level, .ci/run on a clean clone of 828e153 took 44.7 minutes and
+289 CPU-minutes on 8 cores, down from 74.5 minutes on 5dc9d53, and both tops
+took about 40 minutes with their faults. That is still over the 30 minute
+and 200 CPU-minute aims. The 40 iq_mismatch samples took 45 run-minutes,
+iq_iip3 27, iq_hg_mix 21 and iip2 20. The mix bench's tolerance was refused
+(its purity moved 0.110 dB at slow_cold), and the IIP2 bench's step was
+refused at the earlier comparison. What is left is the size of the
+extracted netlists, which hold every finger and dummy as a device.

@@ -283,13 +283,17 @@ R5-2   A plain capacitor in a leaf fails that  serious    Every CW_ load and the
 R5-3   The sink_switch fault reached only the  serious    The patch removes the switch from           The faults check of signoff/mixer.toml,
        schematic once bias_gen was drawn,                 layout/bias_gen.py as well, with a build    powerdown_current in microamps at every
        and git apply refused it.                          step in its [[fault]] entry.                corner.
-R5-4   Eight more configurations were not      moderate   The long benches' step and tolerance from   doc/steps.rst (make steps). CI's wall and
-       budgeted in CI.                                    a recorded comparison (IIP3 at 20 ps,       CPU time at each landing.
-                                                          mismatch at reltol 1e-4, IIP2 kept at 5 ps
-                                                          because its bound moved 1.6 to 3.1 dB),
-                                                          the high-gain model comparison as a bench
-                                                          of its own, and one schedule in the
-                                                          Makefile that follows nproc.
+R5-4   Eight more configurations were not      moderate   The step, tolerance and settling time of    CI's wall and CPU time: .ci/run on a clean
+       budgeted in CI.                                    every transient that a row reads from       clone of 828e153 took 44.7 minutes and 289
+                                                          recorded comparisons (doc/steps.rst,        CPU-minutes on 8 cores (74.5 minutes on
+                                                          doc/steps_transients.rst,                   5dc9d53), still over the 30 minute and 200
+                                                          doc/steps_settling.rst), the I/Q pair's     CPU-minute aims, so ci_time stays in
+                                                          two modes run in turn (design note 29),     signoff/pending.
+                                                          save lists repeated after each reset (note
+                                                          30), the high-gain model comparison as a
+                                                          bench of its own, and one schedule in the
+                                                          Makefile that follows nproc, four cores a
+                                                          top level.
 R5-5   quad_bias settled through the           serious    The divider's tap drives a PMOS source      Row iq_wakeup_time, which now waits for
        divider's 122 kohm and about 9 pF, so              follower (lvt) whose gate is set one Vgs    the bias lines and for the IF gain of each
        the I/Q gain was still low 3 us after              under the tap by a matched diode finger     0.5 us window with the RF on, at every
@@ -305,7 +309,11 @@ pair's wake-up at ss, 85 C, 1.62 V, resistors high was 2.27 us, with each
 channel's gain within 0.3 dB after 1.31 us. The wakeup_time row read 1.51 to
 1.69 us, rf_bias settling last. The sink_switch fault read 3.38 to 7.08 uA with the
 drawn bias block. model_agreement read 0.43 to 0.51 dB and hg_model_agreement
-0.51 to 0.64 dB with every leaf extracted. CI took 74.5 minutes on 8 cores, with the cores busy for about 69 of
-them, over the 30 minute and 200 CPU-minute aims, because
-the extracted leaves hold every finger and dummy as a device of its own, so
-R5-4 stays open in signoff/pending.
+0.51 to 0.64 dB with every leaf extracted. The crossings record of commit
+09d1181 (every block extracted) has the same 2.27 us at that crossing and no
+row missed or close. CI took 74.5 minutes on 8 cores on 5dc9d53, and 44.7
+minutes and 289 CPU-minutes on 828e153 with the step, tolerance and settling
+time of doc/steps_transients.rst and doc/steps_settling.rst, still over the
+30 minute and 200 CPU-minute aims, because the extracted leaves hold every
+finger and dummy as a device of its own and the 40 mismatch samples alone
+take 45 run-minutes, so R5-4 stays open in signoff/pending.

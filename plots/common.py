@@ -52,12 +52,19 @@ def replace_once(path, pattern, value):
     path.write_text(text[:hit.start(1)] + value + text[hit.end(1):])
 
 
+def netlist_words(said, config=CONFIG):
+    """signoff's word for mixer_core's netlist, widened when every block is drawn."""
+    if said != "extracted core":
+        return said
+    cells, drawn = config_cells(config)
+    return "every block extracted" if set(cells) == set(drawn) else "extracted core"
+
+
 def netlist_label(outcomes, config=CONFIG):
     """What signoff said it simulated for mixer_core, alike in every run."""
     said = {outcome.netlist for outcome in outcomes} - {None}
     if said == {"extracted core"}:
-        cells, drawn = config_cells(config)
-        return "every block extracted" if set(cells) == set(drawn) else "extracted core"
+        return netlist_words("extracted core", config)
     if said == {"schematic"}:
         return "schematic"
     return "netlists that signoff did not name, or named unlike"

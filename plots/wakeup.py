@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from mixmeas import MeasurementError, moving_mean, read_wakeup, wakeup_figures, wakeup_settlings  # noqa: E402
 from mixmeas.wakeup import LEVEL_BAND, output_names  # noqa: E402
-from plots.common import save_png  # noqa: E402
+from plots.common import netlist_words, save_png  # noqa: E402
 from plots.corners import ValuesError, read_values  # noqa: E402
 from sweeps.runs import ROOT, circuit_commit, config_cells, netlist_of  # noqa: E402
 
@@ -46,7 +46,7 @@ def measure(run, log):
         raise MeasurementError(f"{log}: {error.strerror}") from None
     if said is None:
         raise MeasurementError(f"{log}: signoff did not say which netlist of mixer_core it simulated")
-    return edge, settlings, averaged, figures, said
+    return edge, settlings, averaged, figures, netlist_words(said)
 
 
 def plot(edge, settlings, averaged, figures, label, commit, command):
