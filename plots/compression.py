@@ -101,7 +101,7 @@ def mix_tree(level):
     return folder
 
 
-def netlist_words(label):
+def netlist_sentence(label):
     """What the runs simulated, in the words of the record."""
     if label == "every block extracted":
         return "with every block simulated from the extraction of its layout"
@@ -381,7 +381,7 @@ def write_record(points, runs, pairs, summary, failures, missed, commands, label
         "=" * 39,
         "",
         wrap("The mixer's conversion gain and third-order intermodulation were simulated at tt against the "
-             f"RF input level, {netlist_words(label)}. "
+             f"RF input level, {netlist_sentence(label)}. "
              "Input power is the power available from the 100 ohm differential source, taken for each tone "
              "of a two-tone run. Gain is the differential IF amplitude at 2 MHz over the differential "
              "source EMF at 403 MHz, as the mix bench prints it (if_gain_db). The IF output is given in dBV "

@@ -26,7 +26,7 @@ class Study:
     figures:   dict         # least of each: the move allowed to the coarsest setting kept
     corners:   tuple = CORNERS
     samples:   int | None = None
-    unit:      str = "dB"
+    unit:      str = "dB"   # of every figure's allowance
 
 
 @dataclass(frozen=True)
@@ -136,8 +136,8 @@ def write_record(chosen_set, results, seconds, commit):
         "",
         wrap(f"Written by ``{chosen_set.command}`` on commit {commit}. Each bench named below was run "
              "through ``signoff sim`` at each setting of its maximum time step (tmax), relative "
-             "tolerance or settling time before the window, with the netlists that the configurations name and every other setting at "
-             "its deck's value. "
+             "tolerance or settling time before the window, with the netlists that the configurations "
+             "name and every other setting at its deck's value. "
              f"A mismatch bench ran its first {SAMPLES} fixed-seed samples at each setting, and "
              "its figure is the worst image rejection of those samples. A setting is kept when every "
              "figure moves by less than its allowance from the finest setting at every corner, and "
@@ -147,8 +147,7 @@ def write_record(chosen_set, results, seconds, commit):
     ]
     for number, (name, study) in enumerate(studies.items(), start=1):
         title = f"{number}. {name}"
-        allowances = ", ".join(f"{figure} {allowed} {'dB' if figure.endswith(('_db', '_dbm', '_dbv')) else study.unit}"
-                               for figure, allowed in study.figures.items())
+        allowances = ", ".join(f"{figure} {allowed} {study.unit}" for figure, allowed in study.figures.items())
         rows = []
         for corner in study.corners:
             move = moves(results, studies, name, corner)
