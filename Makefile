@@ -11,7 +11,7 @@ STAMP   := $(VENV)/installed
 # Post scripts run as python3, so the build's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all gmid plots layout plot-layout test check mix signoff sweep-degeneration crossings steps steps-transients steps-settling iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
+.PHONY: all gmid plots layout netlists plot-layout test check mix signoff sweep-degeneration crossings steps steps-transients steps-settling steps-netlists iip2-mismatch model-report plot-compression plot-spectrum plot-corners plot-wakeup clean
 
 all: gmid
 
@@ -38,6 +38,9 @@ plots: gmid
 # Layout
 # ------------------------------------------------------------------------------
 # every drawn block, each from its gdstk script and Magic's device generators
+DRAWN := mixer_core mixer_iq_core mixer_loads iq_loads rf_coupling lo_coupling iq_lo_coupling \
+         if_follower bias_gen iq_gate_bias
+
 layout: $(STAMP)
 	$(PYTHON) layout/mixer_core.py mixer_core
 	$(PYTHON) layout/mixer_core.py mixer_iq_core
@@ -49,6 +52,11 @@ layout: $(STAMP)
 	$(PYTHON) layout/if_follower.py
 	$(PYTHON) layout/bias_gen.py
 	$(PYTHON) layout/iq_gate_bias.py
+
+# Magic's netlist of every drawn block, and the same with its parallel fingers
+# merged, which the top levels simulate
+netlists: layout
+	$(PYTHON) layout/merge_fingers.py --extract $(DRAWN)
 
 # committed pictures of the drawn cores and the sheet of the other blocks
 plot-layout: layout
@@ -64,35 +72,39 @@ sweep-degeneration: $(STAMP)
 	$(PYTHON) -m sweeps.degeneration
 
 # shortest benches of the mixer and the I/Q pair at the crossings (every block extracted): doc/crossings.rst
-crossings: layout
+crossings: netlists
 	$(PYTHON) -m sweeps.crossings
 
 # IIP3, IIP2 and mismatch benches at each step and tolerance (every block extracted): doc/steps.rst
-steps: layout
+steps: netlists
 	$(PYTHON) -m sweeps.steps
 
 # Tolerance and step of the other transients that rows read: doc/steps_transients.rst
-steps-transients: layout
+steps-transients: netlists
 	$(PYTHON) -m sweeps.steps --set transients
 
 # Settling time of the mismatch bench before its window: doc/steps_settling.rst
-steps-settling: layout
+steps-settling: netlists
 	$(PYTHON) -m sweeps.steps --set settling
 
+# Every bench without mismatch on Magic's netlists and with merged fingers: doc/steps_netlists.rst
+steps-netlists: netlists
+	$(PYTHON) -m sweeps.steps --set netlists
+
 # IIP2 bound of 20 fixed-seed mismatch samples at tt (every block extracted): doc/iip2_mismatch.rst
-iip2-mismatch: layout
+iip2-mismatch: netlists
 	$(PYTHON) -m sweeps.iip2_mismatch
 
 # IF output and gain against input level at tt (every block extracted): doc/compression.rst and .png
-plot-compression: layout
+plot-compression: netlists
 	$(PYTHON) -m plots.compression
 
 # IF output spectrum of one mix run at tt (every block extracted): doc/spectrum.png
-plot-spectrum: layout
+plot-spectrum: netlists
 	$(PYTHON) -m plots.spectrum
 
 # supply current and output levels after en rises, at tt (every block extracted): doc/wakeup.png
-plot-wakeup: layout
+plot-wakeup: netlists
 	signoff sim $(CONFIG) wakeup --corner tt --out $(BUILD)/plots/wakeup > $(BUILD)/plots/wakeup.log
 	$(PYTHON) -m plots.wakeup --run $(BUILD)/plots/wakeup --log $(BUILD)/plots/wakeup.log
 
@@ -101,7 +113,7 @@ plot-corners: $(STAMP)
 	$(PYTHON) -m plots.corners --values $(BUILD)/signoff/mixer/spec/values.csv
 
 # model against the transistors at tt, and its records: doc/model.rst and .png
-model-report: layout
+model-report: netlists
 	$(PYTHON) model/report.py
 
 # ------------------------------------------------------------------------------
@@ -114,7 +126,7 @@ test: $(STAMP)
 check: gmid layout test signoff
 
 # one bench at one corner while designing
-mix: layout
+mix: netlists
 	signoff sim $(CONFIG) mix --corner tt --out $(BUILD)/mix_tt
 
 # ------------------------------------------------------------------------------
@@ -139,7 +151,7 @@ RUN     := signoff run -j $$cores signoff/$$name.toml > $(LOGS)/$$name.log 2>&1;
 
 # the open items first, since signoff prints only the rows among them; then
 # every configuration in signoff/, whole, each log printed once all are done
-signoff: layout
+signoff: netlists
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.log $(LOGS)/*.status

@@ -17,21 +17,25 @@ PNG_SIZE = 100_000          # bytes
 # ------------------------------------------------------------------------------
 # Copies of the tree
 # ------------------------------------------------------------------------------
-def layouts(config=CONFIG, root=ROOT):
-    """The layout file of every drawn block of a configuration, as its library names it."""
-    pattern = tomllib.loads((root / config).read_text()).get("library", {}).get("layout", "")
+def drawn_files(config=CONFIG, root=ROOT):
+    """The layout and netlist files of every drawn block of a configuration, as its library names them."""
+    settings = tomllib.loads((root / config).read_text())
+    library = settings.get("library", {})
     _, drawn = config_cells(config, root)
-    if not pattern or not drawn:
-        raise SystemExit(f"{config} names no layout in its library")
-    return [Path(pattern.format(cell=cell)) for cell in drawn]
+    if not library.get("layout") or not library.get("extracted") or not drawn:
+        raise SystemExit(f"{config} names no layout or no extracted netlist in its library")
+    netlist = library["extracted"]
+    for name, value in settings.get("vars", {}).items():
+        netlist = netlist.replace(f"${name}", value)
+    return [Path(pattern.format(cell=cell)) for pattern in (library["layout"], netlist) for cell in drawn]
 
 
 def copy_tree(folder):
-    """A fresh copy of what signoff sim reads, every drawn block's layout included."""
-    drawn = layouts()
+    """A fresh copy of what signoff sim reads, every drawn block's layout and netlist included."""
+    drawn = drawn_files()
     missing = [str(path) for path in drawn if not (ROOT / path).is_file()]
     if missing:
-        raise SystemExit(f"{', '.join(missing)} missing: run make layout first")
+        raise SystemExit(f"{', '.join(missing)} missing: run make netlists first")
     if folder.exists():
         shutil.rmtree(folder)
     for name in COPIED:

@@ -142,11 +142,13 @@ class Job:
     core:      str  = "mixer_core"
     at:        str  = ""
     samples:   int | None = None
+    define:    str  = ""
 
     def command(self):
         words = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
                  "--out", str(self.out), "-j", "1"]
         words += ["--at", self.at] * bool(self.at)
+        words += ["-D", self.define] * bool(self.define)
         words += ["--samples", str(self.samples)] * (self.samples is not None)
         return words + ["--schematic"] * self.schematic
 

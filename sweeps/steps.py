@@ -27,6 +27,14 @@ class Study:
     corners:   tuple = CORNERS
     samples:   int | None = None
     unit:      str = "dB"   # of every figure's allowance
+    variable:  bool = False # an entry of the configuration's [vars], not a deck parameter
+
+
+STEP_METHOD = ("Each bench named below was run through ``signoff sim`` at each setting of its maximum time "
+               "step (tmax), relative tolerance or settling time before the window, with the netlists that "
+               "the configurations name and every other setting at its deck's value. "
+               f"A mismatch bench ran its first {SAMPLES} fixed-seed samples at each setting, and "
+               "its figure is the worst image rejection of those samples.")
 
 
 @dataclass(frozen=True)
@@ -35,6 +43,7 @@ class StudySet:
     record:  Path
     title:   str
     studies: dict
+    method:  str = STEP_METHOD
 
 
 # The IIP3, IIP2 and mismatch benches: 0.1 dB, and 0.5 dB for image rejection
@@ -78,7 +87,46 @@ SETTLING = StudySet("make steps-settling", ROOT / "doc" / "steps_settling.rst",
                                 corners=("tt",), samples=SAMPLES),
 })
 
-SETS = {"long": LONG, "transients": TRANSIENTS, "settling": SETTLING}
+# Every bench that a row of either top level reads without mismatch, on
+# Magic's netlists finger by finger and with the parallel fingers merged
+NETLIST_METHOD = ("Each bench named below was run through ``signoff sim`` on both netlists of every drawn "
+                  "block that its configuration can name through its netlists entry: magic, the netlists "
+                  "that Magic extracts, one instance a finger, and merged, the same netlists with each group "
+                  "of parallel fingers as one instance (layout/merge_fingers.py). Every deck setting is its "
+                  "deck's own. The benches of the mismatch rows are left out, because merged fingers draw "
+                  "their mismatch as one instance and no sample can be paired with one of the other netlists.")
+
+
+def merged(bench, config, figures, unit="dB"):
+    return Study(bench, config, "netlists", ("magic", "merged"), figures, unit=unit, variable=True)
+
+
+NETLISTS = StudySet("make steps-netlists", ROOT / "doc" / "steps_netlists.rst", "Netlists of the drawn blocks", {
+    "mix":          merged("mix", MIXER, {"if_gain_db": 0.1, "if_purity_db": 0.1, "lo_leakage_dbv": 0.1}),
+    "iip3":         merged("iip3", MIXER, {"iip3_dbm": 0.1}),
+    "iip2":         merged("iip2", MIXER, {"iip2_dbm": 0.1, "iip3_lower_dbm": 0.1, "iip3_upper_dbm": 0.1}),
+    "current":      merged("current", MIXER, {"idd_ua": 2}, unit="uA"),
+    "tails":        merged("tails", MIXER, {"tail_error_pct": 0.2}, unit="percentage points"),
+    "headroom":     merged("headroom", MIXER, {"rf_sat_margin_mv": 2}, unit="mV"),
+    "noise":        merged("noise", MIXER, {"nf_dsb_db": 0.1}),
+    "powerdown":    merged("powerdown", MIXER, {"idd_na": 0.1}, unit="nA"),
+    "wakeup":       merged("wakeup", MIXER, {"wakeup_us": 0.02}, unit="us"),
+    "hg_mix":       merged("hg_mix", MIXER, {"gain_step_db": 0.1}),
+    "hg_iip3":      merged("hg_iip3", MIXER, {"iip3_dbm": 0.1}),
+    "hg_noise":     merged("hg_noise", MIXER, {"nf_dsb_db": 0.1}),
+    "model":        merged("model", MIXER, {"gain_error_db": 0.1}),
+    "hg_model":     merged("hg_model", MIXER, {"hg_gain_error_db": 0.1}),
+    "iq_mix":       merged("iq_mix", IQ, {"if_gain_db": 0.1, "irr_db": 0.5}),
+    "iq_iip3":      merged("iq_iip3", IQ, {"iip3_dbm": 0.1}),
+    "iq_current":   merged("iq_current", IQ, {"idd_ua": 2}, unit="uA"),
+    "iq_headroom":  merged("iq_headroom", IQ, {"rf_sat_margin_mv": 2}, unit="mV"),
+    "iq_noise":     merged("iq_noise", IQ, {"nf_dsb_db": 0.1}),
+    "iq_powerdown": merged("iq_powerdown", IQ, {"idd_na": 0.1}, unit="nA"),
+    "iq_wakeup":    merged("iq_wakeup", IQ, {"wakeup_us": 0.02}, unit="us"),
+    "iq_hg_mix":    merged("iq_hg_mix", IQ, {"gain_step_db": 0.1}),
+}, method=NETLIST_METHOD)
+
+SETS = {"long": LONG, "transients": TRANSIENTS, "settling": SETTLING, "netlists": NETLISTS}
 
 
 def jobs(studies):
@@ -88,11 +136,13 @@ def jobs(studies):
         for corner in study.corners:
             for index, setting in enumerate(study.settings):
                 folder = BUILD / f"{name.replace(' ', '_')}_{corner}_{setting}"
+                assignment = f"{study.parameter}={setting}"
                 job = Job(study.bench, corner, study.config, folder,
                           core="mixer_iq_core" if study.config == IQ else "mixer_core",
-                          at=f"{study.parameter}={setting}", samples=study.samples)
-                found.append((index, name, job))
-    return [(name, job) for _, name, job in sorted(found, key=lambda item: item[0])]
+                          at="" if study.variable else assignment,
+                          define=assignment if study.variable else "", samples=study.samples)
+                found.append((index, name, setting, job))
+    return [(name, setting, job) for _, name, setting, job in sorted(found, key=lambda item: item[0])]
 
 
 def moves(results, studies, name, corner):
@@ -121,6 +171,14 @@ def chosen(results, studies, name):
     return kept
 
 
+def settings_words(study):
+    return f"on each of its {study.parameter}" if study.variable else f"at each {study.parameter}"
+
+
+def finest_words(study):
+    return f"the {study.settings[0]} {study.parameter}" if study.variable else "the finest setting"
+
+
 def write_record(chosen_set, results, seconds, commit):
     studies = chosen_set.studies
     record = chosen_set.record.relative_to(ROOT)
@@ -134,12 +192,7 @@ def write_record(chosen_set, results, seconds, commit):
         chosen_set.title,
         rule,
         "",
-        wrap(f"Written by ``{chosen_set.command}`` on commit {commit}. Each bench named below was run "
-             "through ``signoff sim`` at each setting of its maximum time step (tmax), relative "
-             "tolerance or settling time before the window, with the netlists that the configurations "
-             "name and every other setting at its deck's value. "
-             f"A mismatch bench ran its first {SAMPLES} fixed-seed samples at each setting, and "
-             "its figure is the worst image rejection of those samples. A setting is kept when every "
+        wrap(f"Written by ``{chosen_set.command}`` on commit {commit}. {chosen_set.method} A setting is kept when every "
              "figure moves by less than its allowance from the finest setting at every corner, and "
              "no coarser setting is tried once one is refused. "
              "Run times are wall times with up to eight runs side by side."),
@@ -156,9 +209,9 @@ def write_record(chosen_set, results, seconds, commit):
                 rows.append([corner, setting, *(f"{outcome.least(figure):.3f}" for figure in study.figures),
                              f"{largest(move[setting]):.3f}", f"{seconds[(name, corner, setting)]:.0f}"])
         text += [title, "=" * len(title), "",
-                 wrap(f"The figures of the {study.bench} bench of {study.config} at each "
-                      f"{study.parameter}, and the largest move of any figure from the finest "
-                      f"setting. Allowed: {allowances}. {chosen(results, studies, name)} is kept."),
+                 wrap(f"The figures of the {study.bench} bench of {study.config} {settings_words(study)}, "
+                      f"and the largest move of any figure from {finest_words(study)}. "
+                      f"Allowed: {allowances}. {chosen(results, studies, name)} is kept."),
                  "",
                  rst_table(["Corner", study.parameter, *study.figures, "Move", "Time (s)"], rows),
                  ""]
@@ -176,12 +229,12 @@ def main(arguments=None):
     seconds = {}
 
     def work(item):
-        name, job = item
-        key = (name, job.corner, job.at.split("=")[1])
+        name, setting, job = item
+        key = (name, job.corner, setting)
         started = time.monotonic()
         outcome = run_one(job)
         seconds[key] = time.monotonic() - started
-        print(f"{name} {job.corner} {job.at}: {'failed' if outcome.failed else 'done'}", flush=True)
+        print(f"{name} {job.corner} {setting}: {'failed' if outcome.failed else 'done'}", flush=True)
         return key, outcome
 
     with ThreadPoolExecutor(max_workers=options.workers) as pool:

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from mixmeas import available_power_dbm
+from plots.common import drawn_files
 from plots.compression import compression_point, source_amplitude
 from plots.corners import ValuesError, read_values
 
@@ -131,3 +132,13 @@ def test_garbled_values_file(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ValuesError, match=message):
         read_values(path, "conversion_gain")
+
+
+# ------------------------------------------------------------------------------
+# Tree copies
+# ------------------------------------------------------------------------------
+def test_copies_take_every_layout_and_merged_netlist():
+    files = {str(path) for path in drawn_files("signoff/mixer.toml")}
+    assert "build/gds/mixer_core.gds" in files
+    assert "build/netlists/merged/if_follower.spice" in files
+    assert not any("$" in path for path in files)

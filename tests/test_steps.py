@@ -67,7 +67,7 @@ def test_failed_run_is_unreadable():
 
 
 def test_jobs_run_the_finest_settings_first():
-    planned = [job for _, job in steps.jobs(LONG)]
+    planned = [job for _, _, job in steps.jobs(LONG)]
     settings = [job.at.split("=")[1] for job in planned]
     assert settings.index("20p") > max(index for index, setting in enumerate(settings) if setting == "5p")
     assert {job.samples for job in planned if job.bench == "iq_mismatch"} == {steps.SAMPLES}
@@ -89,14 +89,14 @@ def test_each_figure_has_its_own_allowance():
 
 def test_two_studies_of_one_bench_keep_their_own_folders():
     planned = steps.jobs(TRANSIENTS)
-    folders = [job.out for _, job in planned]
+    folders = [job.out for _, _, job in planned]
     assert len(set(folders)) == len(folders)
-    benches = {job.bench for name, job in planned if name == "iip3 tolerance"}
+    benches = {job.bench for name, _, job in planned if name == "iip3 tolerance"}
     assert benches == {"iip3"}
 
 
 def test_every_study_names_a_bench_of_its_configuration():
-    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies):
+    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies, steps.NETLISTS.studies):
         for study in studies.values():
             benches = tomllib.loads((steps.ROOT / study.config).read_text())["bench"]
             assert study.bench in {bench["name"] for bench in benches}
@@ -118,3 +118,19 @@ def test_every_study_sets_a_parameter_that_its_deck_uses():
             deck = deck_text(next(bench["deck"] for bench in benches if bench["name"] == study.bench))
             assert re.search(rf"^\.param\s+{study.parameter}\s*=", deck, flags=re.M), study
             assert re.search(rf"\$&{study.parameter}\b", deck), study
+
+
+def test_netlist_studies_set_the_variable_that_names_the_netlists():
+    # each setting must be a folder that the configuration's extracted path reaches
+    for study in steps.NETLISTS.studies.values():
+        settings = tomllib.loads((steps.ROOT / study.config).read_text())
+        assert study.variable and study.parameter in settings["vars"], study
+        assert f"${study.parameter}/" in settings["library"]["extracted"], study
+        assert settings["vars"][study.parameter] == study.settings[-1], study
+
+
+def test_netlist_jobs_define_the_variable_and_leave_the_deck_alone():
+    planned = steps.jobs(steps.NETLISTS.studies)
+    assert {job.define for _, _, job in planned} == {"netlists=magic", "netlists=merged"}
+    assert all(not job.at and "-D" in job.command() for _, _, job in planned)
+    assert [setting for _, setting, _ in planned].index("merged") > len(planned) // 2 - 1
