@@ -11,8 +11,9 @@ Xrf   emf_p emf_n rf_p rf_n rf_source
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
-* Relative tolerance, set from the recorded comparison of make steps-transients
-.param tolerance = 1e-5
+* Relative tolerance, set from the recorded comparisons of make steps-transients
+* and make steps-netlists
+.param tolerance = 1e-6
 .csparam tolerance = {tolerance}
 
 .control

@@ -535,3 +535,28 @@ iq_iip3 27, iq_hg_mix 21 and iip2 20. The mix bench's tolerance was refused
 (its purity moved 0.110 dB at slow_cold), and the IIP2 bench's step was
 refused at the earlier comparison. What is left is the size of the
 extracted netlists, which hold every finger and dummy as a device.
+
+33. Every finger a device of its own
+====================================
+
+Magic extracts each finger and each dummy of a drawn block as an instance
+of its own: 156 transistors in mixer_iq_core, 116 in mixer_core and 19 in
+each follower. Every one is a BSIM4 evaluation at every Newton iteration,
+and that evaluation set the run time of every transient of both tops. The
+top levels now simulate Magic's netlists with each group of parallel
+fingers (same gate, body, pair of diffusion nets, width and length) as one
+instance with m and mult equal to its count, the area and perimeter on
+each diffusion net kept, and devices with all four terminals on one net
+left out, as LVS leaves them out (layout/merge_fingers.py, make netlists).
+mixer_iq_core becomes 13 instances, mixer_core 9 and a follower 2.
+
+The width stays that of one finger, so the kit's narrow-finger factors of
+note 11 apply as before. ngspice reports gm, drain current and capacitances
+of an instance with m as the total of its copies, and the kit scales the
+mismatch draw by 1/sqrt(l w mult), so one draw for N fingers has the spread
+of N draws averaged. The samples are different draws, so the mismatch rows
+can only be compared as statistics. One iq_mismatch sample at tt took 49.8 s
+on Magic's netlists and 11.1 s merged (the same deck run by hand). The
+script refuses a merge that loses a finger, a square micron of diffusion or
+any other line, and the faults that redraw a block rebuild its merged
+netlist.

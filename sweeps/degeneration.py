@@ -5,7 +5,6 @@ import math
 import re
 import shutil
 import sys
-from pathlib import Path
 
 import matplotlib
 

@@ -16,6 +16,7 @@ WORKERS = 8
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE  = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma {NUMBER}\))?")
 ROW     = re.compile(r"row (\w+), ([^:]+): (.*)")
+COUNTED = re.compile(r" and \d+ more$")
 
 
 class Unreadable(ValueError):
@@ -26,9 +27,14 @@ class Unreadable(ValueError):
 # Printed figures
 # ------------------------------------------------------------------------------
 def parse_figures(text):
-    """Figures of one 'BENCH CORNER:' line as name: (least, greatest)."""
+    """Figures of one 'BENCH CORNER:' line as name: (least, greatest).
+
+    signoff prints the first figures of a long line and counts the rest, so
+    only those printed can be read.
+    """
     figures = {}
-    items = text.strip().split(", ") if text.strip() else []
+    text = COUNTED.sub("", text.strip())
+    items = text.split(", ") if text else []
     if not items:
         raise Unreadable("no figures")
     for item in items:

@@ -88,13 +88,16 @@ SETTLING = StudySet("make steps-settling", ROOT / "doc" / "steps_settling.rst",
 })
 
 # Every bench that a row of either top level reads without mismatch, on
-# Magic's netlists finger by finger and with the parallel fingers merged
+# Magic's netlists finger by finger and with the parallel fingers merged. The
+# mix bench's purity at slow_cold lies 0.1 dB from its converged value at
+# reltol 1e-5 on either netlist, so its tolerance is compared here as well.
 NETLIST_METHOD = ("Each bench named below was run through ``signoff sim`` on both netlists of every drawn "
                   "block that its configuration can name through its netlists entry: magic, the netlists "
                   "that Magic extracts, one instance a finger, and merged, the same netlists with each group "
                   "of parallel fingers as one instance (layout/merge_fingers.py). Every deck setting is its "
                   "deck's own. The benches of the mismatch rows are left out, because merged fingers draw "
-                  "their mismatch as one instance and no sample can be paired with one of the other netlists.")
+                  "their mismatch as one instance and no sample can be paired with one of the other netlists. "
+                  "The mix bench was also run at each relative tolerance on the merged netlists.")
 
 
 def merged(bench, config, figures, unit="dB"):
@@ -103,6 +106,8 @@ def merged(bench, config, figures, unit="dB"):
 
 NETLISTS = StudySet("make steps-netlists", ROOT / "doc" / "steps_netlists.rst", "Netlists of the drawn blocks", {
     "mix":          merged("mix", MIXER, {"if_gain_db": 0.1, "if_purity_db": 0.1, "lo_leakage_dbv": 0.1}),
+    "mix tolerance": Study("mix", MIXER, "tolerance", ("1e-7", "1e-6", "1e-5"),
+                           {"if_gain_db": 0.1, "if_purity_db": 0.1, "lo_leakage_dbv": 0.1}),
     "iip3":         merged("iip3", MIXER, {"iip3_dbm": 0.1}),
     "iip2":         merged("iip2", MIXER, {"iip2_dbm": 0.1, "iip3_lower_dbm": 0.1, "iip3_upper_dbm": 0.1}),
     "current":      merged("current", MIXER, {"idd_ua": 2}, unit="uA"),

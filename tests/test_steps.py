@@ -112,8 +112,8 @@ def deck_text(path):
 
 def test_every_study_sets_a_parameter_that_its_deck_uses():
     # a parameter that the deck never reads would leave every setting equal
-    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies):
-        for study in studies.values():
+    for studies in (LONG, TRANSIENTS, steps.SETTLING.studies, steps.NETLISTS.studies):
+        for study in (study for study in studies.values() if not study.variable):
             benches = tomllib.loads((steps.ROOT / study.config).read_text())["bench"]
             deck = deck_text(next(bench["deck"] for bench in benches if bench["name"] == study.bench))
             assert re.search(rf"^\.param\s+{study.parameter}\s*=", deck, flags=re.M), study
@@ -122,7 +122,7 @@ def test_every_study_sets_a_parameter_that_its_deck_uses():
 
 def test_netlist_studies_set_the_variable_that_names_the_netlists():
     # each setting must be a folder that the configuration's extracted path reaches
-    for study in steps.NETLISTS.studies.values():
+    for study in (study for study in steps.NETLISTS.studies.values() if study.variable):
         settings = tomllib.loads((steps.ROOT / study.config).read_text())
         assert study.variable and study.parameter in settings["vars"], study
         assert f"${study.parameter}/" in settings["library"]["extracted"], study
@@ -131,6 +131,8 @@ def test_netlist_studies_set_the_variable_that_names_the_netlists():
 
 def test_netlist_jobs_define_the_variable_and_leave_the_deck_alone():
     planned = steps.jobs(steps.NETLISTS.studies)
-    assert {job.define for _, _, job in planned} == {"netlists=magic", "netlists=merged"}
-    assert all(not job.at and "-D" in job.command() for _, _, job in planned)
-    assert [setting for _, setting, _ in planned].index("merged") > len(planned) // 2 - 1
+    defined = [job for _, _, job in planned if job.define]
+    assert {job.define for job in defined} == {"netlists=magic", "netlists=merged"}
+    assert all(not job.at and "-D" in job.command() for job in defined)
+    assert {job.at for _, _, job in planned if not job.define} == {"tolerance=1e-7", "tolerance=1e-6",
+                                                                    "tolerance=1e-5"}

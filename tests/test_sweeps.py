@@ -56,8 +56,18 @@ def test_range_and_exponent():
     assert figures["idd_ua"] == (277.0, 277.0)
 
 
+def test_counted_figures_are_left_out():
+    figures = parse_figures("nf_dsb_db=23.898..23.905, i_gain_db=7.4958, q_gain_db=7.489..7.5 and 28 more")
+    assert figures["nf_dsb_db"] == (23.898, 23.905)
+    assert figures["q_gain_db"] == (7.489, 7.5)
+    assert len(figures) == 3
+
+
 @pytest.mark.parametrize("text", [
     "",
+    "and 28 more",
+    "if_gain_db=7.2, and 28 more",
+    "ngspice: Error: RHS invalid and 1 more",
     "if_gain_db=",
     "if_gain_db=nan",
     "if_gain_db=inf",

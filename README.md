@@ -285,6 +285,7 @@ These targets run work too long for CI and record it in doc/.
 | Target                  | Work                                                         |
 |-------------------------|--------------------------------------------------------------|
 | make layout             | draws every block into build/gds                             |
+| make netlists           | Magic's netlist of every drawn block, and the same with its parallel fingers merged (build/netlists) |
 | make plot-layout        | redraws doc/mixer_core.png, doc/mixer_iq_core.png and doc/leaves.png |
 | make plots              | redraws doc/gmid.png from the gm/ID tables                   |
 | make sweep-degeneration | gain, IIP3 and noise figure against D (doc/degeneration.rst) |
@@ -292,6 +293,7 @@ These targets run work too long for CI and record it in doc/.
 | make steps              | long benches at each step and tolerance (doc/steps.rst)      |
 | make steps-transients   | the other transients at each step and tolerance (doc/steps_transients.rst) |
 | make steps-settling     | the mismatch bench at each settling time (doc/steps_settling.rst) |
+| make steps-netlists     | every bench without mismatch on both netlists (doc/steps_netlists.rst) |
 | make iip2-mismatch      | IIP2 bound of 20 mismatch samples at tt (doc/iip2_mismatch.rst) |
 | make model-report       | model against the benches at tt, and its records (doc/model.rst) |
 | make plot-compression   | gain, IM2 and IM3 against input level (doc/compression.rst)  |
@@ -307,7 +309,7 @@ These targets run work too long for CI and record it in doc/.
 | benches   | ngspice testbenches and their post scripts                      |
 | mixmeas   | tone extraction, IIP2, IIP3, image rejection, noise figure, wake-up, device roles and wiring symmetry |
 | sizing    | gm/ID table generator and its plot                              |
-| layout    | gdstk script of each drawn block, the floor plan, the symmetry command and plots |
+| layout    | gdstk script of each drawn block, the floor plan, the finger merger, the symmetry command and plots |
 | sweeps    | degeneration sweep, crossing runs, step comparison and IIP2 with mismatch |
 | model     | model of gain, offset and noise, its block decks, bench and report |
 | plots     | datasheet plots from transistor runs                            |
