@@ -11,8 +11,8 @@ Xrf   emf_p emf_n rf_p rf_n rf_source
 Xdut  vdd 0 iref en hg rf_p rf_n lo_p lo_n out_p out_n mixer
 Xnext out_p out_n next_stage
 
-* Relative tolerance, set from the recorded comparisons of make steps-transients
-* and make steps-netlists
+* Relative tolerance, one step finer than the coarsest that make steps-netlists
+* keeps, so that the purity reads alike on both netlists (design note 34)
 .param tolerance = 1e-6
 .csparam tolerance = {tolerance}
 

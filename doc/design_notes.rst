@@ -559,4 +559,20 @@ can only be compared as statistics. One iq_mismatch sample at tt took 49.8 s
 on Magic's netlists and 11.1 s merged (the same deck run by hand). The
 script refuses a merge that loses a finger, a square micron of diffusion or
 any other line, and the faults that redraw a block rebuild its merged
-netlist.
+netlist. doc/steps_netlists.rst (make steps-netlists, commit 0d3ccdf) ran
+every bench that a row reads without mismatch on both netlists at tt and
+slow_cold: no figure moved by more than 0.048 dB (the mix bench's purity at
+tt), and the benches took 2013 s in all against 9812 s.
+
+34. Purity at reltol 1e-5 depends on the netlist
+================================================
+
+The first make steps-netlists run (commit d42db91, whose record was not
+written because the iq_noise line was not read) gave the mix bench's purity
+at slow_cold as 85.725 dB on Magic's netlists and 85.921 dB merged, at the
+reltol of 1e-5 that the deck then had. By hand with ``signoff sim`` on the
+same netlists and deck, reltol 1e-6 gave 85.821 and 85.846 dB and reltol 1e-7 85.846
+and 85.845 dB, so at 1e-5 each netlist lies up to 0.12 dB from the converged
+purity, on either side. The record keeps 1e-5 on the merged netlists alone
+(0.076 dB from 1e-7), but the mix bench now runs at 1e-6, where both
+netlists agree within 0.025 dB, at 33 s a run.
