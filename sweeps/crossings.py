@@ -382,7 +382,8 @@ def write_record(results, corner_sets, commit):
         wrap(f"The figures come from the runs of ``{COMMAND}`` on the circuit of commit {commit}, with "
              f"{netlist_words(results, PARTS['mixer'])} for mixer_core and "
              f"{netlist_words(results, PARTS['iq'])} for mixer_iq_core, and every other block from its "
-             "extraction too. The oppoint bench reads its devices' levels from copies outside the circuit, "
+             "extraction too, with the parallel fingers of each block merged into one instance "
+             "(layout/merge_fingers.py). The oppoint bench reads its devices' levels from copies outside the circuit, "
              "so it runs on the extractions as the other benches do. Each run's log is under "
              "build/sweeps/crossings."),
         "",
