@@ -29,10 +29,11 @@ and with hg high, side by side in one run. The I/Q pair runs the same benches
 as iq_powerdown, iq_wakeup and iq_hg_mix.
 
 The figures come from the runs of ``make crossings`` on the circuit of commit
-09d1181, with the extracted core for mixer_core and the extracted core for
-mixer_iq_core, and every other block from its extraction too. The oppoint bench
-reads its devices' levels from copies outside the circuit, so it runs on the
-extractions as the other benches do. Each run's log is under
+ceaed57, with the extracted core for mixer_core and the extracted core for
+mixer_iq_core, and every other block from its extraction too, with the parallel
+fingers of each block merged into one instance (layout/merge_fingers.py). The
+oppoint bench reads its devices' levels from copies outside the circuit, so it
+runs on the extractions as the other benches do. Each run's log is under
 build/sweeps/crossings.
 
 1. Corners
@@ -75,21 +76,21 @@ twice, its range is given.
 ============  ==========  ============  ============  ==============  ==============  ==============  ================
 Corner        if_gain_db  if_purity_db  gate_mean_mv  lo_leakage_dbv  load_ripple_mv  tail_error_pct  rf_sat_margin_mv
 ============  ==========  ============  ============  ==============  ==============  ==============  ================
-tt            6.834       90.56         -0.006268     -119.9          6.6             -5.399          174.4
-slow_cold     7.939       85.72         -0.006615     -121.3          6.067           -7.297          121.8
-fast_hot      5.627       94.32         -0.00651      -118.6          7.311           -3.76           231.9
-ss_hot_low    5.214       97.25         -0.006227     -119.5          7.194           -4.26           165.5
-ss_cold_low   6.255       93.01         -0.006229     -118.2          7.498           -7.287          127.8
-ss_cold_high  7.939       85.72         -0.006615     -121.3          6.067           -7.297          121.8
-ss_hot_high   6.765       87.53         -0.006226     -122.4          5.766           -4.27           158.2
-ff_cold_low   6.331       91.73         -0.006096     -117.4          7.477           -6.77           165.9
-ff_cold_high  7.893       81.93         -0.00602      -120.3          6.138           -6.791          158.9
-ff_hot_low    5.384       94.81         -0.005786     -118.7          7.183           -3.977          204.3
-ff_hot_high   6.849       88.98         -0.006519     -121.4          5.841           -3.995          194.5
-sf_cold       7.282       89.8          -0.005752     -118.6          6.563           -6.204          160
-sf_hot        6.3         96.32         -0.006472     -119.8          6.3             -3.496          199.3
-fs_cold       7.121       85.19         -0.006276     -120.2          6.729           -7.977          126
-fs_hot        6.166       93.18         -0.006315     -121.4          6.504           -4.775          160.1
+tt            6.833       90.52         -0.001593     -119.8          6.628           -5.399          174.4
+slow_cold     7.938       85.85         -0.001631     -121.2          6.099           -7.297          121.8
+fast_hot      5.627       93.96         -0.001585     -118.5          7.343           -3.76           231.9
+ss_hot_low    5.213       98.08         -0.0016       -119.5          7.262           -4.26           165.5
+ss_cold_low   6.255       93.25         -0.001523     -118.2          7.544           -7.287          127.8
+ss_cold_high  7.938       85.85         -0.001631     -121.2          6.099           -7.297          121.8
+ss_hot_high   6.765       87.69         -0.001567     -122.3          5.807           -4.27           158.2
+ff_cold_low   6.331       91.72         -0.001508     -117.4          7.522           -6.77           165.9
+ff_cold_high  7.893       81.93         -0.001631     -120.3          6.171           -6.791          158.9
+ff_hot_low    5.384       95.15         -0.00167      -118.7          7.229           -3.977          204.3
+ff_hot_high   6.849       89.05         -0.00165      -121.4          5.862           -3.995          194.5
+sf_cold       7.282       89.88         -0.001476     -118.5          6.597           -6.204          160
+sf_hot        6.3         96.22         -0.00151      -119.8          6.354           -3.496          199.3
+fs_cold       7.121       85.17         -0.001611     -120.2          6.765           -7.977          126
+fs_hot        6.165       93.07         -0.001719     -121.4          6.541           -4.775          160.1
 ============  ==========  ============  ============  ==============  ==============  ==============  ================
 
 The lowest conversion gain is 5.21 dB, at ss_hot_low, against the row's 2 dB.
@@ -176,11 +177,11 @@ ss_hot_high   7.006 to 7.008  78.35   -0.02311        -0.004091        124.2
 ff_cold_low   7.121 to 7.13   65.85   -0.1017         0.004309         313.6
 ff_cold_high  8.751 to 8.757  68.3    -0.07617        0.006044         216
 ff_hot_low    5.975 to 5.982  68.23   -0.07724        0.00357          254.2
-ff_hot_high   7.448 to 7.451  74.55   -0.03742        -0.0007491       136.6
+ff_hot_high   7.448 to 7.451  74.55   -0.03742        -0.0007489       136.6
 sf_cold       8.053 to 8.06   67.45   -0.08442        0.004268         282.1
 sf_hot        6.804 to 6.809  70.84   -0.05726        0.002019         159
 fs_cold       7.861 to 7.868  67.25   -0.08635        0.004675         308.4
-fs_hot        6.598 to 6.603  71.04   -0.05602        0.001702         182.1
+fs_hot        6.598 to 6.603  71.04   -0.05602        0.001703         182.1
 ============  ==============  ======  ==============  ===============  ================
 
 The lowest channel gain is 5.59 dB, at ss_hot_low, against the iq_gain row's 2
@@ -294,15 +295,15 @@ tt            0.5269  1.798      1.221       1.522      7.489 to 7.495  10.12 to
 slow_cold     0.4107  1.943      1.352       1.636      8.546 to 8.552  11.57 to 11.58  3.025
 fast_hot      2.544   1.655      1.09        1.393      6.176 to 6.184  8.421 to 8.428  2.244
 ss_hot_low    1.55    1.756      1.011       1.323      5.593 to 5.599  7.633 to 7.639  2.041
-ss_cold_low   0.4106  1.5        0.9905      1.291      6.917 to 6.925  9.265 to 9.273  2.348
+ss_cold_low   0.4107  1.5        0.9905      1.292      6.917 to 6.925  9.265 to 9.273  2.348
 ss_cold_high  0.4107  1.943      1.352       1.636      8.546 to 8.552  11.57 to 11.58  3.025
-ss_hot_high   1.549   2.267      1.39        1.735      7.006 to 7.008  9.671 to 9.673  2.664
+ss_hot_high   1.549   2.267      1.39        1.736      7.006 to 7.008  9.671 to 9.673  2.664
 ff_cold_low   0.4213  1.495      1.042       1.337      7.121 to 7.13   9.584 to 9.592  2.463
 ff_cold_high  0.4211  1.952      1.431       1.711      8.751 to 8.757  11.91           3.157
 ff_hot_low    2.462   1.738      1.061       1.367      5.975 to 5.982  8.152 to 8.159  2.177
 ff_hot_high   2.46    2.264      1.461       1.759      7.448 to 7.451  10.27           2.822
 sf_cold       0.4271  1.472      1.19        1.472      8.053 to 8.06   10.84 to 10.85  2.788
-sf_hot        3.159   1.938      1.23        1.56       6.804 to 6.809  9.286 to 9.291  2.482
+sf_hot        3.159   1.938      1.221       1.559      6.804 to 6.809  9.286 to 9.291  2.482
 fs_cold       0.4024  1.744      1.201       1.485      7.861 to 7.868  10.57 to 10.58  2.71
 fs_hot        1.274   2.065      1.229       1.525      6.598 to 6.603  9.014 to 9.019  2.416 to 2.417
 ============  ======  =========  ==========  =========  ==============  ==============  ==============
@@ -326,7 +327,7 @@ tt            264.5    10.97         10.97         1800        1800        1703 
 slow_cold     284.4    10.97         10.97         1620        1620        1560          1432    373.1   371.5       371.5       372.5       372.4       1.943    1.399    1085        1258        1143          8.535      8.523      -4.107e-10  0.2844  0.01097   0.01097   1.62  1.62  1.56    1.432
 fast_hot      242.5    11.6          11.6          1980        1980        1761          1936    393.3   919.6       919.6       920.4       920.3       1.655    1.166    1059        1291        1139          6.164      6.154      -2.544e-09  0.2425  0.0116    0.0116    1.98  1.98  1.761   1.936
 ss_hot_low    233.1    17.04         17.04         1620        1620        1520          1569    384.3   533.3       533.3       534.1       534.1       1.756    1.152    1131        1357        1204          5.581      5.573      -1.55e-09   0.2331  0.01704   0.01704   1.62  1.62  1.52    1.569
-ss_cold_low   215.8    10.97         10.97         1620        1620        1560          1432    376.5   507.2       507.2       508.8       508.7       1.5      1.16     1088        1253        1143          6.907      6.884      -4.106e-10  0.2158  0.01097   0.01097   1.62  1.62  1.56    1.432
+ss_cold_low   215.8    10.97         10.97         1620        1620        1560          1432    376.5   507.2       507.2       508.8       508.7       1.5      1.16     1088        1253        1143          6.907      6.884      -4.107e-10  0.2158  0.01097   0.01097   1.62  1.62  1.56    1.432
 ss_cold_high  284.4    10.97         10.97         1620        1620        1560          1432    373.1   371.5       371.5       372.5       372.4       1.943    1.399    1085        1258        1143          8.535      8.523      -4.107e-10  0.2844  0.01097   0.01097   1.62  1.62  1.56    1.432
 ss_hot_high   305.1    17.02         17.02         1620        1620        1520          1569    381.2   386.1       386.1       385.4       385.3       2.267    1.309    1126        1365        1203          6.98       6.99       -1.549e-09  0.3051  0.01702   0.01702   1.62  1.62  1.52    1.569
 ff_cold_low   228.2    9.145         9.145         1620        1620        1548          1465    378.7   536.1       536.1       537         536.9       1.495    1.157    1006        1170        1060          7.113      7.099      -4.213e-10  0.2282  0.009145  0.009145  1.62  1.62  1.548   1.465
@@ -334,7 +335,7 @@ ff_cold_high  301.5    9.145         9.145         1620        1620        1548 
 ff_hot_low    245.1    14.22         14.22         1620        1620        1402          1576    386.1   563         563         562.9       562.8       1.738    1.167    1046        1270        1117          5.954      5.958      -2.462e-09  0.2451  0.01422   0.01422   1.62  1.62  1.402   1.576
 ff_hot_high   321.4    14.17         14.17         1620        1620        1402          1576    382.9   412.1       412.1       413         412.9       2.264    1.393    1042        1277        1116          7.435      7.428      -2.46e-09   0.3214  0.01417   0.01417   1.62  1.62  1.402   1.576
 sf_cold       257.8    9.542         9.542         1620        1620        1561          1478    378.6   477.2       477.2       478.2       478.1       1.47     1.28     997.5       1169        1068          8.043      8.03       -4.271e-10  0.2578  0.009542  0.009542  1.62  1.62  1.561   1.478
-sf_hot        276.2    14.85         14.85         1620        1620        1531          1576    385.7   498.9       498.8       498.2       498.1       1.938    1.276    1035        1271        1114          6.775      6.788      -3.158e-09  0.2762  0.01485   0.01485   1.62  1.62  1.531   1.576
+sf_hot        276.2    14.85         14.85         1620        1620        1531          1576    385.7   498.9       498.8       498.2       498.1       1.938    1.276    1035        1271        1114          6.775      6.788      -3.159e-09  0.2762  0.01485   0.01485   1.62  1.62  1.531   1.576
 fs_cold       258.8    10.5          10.5          1620        1620        1527          1420    373.1   424.8       424.8       425.7       425.7       1.744    1.29     1097        1261        1148          7.852      7.838      -4.024e-10  0.2588  0.0105    0.0105    1.62  1.62  1.527   1.42
 fs_hot        278.1    16.28         16.28         1620        1620        1356          1568    381.5   444.6       444.6       443.6       443.5       2.065    1.276    1137        1364        1206          6.565      6.582      -1.274e-09  0.2781  0.01628   0.01628   1.62  1.62  1.356   1.568
 ============  =======  ============  ============  ==========  ==========  ============  ======  ======  ==========  ==========  ==========  ==========  =======  =======  ==========  ==========  ============  =========  =========  ==========  ======  ========  ========  ====  ====  ======  =====

@@ -85,9 +85,10 @@ Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
 otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in the run
 of ``.ci/run`` on a clean clone of commit 828e153, whose cells, layout scripts
-and benches are those of this release, with every block simulated from the
-extraction of its layout and the wire loads between blocks estimated from the
-floor plan (source "extracted").
+and benches are those of this release, with every block simulated from
+Magic's extraction of its layout, each group of parallel fingers merged into
+one instance, and the wire loads between blocks estimated from the floor plan
+(source "extracted").
 
 The table lists every figure of the specification and of the project's own
 rows, with its least, typical (tt) and greatest value over the corners.
@@ -127,14 +128,12 @@ even orders and the simulator's floor rather than a second-order product, so
 the whole bin is counted as IM2, with the IF tones held to 1 dB per dB
 (design note 20). With mismatch the IM2 is real: ``make iip2-mismatch`` runs
 the same bench on 20 fixed-seed samples at tt and records each sample in
-doc/iip2_mismatch.rst, with the median and worst. The record of commit
-72f4710 (every block extracted) holds 14 of the 20 samples: IIP2 with
-mismatch is +37.2 dBm at the median and +28.9 dBm at worst (+28.9 to
-+54.2 dBm), with the IM2 growing 2.01 to 2.12 dB per dB, so it is a
-second-order product. The out-of-memory killer stopped the other six runs
-(design note 30), and the rerun is open (signoff/pending). IIP2 with
-mismatch therefore lies well under the +50 dBm that the row holds without
-mismatch.
+doc/iip2_mismatch.rst, with the median and worst. In the record of commit
+e78f831 (every block extracted, parallel fingers merged) every sample gives
+a figure: IIP2 with mismatch is +42.4 dBm at the median and +28.4 dBm at
+worst (+28.4 to +51.3 dBm), with the IM2 growing 1.95 to 2.07 dB per dB, so
+it is a second-order product. IIP2 with mismatch therefore lies well under
+the +50 dBm that the row holds without mismatch.
 
 The step, tolerance and settling time of every transient that a row reads
 come from recorded comparisons, each kept at the coarsest setting whose
@@ -147,8 +146,11 @@ moved by 1.6 to 3.1 dB and stays at 5 ps. doc/steps_transients.rst (commit
 60c6949, every block extracted, tt and slow_cold): hg_mix, iq_mix, iq_hg_mix
 and the three IIP3 benches run at reltol 1e-4 (0.104 dB at most, on an image
 rejection), both wake-up benches at a 100 ps step (0.001 us at most) and the
-mismatch bench at 50 ps (0.010 dB). The mix bench stays at 1e-5, because its
-purity moved 0.110 dB at slow_cold; the model runs the same deck.
+mismatch bench at 50 ps (0.010 dB). The mix bench stayed at 1e-5 there,
+because its purity moved 0.110 dB at slow_cold. doc/steps_netlists.rst
+(commit 0d3ccdf) shows that purity 0.076 dB from its value at 1e-7 on the
+merged netlists, and up to 0.12 dB on Magic's netlists (design note 34), so
+the mix bench, and the model that runs the same deck, now run at 1e-6.
 doc/steps_settling.rst (commit 1ae593e): the mismatch bench settles 125 ns
 before its window in place of 500 ns, which moved the worst of its first
 eight samples by 0.337 dB.
@@ -271,10 +273,12 @@ follower and sink mismatch remain. Over 40 fixed-seed mismatch samples at tt
 the sign-off run gives a mean of 1.12 mV and a sample sigma of 3.69 mV, so
 the row's two ends, the mean less and plus 3 sigma, are -9.94 and 12.18 mV
 against 30 mV. The model bench's block draws give 7.09 mV at 3 sigma at tt in
-the same run. The extracted blocks hold each finger as its own device, whose
+the same run. The extraction gives each finger its own width, whose
 mismatch draw is larger than that of the schematic's multi-finger device
-(doc/design_notes.rst, note 11), so the second-order residue of the held
-average is larger than the model's first-order terms.
+(doc/design_notes.rst, note 11), and merging parallel fingers keeps that
+width, with one draw of 1/sqrt(mult) the spread (note 33). The second-order
+residue of the held average is therefore larger than the model's
+first-order terms.
 
 9. Layout
 =========
@@ -319,9 +323,14 @@ Every other block is drawn too, each by its own script (layout/loads.py,
 layout/coupling.py, layout/if_follower.py, layout/bias_gen.py and
 layout/iq_gate_bias.py) from the same device generators, and signed off alone
 in signoff/CELL.toml with DRC, LVS, extraction and one row on the block at the
-four corners. Both top levels simulate every block from its extraction. The
-table gives the drawing of each block and its own row, from the same sign-off
-run.
+four corners. Both top levels simulate every block from its extraction, with
+each group of parallel fingers (same gate, body, diffusion nets, width and
+length) merged into one instance whose m and mult are the finger count
+(layout/merge_fingers.py, design note 33). doc/steps_netlists.rst (commit
+0d3ccdf) ran every bench without mismatch at tt and slow_cold on both
+netlists: the largest move was 0.048 dB, and the merged netlists ran 4.9
+times faster. The table gives the drawing of each block and its own row, from
+the same sign-off run.
 
 ==============  ==============================================  ====================================  ====================
 Cell            Drawing and matching                            Row on the block alone                Least to greatest

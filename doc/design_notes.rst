@@ -389,7 +389,8 @@ The iip2 row now takes that figure as what it is, a lower bound: the whole
 checked (1 dB per dB within 0.1), so that compression cannot raise it.
 The bound reads +85.2 dBm at tt with every block extracted. ``make
 iip2-mismatch`` records the IIP2 with mismatch, where the IM2 is real, in
-doc/iip2_mismatch.rst (not yet run).
+doc/iip2_mismatch.rst: +42.4 dBm at the median and +28.4 dBm at worst of 20
+samples at tt (commit e78f831).
 
 21. Load units with their own contact heads
 ===========================================

@@ -105,9 +105,13 @@ gates from it.
 Every figure below comes from `signoff run` of the twelve configurations in
 signoff/ in the run of `.ci/run` on a clean clone of commit 828e153, whose
 cells, layout scripts and benches are those of this release. Every block is
-drawn, and both top levels simulate every block from the extraction of its
-layout (signoff's "configured netlists"), with the wire loads between blocks
-and the rest of the follower well's junction estimated at the top level.
+drawn, and both top levels simulate every block from Magic's extraction of
+its layout (signoff's "configured netlists"), each group of parallel fingers
+merged into one instance (layout/merge_fingers.py), with the wire loads
+between blocks and the rest of the follower well's junction estimated at the
+top level. Every bench without mismatch gives the same figures within
+0.048 dB on Magic's netlists finger by finger, in a fifth of the time
+(doc/steps_netlists.rst).
 Gain is the differential IF amplitude over the differential source EMF, and
 input power is the power available from the 100 ohm source. The rows are
 held at tt, slow_cold and fast_hot, and at ss_hot_low (ss, 85 C, 1.62 V,
@@ -146,11 +150,10 @@ counted as IM2, and the IF tones must grow 1 dB per dB from -34 dBm so that
 compression cannot raise it. Without mismatch that bin holds higher even
 orders and the simulator's floor rather than a second-order product
 (doc/design_notes.rst, note 20). IIP2 with mismatch, where the IM2 is real,
-is what `make iip2-mismatch` records in doc/iip2_mismatch.rst: +37.2 dBm at
-the median and +28.9 dBm at worst over 14 of 20 samples at tt (commit
-72f4710), well under the row's +50 dBm without mismatch. The other six runs
-were stopped for lack of memory, and their rerun is open (signoff/pending). lo_leakage is the differential 401 MHz at the
-output at -40 dBm RF. The noise figures are estimated from held .noise runs
+is what `make iip2-mismatch` records in doc/iip2_mismatch.rst: +42.4 dBm at
+the median and +28.4 dBm at worst over 20 samples at tt (commit e78f831),
+well under the row's +50 dBm without mismatch. lo_leakage is the
+differential 401 MHz at the output at -40 dBm RF. The noise figures are estimated from held .noise runs
 and referred through the transient gain, because ngspice has no periodic
 noise analysis. The model rows compare the Python model of model/, fed by
 block runs at each corner, with one transistor transient of the whole
