@@ -558,7 +558,7 @@ mismatch draw by 1/sqrt(l w mult), so one draw for N fingers has the spread
 of N draws averaged. The samples are different draws, so the mismatch rows
 can only be compared as statistics. One iq_mismatch sample at tt took 49.8 s
 on Magic's netlists and 11.1 s merged (the same deck run by hand). The
-script refuses a merge that loses a finger, a square micron of diffusion or
+script refuses a merge that loses a finger, any diffusion or
 any other line, and the faults that redraw a block rebuild its merged
 netlist. doc/steps_netlists.rst (make steps-netlists, commit 0d3ccdf) ran
 every bench that a row reads without mismatch on both netlists at tt and

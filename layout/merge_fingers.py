@@ -15,7 +15,7 @@ OWN_COPY  = "extracted by the project"
 SIZES     = ("ad", "pd", "as", "ps")
 
 
-class NotMagic(ValueError):
+class MergeError(ValueError):
     pass
 
 
@@ -44,7 +44,7 @@ def transistor(line):
         return None
     sizes = dict(word.split("=", 1) for word in words[6:])
     if "m" in sizes or "mult" in sizes:
-        raise NotMagic(f"already multiplied: {line.strip()}")
+        raise MergeError(f"already multiplied: {line.strip()}")
     return words[0], words[1:5], words[5], sizes
 
 
@@ -138,13 +138,13 @@ def totals(lines):
 
 
 def same_circuit(original, merged):
-    """Refuse a merge that lost a finger, a square micron of diffusion or any other line."""
+    """Refuse a merge that lost a finger, any diffusion or any other line."""
     before, after = totals(original), totals(merged)
     for what, first, second in (("fingers", before[0], after[0]), ("lines", before[1], after[1])):
         differing = {item for item in first.keys() | second.keys()
                      if abs(first[item] - second[item]) > 1e-3 * max(1, abs(first[item]))}
         if differing:
-            raise NotMagic(f"{what} differ after merging: {sorted(map(str, differing))[:3]}")
+            raise MergeError(f"{what} differ after merging: {sorted(map(str, differing))[:3]}")
 
 
 # ------------------------------------------------------------------------------
@@ -155,14 +155,14 @@ def extract(cell):
     command = ["signoff", "extract", f"signoff/{cell}.toml", cell]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise NotMagic(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+        raise MergeError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
 
 
 def merge_cell(cell):
     source = EXTRACTED / f"{cell}.spice"
     lines = source.read_text().splitlines(keepends=True)
     if OWN_COPY in "".join(lines[:2]):
-        raise NotMagic(f"{source} is a copy of the project's own netlist, not Magic's")
+        raise MergeError(f"{source} is a copy of the project's own netlist, not Magic's")
     merged = merge(lines)
     same_circuit(lines, merged)
 
@@ -184,7 +184,7 @@ def main(arguments=None):
                 extract(cell)
             count, kept = merge_cell(cell)
             print(f"{cell}: {count} transistors as {kept} instances")
-    except (OSError, NotMagic) as error:
+    except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     return 0

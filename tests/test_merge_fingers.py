@@ -78,18 +78,18 @@ def test_a_lost_finger_is_refused():
     merged = merge_fingers.merge(LINES)
     line = next(index for index, text in enumerate(merged) if " m=8" in text)
     merged[line] = merged[line].replace("mult=8 m=8", "mult=7 m=7")
-    with pytest.raises(merge_fingers.NotMagic, match="fingers differ"):
+    with pytest.raises(merge_fingers.MergeError, match="fingers differ"):
         merge_fingers.same_circuit(LINES, merged)
 
 
 def test_a_lost_capacitor_is_refused():
     merged = [line for line in merge_fingers.merge(LINES) if not line.startswith("R1 ")]
-    with pytest.raises(merge_fingers.NotMagic, match="lines differ"):
+    with pytest.raises(merge_fingers.MergeError, match="lines differ"):
         merge_fingers.same_circuit(LINES, merged)
 
 
 def test_an_instance_already_multiplied_is_refused():
-    with pytest.raises(merge_fingers.NotMagic, match="already multiplied"):
+    with pytest.raises(merge_fingers.MergeError, match="already multiplied"):
         merge_fingers.merge(["X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1 ad=1 as=1 pd=1 ps=1 m=2\n"])
 
 
@@ -98,7 +98,7 @@ def test_the_projects_own_copy_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(merge_fingers, "EXTRACTED", tmp_path)
     monkeypatch.setattr(merge_fingers, "NETLISTS", tmp_path / "netlists")
     (tmp_path / "if_follower.spice").write_text("* if_follower, extracted by the project\n" + "".join(LINES))
-    with pytest.raises(merge_fingers.NotMagic, match="not Magic's"):
+    with pytest.raises(merge_fingers.MergeError, match="not Magic's"):
         merge_fingers.merge_cell("if_follower")
 
 
