@@ -14,12 +14,11 @@ parameters come from short block runs at the corner (model/decks), on the
 extracted core and the other blocks' netlists.
 
 Every figure here comes from the runs of ``make model-report`` at tt on the
-circuit of commit 4ae6e4a with uncommitted changes: the records bench of
-sweeps/model.toml, and the model, noise, offset and iip3 benches of
-signoff/mixer.toml, each once through ``signoff sim`` with the extracted core.
-The model bench also runs at slow_cold, fast_hot, ss_hot_low for the high-gain
-mode. The transistor figures are those of the benches, the model figures those
-of the model.
+circuit of commit 16371f3: the records bench of sweeps/model.toml, and the
+model, noise, offset and iip3 benches of signoff/mixer.toml, each once through
+``signoff sim`` with the extracted core. The model bench also runs at
+slow_cold, fast_hot, ss_hot_low for the high-gain mode. The transistor figures
+are those of the benches, the model figures those of the model.
 
 1. Model against the transistors
 ================================
@@ -29,17 +28,17 @@ The table compares the model with the benches at tt.
 =============================  ===========  =====  ======================
 Figure                         Transistors  Model  Model less transistors
 =============================  ===========  =====  ======================
-conversion gain (dB)           6.92         7.43   +0.51
-conversion gain, hg high (dB)  9.48         10.12  +0.63
+conversion gain (dB)           6.83         7.35   +0.51
+conversion gain, hg high (dB)  9.40         10.03  +0.64
 gain step of hg (dB)           2.56         2.69   +0.12
-DSB noise figure (dB)          19.65        19.41  -0.24
-offset, 3 sigma (mV)           8.07         7.95   -0.12
-IIP3 (dBm)                     -4.57        -3.60  transconductor alone
+DSB noise figure (dB)          19.72        19.49  -0.23
+offset, 3 sigma (mV)           8.80         7.38   -1.42
+IIP3 (dBm)                     -4.49        -3.53  transconductor alone
 =============================  ===========  =====  ======================
 
 The model takes the quad as two copies of its drain_p pair, and its IIP3 is
 that of the transconductor alone, so the quad's and the followers' distortion
-are left out. The offset bench gives a sample sigma of 2.69 mV over its 40
+are left out. The offset bench gives a sample sigma of 2.93 mV over its 40
 samples.
 
 The quad's switching efficiency comes from a commutation run in which a bench
@@ -55,17 +54,17 @@ The noise parts at the output, in nV/rtHz, are these.
 =====================  ===========  ============
 Part                   Noise bench  Model
 =====================  ===========  ============
-source                 4.77         4.94
-rf_pair                26.07        28.18
-degeneration           13.76        15.18
-tails                  12.63        13.15
+source                 4.72         4.90
+rf_pair                26.02        28.16
+degeneration           13.73        15.17
+tails                  12.61        13.15
 loads                  10.96        11.24
 followers              11.12        11.11
 sinks                  8.66         8.74
 quad                   9.13         not modelled
-rf_coupling            0.91         not modelled
-output, total          38.13        39.35
-DSB noise figure (dB)  19.65        19.41
+rf_coupling            0.86         not modelled
+output, total          38.07        39.32
+DSB noise figure (dB)  19.72        19.49
 =====================  ===========  ============
 
 2. High-gain mode
@@ -85,10 +84,10 @@ table below, with the gain step of each.
 ==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
 Corner      R_switch (ohm)  R_hg (ohm)  D_hg   Model (dB)  Transistors (dB)  Model less transistors  Step, model (dB)  Step, transistors (dB)
 ==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
-tt          45.6            42.3        1.025  10.12       9.48              +0.63                   2.69              2.56
-slow_cold   50.4            46.8        1.029  11.56       10.92             +0.63                   3.10              2.94
-fast_hot    44.3            40.8        1.024  8.55        7.95              +0.60                   2.30              2.20
-ss_hot_low  73.7            64.5        1.035  7.78        7.28              +0.50                   2.07              1.99
+tt          45.6            42.3        1.025  10.03       9.40              +0.64                   2.69              2.56
+slow_cold   50.4            46.8        1.029  11.52       10.89             +0.64                   3.11              2.95
+fast_hot    44.2            40.8        1.023  8.42        7.82              +0.60                   2.28              2.19
+ss_hot_low  73.8            64.6        1.035  7.72        7.22              +0.51                   2.08              2.00
 ==========  ==============  ==========  =====  ==========  ================  ======================  ================  ======================
 
 The quad's switching efficiency in the high-gain mode comes from its own
@@ -99,14 +98,14 @@ efficiencies.
 ======  =====  ==========  ==============
 Switch  Drive  Drive (mS)  Switching (dB)
 ======  =====  ==========  ==============
-off     Gm     0.836       -0.483
-off     Gm_hg  1.158       -0.484
-on      Gm     0.836       -0.627
-on      Gm_hg  1.158       -0.627
+off     Gm     0.836       -0.486
+off     Gm_hg  1.158       -0.486
+on      Gm     0.836       -0.630
+on      Gm_hg  1.158       -0.630
 ======  =====  ==========  ==============
 
-The drive level alone moves the switching efficiency by -0.0002 dB. The switch
-moves it by -0.1434 dB, because a shorted RS lowers the RF pair's output
+The drive level alone moves the switching efficiency by -0.0003 dB. The switch
+moves it by -0.1440 dB, because a shorted RS lowers the RF pair's output
 resistance, which loads the drain nodes.
 
 3. Parameters
@@ -121,11 +120,11 @@ rf_gm              0.001194   S     core_op: RF pair fingers of one side, quad h
 rf_gmb             0.0001812  S     core_op: as rf_gm, body transconductance
 rf_gds             8.191e-05  S     core_op: as rf_gm, output conductance
 rs                 587.4      ohm   passives: the drawn RS alone with 1 V across it
-rl                 5966       ohm   passives: one load resistor at the held IF level
-switching          0.9459     1     commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path
+rl                 5963       ohm   passives: one load resistor at the held IF level
+switching          0.9456     1     commutation: IF current over (2/pi) times a drain drive at Gm, drain_p pair mirrored, LO from lo_path
 switch             45.57      ohm   switch: every hg_switch device, gate at the supply, both ends at the held source level
-switching_hg       0.9304     1     commutation_hg: as switching, switch on and the drive at Gm_hg
-rf_transfer        0.98       1     core_op: gate over source EMF at 403 MHz, held core as load
+switching_hg       0.93       1     commutation_hg: as switching, switch on and the drive at Gm_hg
+rf_transfer        0.9714     1     core_op: gate over source EMF at 403 MHz, held core as load
 follower_transfer  0.7991     1     follower: output over input at 2 MHz into the next stage
 side_current       8.511e-05  A     core_op: RF pair current of one side, quad held
 tail_gm            0.001521   S     core_op: tail fingers of one side
@@ -133,10 +132,10 @@ follower_gm        0.0008392  S     follower: XMF at its operating point
 sink_gm            0.0007985  S     follower: XMS at its operating point
 gamma_rf           1.799      1     noise_factors: an RF pair device at 403 MHz
 gamma_tail         1.68       1     noise_factors: a tail device at 403 MHz
-gamma_follower     4.892      1     noise_factors: XMF at 2 MHz, flicker included
-gamma_sink         3.117      1     noise_factors: XMS at 2 MHz, flicker included
-load_mismatch      0.005702   1     offset: dR/R of 40 load pairs, one mismatch draw each
-buffer_sigma       0.001289   V     offset: output difference of 40 follower pairs with sinks
+gamma_follower     4.891      1     noise_factors: XMF at 2 MHz, flicker included
+gamma_sink         3.116      1     noise_factors: XMS at 2 MHz, flicker included
+load_mismatch      0.005376   1     offset: dR/R of 40 load pairs, one mismatch draw each
+buffer_sigma       0.001141   V     offset: output difference of 40 follower pairs with sinks
 temperature        300.1      K     the corner's temperature
 =================  =========  ====  =====================================================================================================
 
@@ -150,12 +149,12 @@ from its own block run.
 ========  ====  =========  ==========
 RS (ohm)  D     Gain (dB)  IIP3 (dBm)
 ========  ====  =========  ==========
-200       1.12  9.34       -6.44
-337       1.20  8.62       -5.37
-587       1.35  7.43       -3.60
-850       1.51  6.34       -1.99
-1100      1.66  5.41       -0.62
-1351      1.81  4.57       0.60
+200       1.12  9.26       -6.36
+337       1.20  8.53       -5.30
+587       1.35  7.35       -3.53
+850       1.51  6.26       -1.91
+1100      1.66  5.33       -0.55
+1351      1.81  4.49       0.68
 ========  ====  =========  ==========
 
 .. figure:: model_degeneration.png
@@ -171,8 +170,8 @@ and through the mix bench. The table gives both points.
 ========  ========  ====  =======  ==============  ==========  ================  ======================
 Netlist   RS (ohm)  D     Gm (mS)  Switching (dB)  Model (dB)  Transistors (dB)  Model less transistors
 ========  ========  ====  =======  ==============  ==========  ================  ======================
-as drawn  587       1.35  0.836    -0.48           7.43        6.92              +0.51
-RS x 3    1476      1.88  0.575    -0.37           4.31        4.18              +0.13
+as drawn  587       1.35  0.836    -0.49           7.35        6.83              +0.51
+RS x 3    1476      1.88  0.575    -0.37           4.22        4.09              +0.13
 ========  ========  ====  =======  ==============  ==========  ================  ======================
 
 With RS 3 times longer the transistor gain moves by -2.74 dB and the model gain
@@ -186,11 +185,11 @@ efficiency from a commutation run at each amplitude.
 =============  ==============  =========
 LO (V a side)  Switching (dB)  Gain (dB)
 =============  ==============  =========
-0.2            -0.57           7.35
-0.3            -0.52           7.40
-0.4            -0.48           7.43
-0.5            -0.46           7.46
-0.6            -0.44           7.48
+0.2            -0.57           7.26
+0.3            -0.52           7.31
+0.4            -0.49           7.35
+0.5            -0.46           7.37
+0.6            -0.44           7.39
 =============  ==============  =========
 
 Gain across the band holds the LO 2 MHz below the RF, so only the RF coupling
@@ -199,11 +198,11 @@ transfer changes.
 ========  =========
 RF (MHz)  Gain (dB)
 ========  =========
-402       7.430
-402.5     7.430
-403       7.430
-403.5     7.430
-404       7.430
-404.5     7.430
-405       7.430
+402       7.346
+402.5     7.346
+403       7.346
+403.5     7.346
+404       7.346
+404.5     7.346
+405       7.346
 ========  =========
