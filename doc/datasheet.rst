@@ -250,13 +250,14 @@ the difference within 1 dB. In the sign-off run the model reads 0.43 to
 0.51 dB high over the four corners (7.35 against 6.83 dB at tt). Section 11
 gives the model with hg high, a bench of its own (hg_model).
 
-A copy of the netlist with RS three times longer (``make model-report``,
-doc/model.rst) moves the transistor gain by -2.74 dB and the model gain by
--3.12 dB, of which -3.25 dB comes through Gm. At tt the model gives 7.43 dB
-against 6.92 dB and a noise figure of 19.4 dB against 19.65 dB. Its IIP3 of
--3.6 dBm is that of the transconductor alone, because the quad's and the
-followers' distortion are left out. Its offset (7.9 mV at 3 sigma) leaves out
-the residue of the held average, and the transistors give 8.1 mV.
+A copy of the netlist with RS three times longer (``make model-report`` on
+commit 16371f3, doc/model.rst) moves the transistor gain by -2.74 dB and the
+model gain by -3.12 dB, of which -3.25 dB comes through Gm. At tt that record
+gives the model 7.35 dB against 6.83 dB and a noise figure of 19.49 dB
+against 19.72 dB. Its IIP3 of -3.53 dBm is that of the transconductor alone,
+because the quad's and the followers' distortion are left out. Its offset
+(7.38 mV at 3 sigma) leaves out the residue of the held average, and the
+transistors give 8.80 mV.
 
 The planted fault tests/faults/quad_swap.patch uncrosses the quad's outputs
 on the drain_n side. The transistor gain collapses while the model, which
