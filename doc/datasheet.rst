@@ -84,7 +84,7 @@ last is the crossing of lowest gain, held as a corner of the project's own.
 Gain is the differential IF amplitude over the differential source EMF.
 Input power is the power available from the 100 ohm source. Unless a row says
 otherwise, each figure comes from ``signoff run signoff/mixer.toml`` in the run
-of ``.ci/run`` on a clean clone of commit 828e153, whose cells, layout scripts
+of ``.ci/run`` on a clean clone of commit 8c08af5, whose cells, layout scripts
 and benches are those of this release, with every block simulated from
 Magic's extraction of its layout, each group of parallel fingers merged into
 one instance, and the wire loads between blocks estimated from the floor plan
@@ -97,14 +97,14 @@ rows, with its least, typical (tt) and greatest value over the corners.
 Figure                    Least       Typical     Greatest    Limit       Source            Run
 ========================  ==========  ==========  ==========  ==========  ================  ==============================
 Conversion gain (dB)      5.21        6.83        7.94        >= 2        extracted         mix bench, sign-off run
-IF purity (dB)            85.7        90.6        97.3        >= 30       extracted         mix bench, sign-off run
+IF purity (dB)            85.8        90.5        98.1        >= 30       extracted         mix bench, sign-off run
 IIP3 (dBm)                -5.24       -4.49       -4.18       >= -12      extracted         iip3 bench, sign-off run
 IIP2, lower bound (dBm)               +85.2                   >= +50      extracted         iip2 bench, sign-off run
-LO at the output (dBV)    -121.3      -119.9      -118.6      <= -80      extracted         mix bench, sign-off run
+LO at the output (dBV)    -121.2      -119.8      -118.5      <= -80      extracted         mix bench, sign-off run
 Supply current (uA)                   285                     <= 600      extracted         current bench, sign-off run
 Power (mW)                            0.513                   <= 0.55     extracted         current bench, sign-off run
 Tail error (%)            -7.3        -5.4        -3.8        +/- 15      extracted         tails bench, sign-off run
-Offset (mV)               -9.94                   12.18       +/- 30      extracted         offset bench, 40 samples
+Offset (mV)               -8.44                   9.16        +/- 30      extracted         offset bench, 40 samples
 Model gain error (dB)     0.43        0.51        0.51        +/- 1       model             model bench, sign-off run
 DSB noise figure (dB)                 19.7                    <= 20       extracted         noise bench, estimate
 RF pair margin (mV)       122         174         232         >= 50       extracted         headroom bench, sign-off run
@@ -119,9 +119,10 @@ at the output (differential 401 MHz at -40 dBm RF) are rows of the project's
 own. The core gain row belongs to the drawn core's own sign-off,
 signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same run. The
 compression point comes from the sweep recorded in doc/compression.rst
-(commit 64a1f60, every block extracted). The offset rose from 8.84 to
-12.18 mV at 3 sigma when the followers, loads and bias block came from their
-extractions, which draw mismatch finger by finger.
+(commit 64a1f60, every block extracted). The offset's ends moved from
+-9.94 and 12.18 mV (CI run of commit 828e153, Magic's netlists finger by
+finger) to -8.44 and 9.16 mV with the fingers merged, which draw other
+samples of the same spread (section 8).
 
 The iip2 row is a lower bound. Without mismatch the 1.5 MHz bin holds higher
 even orders and the simulator's floor rather than a second-order product, so
@@ -261,9 +262,10 @@ transistors give 8.80 mV.
 
 The planted fault tests/faults/quad_swap.patch uncrosses the quad's outputs
 on the drain_n side. The transistor gain collapses while the model, which
-takes the quad as two copies of the drain_p pair, stays near 7.2 dB, so
-model_agreement fails by 40.2 to 74.7 dB over the corners (sign-off run,
-every block extracted).
+takes the quad as two copies of the drain_p pair, reads 4.5 to 7.1 dB at
+tt, fast_hot and ss_hot_low and -26.2 dB at slow_cold, against about -67 dB
+from the transistors, so model_agreement fails by 40.4 to 73.9 dB over the
+corners (sign-off run, every block extracted).
 
 8. Offset
 =========
@@ -271,9 +273,9 @@ every block extracted).
 The offset row averages the differential output over the two held quad
 states, so tail, RF pair and quad mismatch cancel to first order. Load,
 follower and sink mismatch remain. Over 40 fixed-seed mismatch samples at tt
-the sign-off run gives a mean of 1.12 mV and a sample sigma of 3.69 mV, so
-the row's two ends, the mean less and plus 3 sigma, are -9.94 and 12.18 mV
-against 30 mV. The model bench's block draws give 7.09 mV at 3 sigma at tt in
+the sign-off run gives a mean of 0.36 mV and a sample sigma of 2.93 mV, so
+the row's two ends, the mean less and plus 3 sigma, are -8.44 and 9.16 mV
+against 30 mV. The model bench's block draws give 7.38 mV at 3 sigma at tt in
 the same run. The extraction gives each finger its own width, whose
 mismatch draw is larger than that of the schematic's multi-finger device
 (doc/design_notes.rst, note 11), and merging parallel fingers keeps that
@@ -441,12 +443,12 @@ Figure                        Least       Typical     Greatest    Limit       So
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 Channel gain (dB)             5.59        7.49        8.55        >= 2        extracted         iq_mix bench, sign-off run
 Image rejection (dB)          67.3        68.0        69.2        >= 40       extracted         iq_mix bench, sign-off run
-Image rejection, 40 (dB)      38.1                    67.6        >= 30       extracted         iq_mismatch bench, 40 samples
+Image rejection, 40 (dB)      40.1                    74.6        >= 30       extracted         iq_mismatch bench, 40 samples
 IIP3 (dBm)                    -6.05       -5.24       -4.83       >= -12      extracted         iq_iip3 bench, sign-off run
 Supply current (uA)                       385                     <= 390      extracted         iq_current bench, sign-off run
 Power (mW)                                0.693                               extracted         iq_current bench, sign-off run
-Offset, I (mV)                -17.21                  15.32       +/- 30      extracted         iq_offset bench, 40 samples
-Offset, Q (mV)                -16.25                  18.80       +/- 30      extracted         iq_offset bench, 40 samples
+Offset, I (mV)                -16.52                  18.09       +/- 30      extracted         iq_offset bench, 40 samples
+Offset, Q (mV)                -18.38                  16.62       +/- 30      extracted         iq_offset bench, 40 samples
 RF pair margin (mV)           211         306         306         >= 50       extracted         iq_headroom bench, sign-off run
 DSB noise figure (dB)                     23.9                    <= 20       extracted         iq_noise bench, estimate
 Core gain (dB)                8.76        9.75        10.40       >= 6.5      extracted core    iq_core bench, mixer_iq_core.toml
@@ -457,11 +459,11 @@ rows are held at every corner, the mismatch and offset rows at tt with 40
 fixed-seed samples, and the supply current and noise figure at tt. The RF
 pair margin is taken with one quad at its crossing and the other held, where
 the held device carries most of the side current. The channel gain meets the
-project's 4 dB target at every corner, the worst mismatch sample keeps 8.1 dB
+project's 4 dB target at every corner, the worst mismatch sample keeps 10.1 dB
 over its 30 dB row, and the power stays under the 0.70 mW target. The quad
 bias follower of iq_gate_bias adds about 10 uA to the pair's 375 uA. The supply current includes the 10 uA reference, and the
 two rejection rows and the offset rows take both channels. The crossings of
-doc/crossings.rst (commit 09d1181, every block extracted) give at least
+doc/crossings.rst (commit ceaed57, every block extracted) give at least
 5.59 dB of channel gain and 65.9 dB of image rejection.
 
 The image rejection is that of an ideal quadrature combiner after the pair.
@@ -473,10 +475,10 @@ the wanted tone the Q output leads the I output by 90 degrees. That sign is
 fixed in mixmeas/iq.py, so a Q channel of the wrong sign reads as negative
 rejection. The planted fault tests/faults/q_swap.patch crosses the Q quad's
 LO inputs at the top level, leaves both channels' gain as it was, and fails
-iq_image_rejection at every corner (-67.3 to -69.1 dB). Without mismatch a quarter
+iq_image_rejection at every corner (-67.3 to -69.2 dB). Without mismatch a quarter
 period maps the I quad onto the Q quad, so only the layout limits the nominal
-rejection. The mismatch row runs the transient on a 1 us window (0.5 us of
-settling and one IF period) for each of 40 samples.
+rejection. The mismatch row runs a 625 ns transient for each of 40 samples
+and reads one IF period after 125 ns of settling (doc/steps_settling.rst).
 
 The offset is averaged over the four held states of the two quads. Tail and
 RF pair mismatch cancel as in the mixer, but the I/Q split does not. In each
@@ -596,7 +598,7 @@ I/Q high-gain step (dB)       2.04        2.64        3.03          >= 1.5      
 ============================  ==========  ==========  ==========  ==========  ================  ===============================
 
 The mode benches also ran at the eleven crossings of doc/crossings.rst (make
-crossings on commit 09d1181, every block extracted, 180 runs, none failed
+crossings on commit ceaed57, every block extracted, 180 runs, none failed
 and none missed or came close to a row). Over those crossings and the four
 corners the power-down current stays within 0.27 to 2.29 nA (mixer) and 0.40
 to 3.16 nA (I/Q pair), the wake-up within 1.27 to 2.01 us and 1.47 to
@@ -616,8 +618,6 @@ bias block, so the row fails at every corner.
 Every row of the specification and of the project is met in the sign-off run
 of section 4, with every block drawn and extracted, and every configuration
 in signoff/ ends SIGNOFF PASS. The I/Q pair's noise figure misses its 20 dB
-stretch row (section 10). The IIP2 record with mismatch
-(doc/iip2_mismatch.rst) holds 14 of its 20 samples, and CI takes longer
-than its aim (section 4). The noise model leaves out the held quad and its lo_bias replica
-(9.1 nV/rtHz of 38.1 at tt), and the model's IIP3 leaves out the quad and
-the followers. signoff/pending lists what is open.
+stretch row (section 10). The noise model leaves out the held quad and its
+lo_bias replica (9.1 nV/rtHz of 38.1 at tt), and the model's IIP3 leaves out
+the quad and the followers. signoff/pending lists what is open.

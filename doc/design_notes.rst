@@ -563,7 +563,9 @@ any other line, and the faults that redraw a block rebuild its merged
 netlist. doc/steps_netlists.rst (make steps-netlists, commit 0d3ccdf) ran
 every bench that a row reads without mismatch on both netlists at tt and
 slow_cold: no figure moved by more than 0.048 dB (the mix bench's purity at
-tt), and the benches took 2013 s in all against 9812 s.
+tt), and the benches took 2013 s in all against 9812 s. .ci/run on a clean
+clone of 8c08af5 then took 12.6 minutes and 69 CPU-minutes on 8 cores, and
+34.1 minutes on two cores (taskset, commit 16371f3).
 
 34. Purity at reltol 1e-5 depends on the netlist
 ================================================

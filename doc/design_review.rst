@@ -284,16 +284,21 @@ R5-3   The sink_switch fault reached only the  serious    The patch removes the 
        schematic once bias_gen was drawn,                 layout/bias_gen.py as well, with a build    powerdown_current in microamps at every
        and git apply refused it.                          step in its [[fault]] entry.                corner.
 R5-4   Eight more configurations were not      moderate   The step, tolerance and settling time of    CI's wall and CPU time: .ci/run on a clean
-       budgeted in CI.                                    every transient that a row reads from       clone of 828e153 took 44.7 minutes and 289
-                                                          recorded comparisons (doc/steps.rst,        CPU-minutes on 8 cores (74.5 minutes on
-                                                          doc/steps_transients.rst,                   5dc9d53), still over the 30 minute and 200
-                                                          doc/steps_settling.rst), the I/Q pair's     CPU-minute aims, so ci_time stays in
-                                                          two modes run in turn (design note 29),     signoff/pending.
-                                                          save lists repeated after each reset (note
-                                                          30), the high-gain model comparison as a
-                                                          bench of its own, and one schedule in the
-                                                          Makefile that follows nproc, four cores a
-                                                          top level.
+       budgeted in CI.                                    every transient that a row reads from       clone of 8c08af5 took 12.6 minutes and 69
+                                                          recorded comparisons (doc/steps.rst,        CPU-minutes on 8 cores (44.7 minutes and
+                                                          doc/steps_transients.rst,                   289 CPU-minutes on 828e153 before the
+                                                          doc/steps_settling.rst), the I/Q pair's     merge), and on two cores (taskset,
+                                                          two modes run in turn (design note 29),     16371f3) 34.1 minutes and 62 CPU-minutes,
+                                                          save lists repeated after each reset (note  its longest bench run (iip2) 229 s of its
+                                                          30), the high-gain model comparison as a    40 minutes.
+                                                          bench of its own, one schedule in the
+                                                          Makefile that follows nproc, and the top
+                                                          levels on Magic's netlists with each group
+                                                          of parallel fingers merged into one
+                                                          instance (layout/merge_fingers.py, note
+                                                          33), which moved no figure without
+                                                          mismatch by more than 0.048 dB
+                                                          (doc/steps_netlists.rst).
 R5-5   quad_bias settled through the           serious    The divider's tap drives a PMOS source      Row iq_wakeup_time, which now waits for
        divider's 122 kohm and about 9 pF, so              follower (lvt) whose gate is set one Vgs    the bias lines and for the IF gain of each
        the I/Q gain was still low 3 us after              under the tap by a matched diode finger     0.5 us window with the RF on, at every
@@ -310,10 +315,10 @@ channel's gain within 0.3 dB after 1.31 us. The wakeup_time row read 1.51 to
 1.69 us, rf_bias settling last. The sink_switch fault read 3.38 to 7.08 uA with the
 drawn bias block. model_agreement read 0.43 to 0.51 dB and hg_model_agreement
 0.51 to 0.64 dB with every leaf extracted. The crossings record of commit
-09d1181 (every block extracted) has the same 2.27 us at that crossing and no
+ceaed57 (every block extracted) has the same 2.27 us at that crossing and no
 row missed or close. CI took 74.5 minutes on 8 cores on 5dc9d53, and 44.7
 minutes and 289 CPU-minutes on 828e153 with the step, tolerance and settling
-time of doc/steps_transients.rst and doc/steps_settling.rst, still over the
-30 minute and 200 CPU-minute aims, because the extracted leaves hold every
-finger and dummy as a device of its own and the 40 mismatch samples alone
-take 45 run-minutes, so R5-4 stays open in signoff/pending.
+time of doc/steps_transients.rst and doc/steps_settling.rst, because the
+extracted blocks held every finger and dummy as a device of its own. With
+the parallel fingers merged, CI took 12.6 minutes and 69 CPU-minutes on
+8c08af5, within the 30 minute and 200 CPU-minute aims, and R5-4 is closed.

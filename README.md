@@ -103,7 +103,7 @@ gates from it.
 ## 2. Results
 
 Every figure below comes from `signoff run` of the twelve configurations in
-signoff/ in the run of `.ci/run` on a clean clone of commit 828e153, whose
+signoff/ in the run of `.ci/run` on a clean clone of commit 8c08af5, whose
 cells, layout scripts and benches are those of this release. Every block is
 drawn, and both top levels simulate every block from Magic's extraction of
 its layout (signoff's "configured netlists"), each group of parallel fingers
@@ -124,24 +124,24 @@ own.
 | Row                | Bench     | Worst figure (corner)               | Range over corners   | Limit                       | Status        |
 |--------------------|-----------|-------------------------------------|----------------------|-----------------------------|---------------|
 | function_tt        | mix       | 6.83 dB (tt)                        | tt only              | at least 2 dB               | met           |
-| function           | mix       | 85.7 dB (slow_cold)                 | 85.7 to 97.3 dB      | at least 30 dB              | met           |
+| function           | mix       | 85.8 dB (slow_cold)                 | 85.8 to 98.1 dB      | at least 30 dB              | met           |
 | conversion_gain    | mix       | 5.21 dB (ss_hot_low)                | 5.21 to 7.94 dB      | at least 2 dB               | met           |
 | iip3               | iip3      | -5.24 dBm (slow_cold)               | -5.24 to -4.18 dBm   | at least -12 dBm            | met           |
 | supply_current     | current   | 285.2 uA (tt)                       | tt only              | at most 600 uA              | met           |
 | power              | current   | 0.513 mW (tt)                       | tt only              | at most 0.55 mW             | met (stretch) |
 | tail_current       | tails     | -7.30 % (slow_cold)                 | -7.30 to -3.76 %     | at least -15, at most 15 %  | met           |
-| offset             | offset    | 12.18 mV (tt, 3sigma of 40 samples) | -9.94 to 12.18 mV    | at least -30, at most 30 mV | met           |
+| offset             | offset    | 9.16 mV (tt, 3sigma of 40 samples)  | -8.44 to 9.16 mV     | at least -30, at most 30 mV | met           |
 | model_agreement    | model     | 0.512 dB (tt)                       | 0.427 to 0.512 dB    | at least -1, at most 1 dB   | met           |
 | noise_figure       | noise     | 19.72 dB (tt)                       | tt only              | at most 20 dB               | met (stretch) |
 | rf_headroom        | headroom  | 121.8 mV (slow_cold)                | 121.8 to 231.9 mV    | at least 50 mV              | met           |
 | iip2               | iip2      | 85.2 dBm (tt)                       | tt only              | at least 50 dBm             | met           |
-| lo_leakage         | mix       | -118.6 dBV (fast_hot)               | -121.3 to -118.6 dBV | at most -80 dBV             | met           |
+| lo_leakage         | mix       | -118.5 dBV (fast_hot)               | -121.2 to -118.5 dBV | at most -80 dBV             | met           |
 | powerdown_current  | powerdown | 1.85 nA (fast_hot)                  | 0.268 to 1.85 nA     | at most 1000 nA             | met           |
 | wakeup_time        | wakeup    | 1.69 us (slow_cold)                 | 1.51 to 1.69 us      | at most 3 us                | met           |
 | hg_gain            | hg_mix    | 2.00 dB (ss_hot_low)                | 2.00 to 2.95 dB      | at least 1.5 dB             | met           |
 | hg_iip3            | hg_iip3   | -9.00 dBm (slow_cold)               | -9.00 to -6.80 dBm   | at least -12 dBm            | met           |
 | hg_noise_figure    | hg_noise  | 17.96 dB (tt)                       | tt only              | at most 18.5 dB             | met (stretch) |
-| hg_model_agreement | hg_model  | 0.636 dB (slow_cold)                | 0.505 to 0.636 dB    | at least -1, at most 1 dB   | met           |
+| hg_model_agreement | hg_model  | 0.637 dB (slow_cold)                | 0.506 to 0.637 dB    | at least -1, at most 1 dB   | met           |
 
 Every row from rf_headroom down is the project's own. rf_headroom is the RF
 pair's Vds over Vdsat with both quad gates at lo_bias. iip2 is a lower bound:
@@ -181,11 +181,11 @@ table lists them.
 |-----------------------------|--------------|--------------------------------------|--------------------|-----------------------------|------------------|
 | iq_gain                     | iq_mix       | 5.59 dB (ss_hot_low)                 | 5.59 to 8.55 dB    | at least 2 dB               | met              |
 | iq_image_rejection          | iq_mix       | 67.3 dB (fast_hot)                   | 67.3 to 69.2 dB    | at least 40 dB              | met              |
-| iq_image_rejection_mismatch | iq_mismatch  | 38.1 dB (tt sample 38)               | 38.1 to 67.6 dB    | at least 30 dB              | met              |
+| iq_image_rejection_mismatch | iq_mismatch  | 40.1 dB (tt sample 8)                | 40.1 to 74.6 dB    | at least 30 dB              | met              |
 | iq_iip3                     | iq_iip3      | -6.05 dBm (slow_cold)                | -6.05 to -4.83 dBm | at least -12 dBm            | met              |
 | iq_supply_current           | iq_current   | 384.8 uA (tt)                        | tt only            | at most 390 uA              | met              |
-| iq_offset_i                 | iq_offset    | -17.21 mV (tt, 3sigma of 40 samples) | -17.21 to 15.32 mV | at least -30, at most 30 mV | met              |
-| iq_offset_q                 | iq_offset    | 18.80 mV (tt, 3sigma of 40 samples)  | -16.25 to 18.80 mV | at least -30, at most 30 mV | met              |
+| iq_offset_i                 | iq_offset    | 18.09 mV (tt, 3sigma of 40 samples)  | -16.52 to 18.09 mV | at least -30, at most 30 mV | met              |
+| iq_offset_q                 | iq_offset    | -18.38 mV (tt, 3sigma of 40 samples) | -18.38 to 16.62 mV | at least -30, at most 30 mV | met              |
 | iq_rf_headroom              | iq_headroom  | 211.2 mV (slow_cold)                 | 211.2 to 306.0 mV  | at least 50 mV              | met              |
 | iq_noise_figure             | iq_noise     | 23.90 dB (tt)                        | 23.90 to 23.90 dB  | at most 20 dB               | missed (stretch) |
 | iq_powerdown_current        | iq_powerdown | 2.54 nA (fast_hot)                   | 0.411 to 2.54 nA   | at most 1000 nA             | met              |
@@ -242,7 +242,7 @@ The degeneration factor was chosen from a sweep of RS (doc/degeneration.rst,
 schematic): D = 1.35 at tt keeps about 2 dB over both the 4 dB gain target
 and the -8 dBm IIP3 target at every corner. The crossings of process,
 temperature and resistor corner at 1.62 V are in doc/crossings.rst for both
-tops, with every block extracted (make crossings, commit 09d1181, 180 runs).
+tops, with every block extracted (make crossings, commit ceaed57, 180 runs).
 No crossing missed a row or came close to one: the least gain is 5.21 dB
 (5.59 dB a channel for the I/Q pair), both at ss_hot_low, the least image
 rejection 65.9 dB, and the longest wake-up 2.01 us (2.27 us for the I/Q
