@@ -556,16 +556,26 @@ note 11 apply as before. ngspice reports gm, drain current and capacitances
 of an instance with m as the total of its copies, and the kit scales the
 mismatch draw by 1/sqrt(l w mult), so one draw for N fingers has the spread
 of N draws averaged. The samples are different draws, so the mismatch rows
-can only be compared as statistics. One iq_mismatch sample at tt took 49.8 s
-on Magic's netlists and 11.1 s merged (the same deck run by hand). The
-script refuses a merge that loses a finger, any diffusion or
-any other line, and the faults that redraw a block rebuild its merged
-netlist. doc/steps_netlists.rst (make steps-netlists, commit 0d3ccdf) ran
-every bench that a row reads without mismatch on both netlists at tt and
-slow_cold: no figure moved by more than 0.048 dB (the mix bench's purity at
-tt), and the benches took 2013 s in all against 9812 s. .ci/run on a clean
-clone of 8c08af5 then took 12.6 minutes and 69 CPU-minutes on 8 cores, and
-34.1 minutes on two cores (taskset, commit 16371f3).
+can only be compared as statistics: the CI run of 828e153 on Magic's
+netlists read the worst I/Q image rejection sample at 38.1 dB and the offset
+ends at -9.94 and 12.18 mV, and that of 8c08af5 with the fingers merged 40.1
+dB and -8.44 and 9.16 mV. One iq_mismatch sample at tt took 49.8 s on
+Magic's netlists and 11.1 s merged (the same deck run by hand, with a first
+cut of the merge that still kept the devices shorted on one net).
+
+The script refuses a merge that loses a finger, any diffusion or any other
+line, and the faults that redraw a block rebuild its merged netlist. A
+configuration of kind models runs no LVS or capacitance check on the
+netlists that its extracted key names (the reports of both tops list lock,
+spec and faults alone), so the chain is each block's LVS on Magic's netlist
+in its own configuration, then that refusal.
+
+doc/steps_netlists.rst (make steps-netlists, commit 0d3ccdf) ran every bench
+that a row reads without mismatch on both netlists at tt and slow_cold: no
+figure moved by more than 0.048 dB (the mix bench's purity at tt), and the
+benches took 2013 s in all against 9812 s. .ci/run on a clean clone of
+8c08af5 then took 12.6 minutes and 69 CPU-minutes on 8 cores, and 34.1
+minutes on two cores (taskset, commit 16371f3).
 
 34. Purity at reltol 1e-5 depends on the netlist
 ================================================
@@ -574,8 +584,8 @@ The first make steps-netlists run (commit d42db91, whose record was not
 written because the iq_noise line was not read) gave the mix bench's purity
 at slow_cold as 85.725 dB on Magic's netlists and 85.921 dB merged, at the
 reltol of 1e-5 that the deck then had. By hand with ``signoff sim`` on the
-same netlists and deck, reltol 1e-6 gave 85.821 and 85.846 dB and reltol 1e-7 85.846
-and 85.845 dB, so at 1e-5 each netlist lies up to 0.12 dB from the converged
-purity, on either side. The record keeps 1e-5 on the merged netlists alone
-(0.076 dB from 1e-7), but the mix bench now runs at 1e-6, where both
-netlists agree within 0.025 dB, at 33 s a run.
+same netlists and deck, reltol 1e-6 gave 85.821 and 85.846 dB and reltol
+1e-7 85.846 and 85.845 dB, so at 1e-5 each netlist lies up to 0.12 dB from
+the converged purity, on either side. The record keeps 1e-5 on the merged
+netlists alone (0.076 dB from 1e-7), but the mix bench now runs at 1e-6,
+where both netlists agree within 0.025 dB, at 33 s a run.
