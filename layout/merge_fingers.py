@@ -57,22 +57,25 @@ def key(nets, model, sizes):
     return model, sizes["w"], sizes["l"], gate, body, *sorted((drain, source))
 
 
+def sides(nets, sizes):
+    """Net, area and perimeter of a finger's drain and of its source."""
+    drain, _, source, _ = nets
+    return ((drain, float(sizes["ad"]), float(sizes["pd"])),
+            (source, float(sizes["as"]), float(sizes["ps"])))
+
+
 def diffusion(fingers, first, second):
     """Area and perimeter on each diffusion net, shared out evenly over the fingers."""
-    totals = {first: Counter(), second: Counter()}
-    for (drain, _, source, _), sizes in fingers:
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            totals[net]["area"] += float(sizes[area])
-            totals[net]["perimeter"] += float(sizes[perimeter])
+    area, perimeter = Counter(), Counter()
+    for nets, sizes in fingers:
+        for net, finger_area, finger_perimeter in sides(nets, sizes):
+            area[net] += finger_area
+            perimeter[net] += finger_perimeter
 
-    # a finger with drain and source on one net counts both sides there
-    count = len(fingers)
-    if first == second:
-        share = {"area": totals[first]["area"] / 2, "perimeter": totals[first]["perimeter"] / 2}
-        return {"ad": share["area"] / count, "pd": share["perimeter"] / count,
-                "as": share["area"] / count, "ps": share["perimeter"] / count}
-    return {"ad": totals[first]["area"] / count, "pd": totals[first]["perimeter"] / count,
-            "as": totals[second]["area"] / count, "ps": totals[second]["perimeter"] / count}
+    # fingers with drain and source on one net give half of it to each side
+    shares = len(fingers) * (2 if first == second else 1)
+    return {"ad": area[first] / shares, "pd": perimeter[first] / shares,
+            "as": area[second] / shares, "ps": perimeter[second] / shares}
 
 
 def merged_line(name, group, fingers):
@@ -128,12 +131,11 @@ def totals(lines):
         sizes.pop("mult", None)
         if len(set(device[1:5])) == 1:
             continue
-        drain, _, source, _ = device[1:5]
         group = key(device[1:5], device[5], sizes)
         fingers[group] += count
-        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            fingers[(*group, net, "area")] += count * float(sizes[area])
-            fingers[(*group, net, "perimeter")] += count * float(sizes[perimeter])
+        for net, area, perimeter in sides(device[1:5], sizes):
+            fingers[(*group, net, "area")] += count * area
+            fingers[(*group, net, "perimeter")] += count * perimeter
     return fingers, others
 
 
