@@ -115,8 +115,9 @@ Input 1 dB compression                -14.2 dBm                           extrac
 The offset, noise figure, supply current, power and IIP2 rows are held at tt
 alone. The offset is the mean less and plus 3 sigma of 40 samples. The RF
 pair margin (Vds over Vdsat with both quad gates at lo_bias), IIP2 and the LO
-at the output (differential 401 MHz at -40 dBm RF) are rows of the project's
-own. The core gain row belongs to the drawn core's own sign-off,
+at the output (differential 401 MHz at -40 dBm RF) without mismatch are rows
+of the project's own. With mismatch at tt the LO at the output exceeds -80 dBV.
+The core gain row belongs to the drawn core's own sign-off,
 signoff/mixer_core.toml, at tt, slow_cold and fast_hot, in the same run. The
 compression point comes from the sweep recorded in doc/compression.rst
 (commit 64a1f60, every block extracted). The offset's ends moved from
@@ -319,8 +320,8 @@ worst cross-role coupling (fF)       0.012        0.017
 
 The first drawn core put lo_p beside if_n, with 2.96 fF of net LO-to-IF
 coupling and 19 % between its IF nets. The LO then reached the output at
--51.9 dBV, against -119.2 dBV now. The planted dropped via in one tail finger
-(tests/faults/tail_contact.patch) fails LVS.
+-51.9 dBV, against -119.2 dBV now without mismatch. The planted dropped via in
+one tail finger (tests/faults/tail_contact.patch) fails LVS.
 
 Every other block is drawn too, each by its own script (layout/loads.py,
 layout/coupling.py, layout/if_follower.py, layout/bias_gen.py and

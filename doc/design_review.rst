@@ -306,6 +306,9 @@ R5-5   quad_bias settled through the           serious    The divider's tap driv
        high, while the row read 1.20 us.                  tops wait for rf_bias, lo_bias and          85 C, 1.62 V, resistors high (2.27 us).
                                                           quad_bias within 5 mV and the gain within   The divider_ratio row of
                                                           0.3 dB.                                     signoff/iq_gate_bias.toml holds the level.
+R5-6   The documents gave the LO at the        minor      The README and datasheet say so.            No row. No requirement of the
+       output without saying that the figure                                                          specification covers LO feedthrough.
+       holds only without mismatch.
 =====  ======================================  =========  ==========================================  ==========================================
 
 In that run every configuration ended SIGNOFF PASS. The iq_wakeup_time row

@@ -153,7 +153,8 @@ orders and the simulator's floor rather than a second-order product
 is what `make iip2-mismatch` records in doc/iip2_mismatch.rst: +42.4 dBm at
 the median and +28.4 dBm at worst over 20 samples at tt (commit e78f831),
 well under the row's +50 dBm without mismatch. lo_leakage is the
-differential 401 MHz at the output at -40 dBm RF. The noise figures are estimated from held .noise runs
+differential 401 MHz at the output at -40 dBm RF, without mismatch. With mismatch
+at tt the LO at the output exceeds the row's -80 dBV. The noise figures are estimated from held .noise runs
 and referred through the transient gain, because ngspice has no periodic
 noise analysis. The model rows compare the Python model of model/, fed by
 block runs at each corner, with one transistor transient of the whole
